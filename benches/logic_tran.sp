@@ -130,7 +130,7 @@ Xld9 d9_l d9 vdd vss sg13g2_inv_1
 *---- integration -------------------------------------------------------------------------
 * With the project's gear/reltol alone a Newton failure at a clock edge never recovered (the
 * step fell to 1e-20 s); a tighter truncation-error tolerance keeps the edge steps short
-* enough (docs/notes/sar_logic-tran-convergence.md).
+* enough (doc/notes/sar_logic-tran-convergence.md).
 .option trtol=1
 
 *---- run and checks ---------------------------------------------------------------------

@@ -14,7 +14,7 @@ power: sar10 with its logic synthesised onto the kit's cells, all transistors, s
 *---- options ------------------------------------------------------------------------------------
 * The synthesised logic (about 1900 PSP devices) stops with 'timestep too small' at clock edges
 * under the project's gear and reltol 1e-4 alone; a truncation-error tolerance of 1 keeps the step at
-* each edge short enough (docs/notes/sar_logic-tran-convergence.md, docs/notes/sar10-power-convergence.md).
+* each edge short enough (doc/notes/sar_logic-tran-convergence.md, doc/notes/sar10-power-convergence.md).
 .option trtol=1
 
 *---- parameters ---------------------------------------------------------------------------------

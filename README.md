@@ -14,7 +14,7 @@ together so that what kicks back onto the floating top plates is mostly common m
 | input | 2.0 Vpp differential full scale, 0.5 V common mode; LSB 1.953 mV |
 | transfer | code = floor(Vid / LSB) + 512, no calibration |
 
-What is built, what it measured and what is still open: [docs/datasheet.md](docs/datasheet.md)
+What is built, what it measured and what is still open: [doc/datasheet.md](doc/datasheet.md)
 (every figure with its run, and whether it is schematic, extracted or model) and
 [signoff/pending](signoff/pending), the one list of what is not met or not built yet.
 
@@ -27,7 +27,7 @@ What is built, what it measured and what is still open: [docs/datasheet.md](docs
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
 | `benches/` | plain ngspice decks, one a bench |
 | `signoff/` | sar10.toml (the sign-off configuration), sar10.limits.toml (copy of the locked limits), pending |
-| `docs/` | datasheet, design review table, design notes (docs/notes/), plots |
+| `doc/` | datasheet, design review table, design notes (doc/notes/), plots |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy, each starting with the words "deliberate test bug" |
 
 ## Tools

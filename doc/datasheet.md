@@ -40,10 +40,10 @@ at c12; the drivers return to VREF when TRK rises.
 
 | block | form | what sets it |
 |---|---|---|
-| sample_boot | xschem | bootstrapped NMOS switch, two 0.6/0.13 um devices in series in an isolated p-well that follows the input in track (no body effect), cross-coupled dummy stack from the other input; at fast_hot the off-current of a minimum-length stack is less than that of a long device (docs/notes/sample_boot-switch-length.md) |
+| sample_boot | xschem | bootstrapped NMOS switch, two 0.6/0.13 um devices in series in an isolated p-well that follows the input in track (no body effect), cross-coupled dummy stack from the other input; at fast_hot the off-current of a minimum-length stack is less than that of a long device (doc/notes/sample_boot-switch-length.md) |
 | cdac9 | xschem | 512 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, dummy unit on VREF |
 | bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
-| cmp_core | xschem | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, docs/notes/cmp_core-fast-handover.md); tail shut-off once decided |
+| cmp_core | xschem | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided |
 | sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator |
 | sar_logic | SystemVerilog | 39 flops, synthesised onto 157 sg13g2 cells by `make logic` |
 
