@@ -1,15 +1,4 @@
-adc_dc: sar10_afe on transistors with sar_logic in d_cosim (Verilator), eight DC levels after reset
-
-* The whole converter at one corner: supplies ramp from 0, RST_N is released, and the first
-* conversion after reset (DR7) samples +447.5 LSB; the eight levels of the specification follow,
-* one a conversion: code0..code7 = -447.5, -319.5, -191.5, -63.5, +63.5, +191.5, +319.5, +447.5 LSB.
-* Levels are mid-code, so the ideal code floor(Vid/LSB) + 512 has 0.5 LSB of margin each way.
-* Prints code_first, code0..code7 and code_err_lsb, the largest |code - ideal| of all nine, and
-* trk_to_cmpclk_ns, the time from the end of sampling to the first comparator clock (DR11), and
-* the front end's supply power over the eight levels (afe_vdd_uw, afe_vref_uw; no row).
-* The logic's timing (rtl/sar_logic.sv): rising clk edge n at (n + 0.5) T; with RST_N released
-* between edges 3 and 4, TRK first rises at edge 7 (c0), and each conversion is 13 cycles; EOC is
-* high through c12, when dout holds the conversion's code.
+adc_dc: sar10_afe on transistors with sar_logic in d_cosim, offset calibration, eight DC levels
 
 *---- includes -----------------------------------------------------------------------------------
 .include $ROOT/spice/sar10_afe.spice
@@ -18,7 +7,8 @@ adc_dc: sar10_afe on transistors with sar_logic in d_cosim (Verilator), eight DC
 .param tclk  = {1/1.3e6}        $ clock period: 1.3 MHz, 13 cycles a conversion, 100 kS/s
 .param tedge = 2n               $ edges of the bench's clock, reset and the logic's bridges
 .param trst  = 3u               $ RST_N released at the pin, between rising edges 3 and 4
-.param tc0   = {7.5*tclk}       $ first c0: TRK's first rise
+.param tcal  = {7.5*tclk}       $ c0 of the calibration's first conversion (fourth edge after release)
+.param tc0   = {tcal + 26*tclk} $ c0 of the first converting cycle, after the two calibration conversions
 .param tconv = {13*tclk}        $ one conversion
 .param vcm   = 0.5              $ input common mode
 .param lsb   = {2.0/1024}       $ 2.0 Vpp differential full scale
@@ -76,7 +66,7 @@ Xbclk clk  clk_r  vdd vss sg13g2_buf_4
 Xbrst rstn rstn_r vdd vss sg13g2_buf_1
 
 *---- the analog front end, transistors ------------------------------------------------------------
-Xafe vdd vss vref vip vin trk cmpclk
+Xafe vdd vss vref vip vin trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + cmpp cmpn sar10_afe
@@ -84,21 +74,22 @@ Xafe vdd vss vref vip vin trk cmpclk
 *---- the logic in d_cosim: bridges in sar_cosim's vector order (rtl/sar_cosim.sv) ----------------
 * in[3:0] = {cmp_n, cmp_p, rst_n, clk}
 Ain [cmpn cmpp rstn clk] [q_cmpn q_cmpp q_rstn q_clk] to_logic
-* out[30:0] = {eoc, dout[9:0], dn[8:0], dp[8:0], cmp_clk, trk}
+* out[31:0] = {eq, eoc, dout[9:0], dn[8:0], dp[8:0], cmp_clk, trk}
 Alogic [q_cmpn q_cmpp q_rstn q_clk]
-+ [q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
++ [q_eq q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
 +  q_dn8 q_dn7 q_dn6 q_dn5 q_dn4 q_dn3 q_dn2 q_dn1 q_dn0
 +  q_dp8 q_dp7 q_dp6 q_dp5 q_dp4 q_dp3 q_dp2 q_dp1 q_dp0 q_cmpclk q_trk] sar
-Aout [q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
+Aout [q_eq q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
 +  q_dn8 q_dn7 q_dn6 q_dn5 q_dn4 q_dn3 q_dn2 q_dn1 q_dn0
 +  q_dp8 q_dp7 q_dp6 q_dp5 q_dp4 q_dp3 q_dp2 q_dp1 q_dp0 q_cmpclk q_trk]
-+ [eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ldn8 ldn7 ldn6 ldn5 ldn4 ldn3 ldn2 ldn1 ldn0
++ [leq eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ldn8 ldn7 ldn6 ldn5 ldn4 ldn3 ldn2 ldn1 ldn0
 +  ldp8 ldp7 ldp6 ldp5 ldp4 ldp3 ldp2 ldp1 ldp0 lcmpclk ltrk] to_analog
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=1n
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={tedge} t_fall={tedge}
 * the logic's controls reach the front end's buffers through 1 kohm (a kit cell's output impedance)
 Rtrk  ltrk trk 1k
+Req   leq eq 1k
 Rcclk lcmpclk cmpclk 1k
 Rdp0 ldp0 dp0 1k
 Rdp1 ldp1 dp1 1k

@@ -58,6 +58,9 @@ CIN vin 0 2p
 * TRK high from c0 to the falling edge of c1
 VTRK trk_s 0 PWL(0 0 {tc0} 0 {tc0+tedge} {vdd} {tc0+ttrk} {vdd} {tc0+ttrk+tedge} 0)
 RTRK trk_s trk 1k
+* the equaliser stays open: EQ low through 1 kohm
+VEQ eq_s 0 0
+REQ eq_s eq 1k
 * CMPCLK high in the high half of c2..c11
 VCK ck0 0 PWL(0 0
 + {tc0+2*tclk} 0 {tc0+2*tclk+tedge} {vdd} {tc0+2.5*tclk} {vdd} {tc0+2.5*tclk+tedge} 0
@@ -110,7 +113,7 @@ RDP0 dp0_s dp0 1k
 RDN0 dn0_s dn0 1k
 
 *---- the analog front end, transistors ------------------------------------------------------------
-XAFE vdd vss vref vip vin trk cmpclk
+XAFE vdd vss vref vip vin trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + cmpp cmpn sar10_afe

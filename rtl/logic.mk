@@ -6,7 +6,7 @@
 #                                           `.model ... d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"`
 #   make logic  build/logic/sar_logic.v     gate netlist on sg13g2_stdcell (typ, 1.20 V, 25 C)
 #               build/logic/sar_logic.spice the same as a SPICE subcircuit of kit cells:
-#               .subckt sar_logic VDD VSS clk rst_n cmp_p cmp_n trk cmp_clk dp0..dp8 dn0..dn8 d0..d9 eoc
+#               .subckt sar_logic VDD VSS clk rst_n cmp_p cmp_n trk eq cmp_clk dp0..dp8 dn0..dn8 d0..d9 eoc
 
 PDK_ROOT ?= /opt/pdk
 BUILD    ?= build
@@ -18,7 +18,7 @@ LOGIC_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LOGIC_CELLS := $(STDCELL)/spice/sg13g2_stdcell.spice
 
 # The subcircuit's ports, in this order (the sar10 level instantiates it by position).
-LOGIC_PORTS := VDD VSS clk rst_n cmp_p cmp_n trk cmp_clk \
+LOGIC_PORTS := VDD VSS clk rst_n cmp_p cmp_n trk eq cmp_clk \
                $(foreach k,0 1 2 3 4 5 6 7 8,dp$(k)) $(foreach k,0 1 2 3 4 5 6 7 8,dn$(k)) \
                $(foreach k,0 1 2 3 4 5 6 7 8 9,d$(k)) eoc
 
@@ -55,7 +55,7 @@ $(BUILD)/logic/sar_logic.v: $(LOGIC_RTL) rtl/logic.mk
 	    abc -liberty $(LOGIC_LIB); \
 	    opt_merge -share_all; opt_clean; \
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	    opt_clean; check -assert; \
+	    opt_clean -purge; check -assert; \
 	    tee -o $(BUILD)/logic/sar_logic.stat stat -liberty $(LOGIC_LIB); \
 	    write_verilog -noattr -noexpr $@.tmp"
 	@! grep -n "1'[bh]\|assign " $@.tmp || { echo "constant or alias left in $@"; exit 1; }

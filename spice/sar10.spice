@@ -13,11 +13,11 @@ XBCK clk_i CLK VDD VSS sg13g2_buf_4
 XBRS rst_i RST_N VDD VSS sg13g2_buf_1
 
 * --- the SAR logic (synthesised) and the analog front end -----------------------------------------
-XLOGIC VDD VSS clk_i rst_i cmpp cmpn trk cmpclk
+XLOGIC VDD VSS clk_i rst_i cmpp cmpn trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 eoc sar_logic
-XAFE VDD VSS VREF VIP VIN trk cmpclk
+XAFE VDD VSS VREF VIP VIN trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + cmpp cmpn sar10_afe
@@ -41,6 +41,7 @@ XWCK clk_i VSS cparasitic C=20f
 * Logic to front end: the controls run 100 um, the decision comes back 100 um (0.1 fF/um).
 XWTRK trk VSS cparasitic C=10f
 XWCC cmpclk VSS cparasitic C=10f
+XWEQ eq VSS cparasitic C=10f
 XWCP cmpp VSS cparasitic C=10f
 XWCN cmpn VSS cparasitic C=10f
 .ends sar10

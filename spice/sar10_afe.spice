@@ -15,7 +15,7 @@
 * Floorplan estimate: two DAC arrays of 135 x 125 um side by side, samplers at their outer edges,
 * comparator and latch between them, drivers along the arrays' lower edge, logic below.
 
-.subckt sar10_afe VDD VSS VREF VIP VIN TRK CMPCLK
+.subckt sar10_afe VDD VSS VREF VIP VIN TRK EQ CMPCLK
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8
 + DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8
 + CMPP CMPN
@@ -26,6 +26,8 @@ XBTRK  trk_i TRK VDD VSS sg13g2_buf_2
 * CMPCLK drives the comparator's clocked tails and its inner inverter, 150 um away: buf_2, so
 * that its edge stays a few 100 ps and the decision window is the logic's.
 XBCLK  clk_i CMPCLK VDD VSS sg13g2_buf_2
+* EQ drives two gates of the equaliser: buf_1.
+XBEQ   eq_i EQ VDD VSS sg13g2_buf_1
 * Driver inputs: bit 8's inverter gate is 6 um of gate (about 8 fF) plus 150 um of wire: buf_1
 * serves every bit (edges about 150 ps against a 385 ns low half).
 XBP0 dpi0 DP0 VDD VSS sg13g2_buf_1
@@ -50,6 +52,13 @@ XBN8 dni8 DN8 VDD VSS sg13g2_buf_1
 * --- samplers: top-plate bootstrapped switches; INX = the other input, for the cross dummy -----
 XSP VDD VSS trk_i VIP VIN TOPP sample_boot
 XSN VDD VSS trk_i VIN VIP TOPN sample_boot
+
+* --- top-plate equaliser: closes at the end of the calibration's first conversion -----------------
+* Both plates sit near 0 V there (the SAR has converged, the common mode has fallen by VREF/2), so
+* an NMOS with VGS = VDD is strong at minimum size. Two in series: their off-current between the
+* plates in hold is a third of one device's at fast_hot.
+XMEQ1 TOPP eq_i eqm VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMEQ2 eqm eq_i TOPN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
 * --- DAC: one cdac9 a side; the dummy unit's plate sits on VREF --------------------------------
 XDACP TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 VREF cdac9
@@ -92,6 +101,8 @@ XWON OUTN VSS cparasitic C=0.5f
 * Clock lines: TRK to both samplers (300 um), CMPCLK to the comparator (150 um), Metal2, 0.1 fF/um.
 XWTRK trk_i VSS cparasitic C=30f
 XWCLK clk_i VSS cparasitic C=15f
+* EQ to the equaliser between the arrays, 100 um.
+XWEQ eq_i VSS cparasitic C=10f
 * Driver inputs: 150 um of Metal2 from the buffers along the arrays' lower edge, 0.1 fF/um; the
 * bottom-plate routes themselves are in cdac9.
 XWP0 dpi0 VSS cparasitic C=15f
