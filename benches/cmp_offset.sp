@@ -1,16 +1,5 @@
-cmp_offset: trip point of cmp_core at 0.5 V and 0.05 V common mode, real DAC as source
-* A 12-step binary search of the input difference at which the decision flips, by alterparam and reset,
-* first at 0.5 V and then at 0.05 V common mode; then the last step is repeated once. signoff keeps the
-* mismatch sample of a run across alterparam and reset; the repeat shows it. Each step samples the top
-* plates through kit lv transmission gates (sources through 1 kohm and 2 pF), lets them float on two
-* cdac9 with their bottom plates at VREF through bp_drv, and takes one decision 385 ns later.
-* A step whose outputs do not split (no decision) fails the run: it prints an error and no figure.
-* Prints offset_mv (trip at 0.5 V), offset_low_mv (trip at 0.05 V), shift_mv (|difference|), repeat_mv
-* (difference of the repeated step's trip estimate from the original one) and res_mv (the resolution).
-* The trip estimate of a step refines the bracket with the first-stage output, linear near the trip:
-* trip = vid - (V(DN) - V(DP))/A1 at the hand-over to stage 2, A1 from two steps near the trip.
-* The trip is stated as the plate difference that the comparator sees: the bracket's centre plus the
-* last step's sampling error (plate difference 5 ns before CMPCLK less vid), printed as samp_err_uv.
+cmp_offset: trip point of cmp_core at 0.5 V and 0.05 V common mode, real DAC as source, no trim
+* 12-step search by alterparam and reset at each common mode, the last step repeated (DR2).
 
 * --- parameters ---
 .param vcm = 0.5          $ input common mode, set by the search
@@ -20,6 +9,8 @@ cmp_offset: trip point of cmp_core at 0.5 V and 0.05 V common mode, real DAC as 
 .param tclk = 2.385u      $ CMPCLK rises 385 ns after sampling, as in the macro
 .param tedge = 1n         $ edges of the bench pulses (the kit cells shape them further)
 .param tread = 200n       $ outputs read this long after CMPCLK rises (decision <= 100 ns)
+.param tmax = 40n         $ largest time step: the tracking needs no finer; edges and decisions set their own
+.csparam tmax = {tmax}
 
 * --- sources: supplies ramped from 0, reference through 10 ohm ---
 VDDS vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -99,7 +90,7 @@ foreach cm 0.5 0.05
     alterparam vid = $&mid
     reset
     save v(outp) v(outn) v(xcmp.dp) v(xcmp.dn) v(xcmp.xp) v(xcmp.xn) v(topp) v(topn)
-    tran 1n 2.6u
+    tran 1n 2.6u 0 $&tmax
     let xs = v(xcmp.xp) + v(xcmp.xn)
     let vplate = v(topp) - v(topn)
     meas tran vd0 find vplate at=t5
@@ -138,7 +129,7 @@ let vrep = mids[last]
 alterparam vid = $&vrep
 reset
 save v(outp) v(outn) v(xcmp.dp) v(xcmp.dn) v(xcmp.xp) v(xcmp.xn)
-tran 1n 2.6u
+tran 1n 2.6u 0 $&tmax
 let xs = v(xcmp.xp) + v(xcmp.xn)
 meas tran op find v(outp) at=tr
 meas tran on find v(outn) at=tr
