@@ -19,8 +19,7 @@ takes OUTN low. Two inverters buffer each latch node, so the SR latch of the lev
 depends on its state, loads LP and LN equally.
 Tail shut-off: DONE = NAND(OUTP, OUTN) opens MS once an output has fallen, so stage 1 stops integrating.
 Offset: 2.4 mV sigma over 10 mismatch samples at tt (the pair alone 2.2 mV); no trim in this cell.
-Junction areas: the kit's sg13_lv wrapper computes as, ad, ps, pd from w and ng (none given here).
-Wire loads: cap_cpara estimates to VSS on INP INN, SRC, DP DN, XP XN, LP LN, OUTP OUTN, CLKB, DONE.} -700 -1100 0 0 0.3 0.3 {}
+Junction areas: the kit's sg13_lv wrapper computes as, ad, ps, pd from w and ng (none given here).} -700 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -530 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -700 -500 0 0 {name=p3 lab=INP}
@@ -215,55 +214,3 @@ C {lab_pin.sym} 1970 80 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 1930 50 0 0 {name=l123 lab=BN}
 C {lab_pin.sym} 1970 50 0 0 {name=l124 lab=VSS}
 T {MB4N 0.5u/0.13u: buffer 2} 1910 95 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} -400 600 0 0 {name=CWIP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -400 570 0 0 {name=l125 lab=INP}
-C {lab_pin.sym} -400 630 0 0 {name=l126 lab=VSS}
-T {CWIP 2f on INP: top-plate route to the pair gate} -420 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=CWIN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -200 570 0 0 {name=l127 lab=INN}
-C {lab_pin.sym} -200 630 0 0 {name=l128 lab=VSS}
-T {CWIN 2f on INN: as CWIP} -220 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWS model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l129 lab=SRC}
-C {lab_pin.sym} 0 630 0 0 {name=l130 lab=VSS}
-T {CWS 1f on SRC: tail to pair sources} -20 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=CWDP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l131 lab=DP}
-C {lab_pin.sym} 200 630 0 0 {name=l132 lab=VSS}
-T {CWDP 3f on DP: pair drain to M4 gate} 180 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=CWDN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l133 lab=DN}
-C {lab_pin.sym} 400 630 0 0 {name=l134 lab=VSS}
-T {CWDN 3f on DN: pair drain to M3 gate} 380 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CWXP model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l135 lab=XP}
-C {lab_pin.sym} 600 630 0 0 {name=l136 lab=VSS}
-T {CWXP 1.5f on XP: M4 to M6 and M12} 580 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=CWXN model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l137 lab=XN}
-C {lab_pin.sym} 800 630 0 0 {name=l138 lab=VSS}
-T {CWXN 1.5f on XN: M3 to M5 and M11} 780 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=CWLP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l139 lab=LP}
-C {lab_pin.sym} 1000 630 0 0 {name=l140 lab=VSS}
-T {CWLP 2f on LP: latch node} 980 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CWLN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l141 lab=LN}
-C {lab_pin.sym} 1200 630 0 0 {name=l142 lab=VSS}
-T {CWLN 2f on LN: latch node} 1180 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CWOP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l143 lab=OUTP}
-C {lab_pin.sym} 1400 630 0 0 {name=l144 lab=VSS}
-T {CWOP 5f on OUTP: output to the SR latch} 1380 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=CWON model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 0 {name=l145 lab=OUTN}
-C {lab_pin.sym} 1600 630 0 0 {name=l146 lab=VSS}
-T {CWON 5f on OUTN: output to the SR latch} 1580 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=CWCK model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 0 {name=l147 lab=CLKB}
-C {lab_pin.sym} 1800 630 0 0 {name=l148 lab=VSS}
-T {CWCK 2f on CLKB: to MT and MR1/MR2} 1780 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=CWDO model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 0 {name=l149 lab=DONE}
-C {lab_pin.sym} 2000 630 0 0 {name=l150 lab=VSS}
-T {CWDO 1f on DONE: NAND to MS} 1980 645 0 0 0.16 0.16 {}
