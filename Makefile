@@ -1,5 +1,5 @@
 # sar10 build. `make` builds everything from source into build/; `make check` runs the tests and
-# signoff. Tools come from PATH: xschem, ngspice (vlnggen), verilator, yosys, iverilog.
+# signoff. Tools come from PATH: xschem, ngspice (vlnggen), verilator, yosys, iverilog, magic.
 
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -8,8 +8,8 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists check clean
-all: netlists cosim logic
+.PHONY: all netlists layout layout-png check clean
+all: netlists cosim logic layout
 
 # --- logic: d_cosim library (make cosim) and synthesis onto the kit's cells (make logic) ----------
 include rtl/logic.mk
@@ -22,11 +22,26 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# --- layout: cmp_core drawn by a Magic script with the kit's device generators -----------------
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: $(BUILD)/layout/cmp_core.gds
+
+$(BUILD)/layout/cmp_core.gds: layout/cmp_core.tcl
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	CMP_CORE_GDS=$@ $(MAGIC) $< </dev/null > $(BUILD)/layout/cmp_core.log 2>&1 || { cat $(BUILD)/layout/cmp_core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; cat $(BUILD)/layout/cmp_core.log; exit 1; }
+
+# the committed plot of the layout (KLayout's Python module, as $$PYTHON_EXE has it)
+layout-png: $(BUILD)/layout/cmp_core.gds
+	$(PYTHON_EXE) layout/cmp_core_png.py $< doc/cmp_core_layout.png
+
 # --- the test command: everything from source, then the sign-off of each configuration -----------
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0) means
 # that all that failed stands in signoff/pending, which is printed after it.
 check: all
 	signoff run signoff/sar10.toml
+	signoff run signoff/cmp_core.toml
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
