@@ -10,9 +10,8 @@
 #   L1..L8  routing channel: M2 tracks, M1 gate links, M3 drain links
 #   R4   PMOS of stage 2, buffers, NAND, clock inverter; gates down
 #   VDD  rail with well taps
+#   R3   tail MT, tail switch MS; gates down, so that DONE and CLKB stay under the input wiring
 #   pair B, gap (DP/DN cross), pair T: M1/M2 as a 2 x 2 cross, dummies at the row ends
-#   R1   tail MT, switch MS
-#   VDD  rail with well taps
 
 set gds [expr {[info exists env(CMP_CORE_GDS)] ? $env(CMP_CORE_GDS) : "build/layout/cmp_core.gds"}]
 drc off
@@ -111,7 +110,7 @@ proc dev {name type x y pars} {
     set pcy2 [expr {[lindex $pcb 3] - $cy + $y}]
     if {[dict get $p topc]} {set gy($name) [expr {$pcy2 - 0.08}]} else {set gy($name) [expr {$pcy1 + 0.08}]}
 }
-set NOVIA {viasrc 0 viadrn 0 viagate 0 guard 0}
+set NOVIA {viasrc 0 viadrn 0 viagate 0 guard 0 doports 0}
 proc pmos {name x y w l nf side} {
     global NOVIA
     set tb [expr {$side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
@@ -130,12 +129,13 @@ set yR4t  10.55          ;# R4 diffusion tops
 # channel tracks, top (R4) to bottom (R5): the clocks away from XP/XN and DP/DN, CLK on both sides of LP/LN
 for {set i 1} {$i <= 8} {incr i} {set L$i [expr {8.8 - 0.6 * ($i - 1)}]}
 set tCLKB $L1; set tCLK $L2; set tLP $L3; set tLN $L4; set tCLK2 $L5; set tOUT $L6; set tX $L7; set tD $L8
-set yB  14.2             ;# pair row B
-set yT  18.0             ;# pair row T
-set yb  15.5; set ym 16.1; set ya 16.7     ;# gap: B drains, cross-over, T drains
-set CB2 11.85; set CB1 12.45               ;# INN, INP under B
-set CT1 19.75; set CT2 20.35; set CT3 20.95 ;# INP/INN, DONE, CLKB over T
-set yR1 22.2             ;# tail row
+set yR3g 11.85           ;# R3 gate contacts (MS, MT)
+set ySH 13.2             ;# VDD shield (M1) between R3 and the input wiring
+set yB  16.3             ;# pair row B
+set yT  20.1             ;# pair row T
+set yb  17.6; set ym 18.2; set ya 18.8     ;# gap: B drains, cross-over, T drains
+set CB2 13.95; set CB1 14.55               ;# INP, INN under B (INP, whose B gate is right, lower)
+set CT1 21.85                              ;# INP, INN over T
 set xDP -10.5; set xDN 10.5                ;# DP/DN down the sides
 set xX  9.69             ;# XP/XN risers from M4/M3
 set xIN 3.0              ;# INP/INN from T to B
@@ -329,14 +329,12 @@ foreach s {-1 1} {
     rect m1 [expr {$x-0.57}] [expr {$yT-0.93}] [expr {$x+0.57}] [expr {$yT+1.3}]
     rect m1 [expr {$x-0.57}] [expr {$yB-1.3}] [expr {$x+0.57}] [expr {$yB+0.93}]
     v14 $x [expr {$yT+0.4}]; v14 $x [expr {$yB-0.4}]
-    v14 $x 23.3; v14 $x 11.15
-    wire m4 $x 11.15 $x 23.3
+    v14 $x 11.15
+    wire m4 $x 11.15 $x [expr {$yT+0.4}]
 }
-# SRC: the middle strips together, up to MS
+# SRC: the middle strips together, down the axis in M3 to MS (placed with R3 below)
 wire m1 0 [expr {$yB+0.8}] 0 [expr {$yT-0.8}] 0.26
-v12 0 [expr {$yT+0.5}]
-wire m2 0 [expr {$yT+0.5}] 0 $yR1
-v12 0 $yR1
+v13 0 [expr {$yB-0.5}]
 # drains into the gap
 foreach {x y0 y1} [list -0.88 [expr {$yT-0.8}] $ya 0.88 [expr {$yT-0.8}] $ya \
                         -0.88 [expr {$yB+0.8}] $yb 0.88 [expr {$yB+0.8}] $yb] {
@@ -351,7 +349,7 @@ wire m3 0.88 $ya 0.88 $ym; wire m3 0.88 $ym -0.88 $ym; wire m3 -0.88 $ym -0.88 $
 wire m2 -0.88 $ya $xDP $ya; v23 $xDP $ya
 wire m2 0.88 $ya $xDN $ya; v23 $xDN $ya
 # INP: T gate 0 over the pair, B gate 1 under it; INN: T gate 1, B gate 0
-foreach {s gt gb yc} [list -1 0 1 $CB1 1 1 0 $CB2] {
+foreach {s gt gb yc} [list -1 0 1 $CB2 1 1 0 $CB1] {
     set xt [expr {$gate(PT,$gt) + $s*0.11}]
     set xb [expr {$gate(PB,$gb) - $s*0.11}]
     set xs [expr {$s*$xIN}]
@@ -362,34 +360,40 @@ foreach {s gt gb yc} [list -1 0 1 $CB1 1 1 0 $CB2] {
     wire m1 $xb $yc $xb $gy(PB)
 }
 
-# ---- R1: tail MT (CLKB), tail switch MS (DONE) ---------------------------------------------------
-pmos MS 0.255 $yR1 1 0.13 1 bot
-pmos MT 2.85 $yR1 0.15 3 1 bot
-# TAILS between them; MT's source to the rail
-rect m1 0.38 [expr {$yR1-0.04}] [expr {$strip(MT,0)+0.13}] [expr {$yR1+0.12}]
-rect m1 [expr {$strip(MT,1)-0.13}] $yR1 [expr {$strip(MT,1)+0.13}] 23.1
-# DONE and CLKB up the mirror axis, DONE in M4 and CLKB in M5, so that DP and DN see them alike.
-# DONE: from its M3 link under R4 to MS's gate
-set yds [expr {$gy(MS) - 0.18}]
-wire m4 0 $yd 0 $yds
-wire m4 0 $yds 1.0 $yds
-rect m1 0.125 [expr {$gy(MS)-0.08}] 1.15 [expr {$gy(MS)+0.08}]
-v14 1.0 $yds
-# CLKB: from its track (beside the DONE link) to MT's gate
-vstack 0 $tCLKB 2 5
-wire m5 0 $tCLKB 0 $CT3
-wire m5 0 $CT3 3.5 $CT3
-wire m1 3.5 $gy(MT) 3.5 $CT3
-vstack 3.5 $CT3 1 5
+# ---- R3: tail switch MS (DONE) on the axis, tail MT (CLKB); gates down ----------------------------
+set yMS [expr {$yR3g + 0.72}]
+set yMT [expr {$yR3g + 0.305}]
+pmos MS 0.255 $yMS 1 0.13 1 bot            ;# left strip SRC on the axis, right strip TAILS
+pmos MT 2.83 $yMT 0.15 3 1 bot             ;# left strip TAILS, right strip VDD
+# SRC from row B
+wire m3 0 [expr {$yB-0.5}] 0 $yMS
+v13 0 $yMS
+# TAILS over the top of both
+rect m1 [expr {$strip(MT,0)-0.13}] $yMT [expr {$strip(MT,0)+0.13}] [expr {$yMS+0.28}]
+rect m1 0.38 [expr {$yMS+0.08}] [expr {$strip(MT,0)+0.13}] [expr {$yMS+0.28}]
+# VDD shield over R3, so that MT, MS, TAILS and the CLKB and DONE drops do not reach INP/INN; it joins
+# the R4 rail at both ends, MT's source on the way
+rect m1 -4.9 $ySH 4.9 [expr {$ySH+0.3}]
+rect m1 4.5 11.2 4.9 [expr {$ySH+0.3}]
+rect m1 -4.9 11.2 -4.5 [expr {$ySH+0.3}]
+rect m1 $strip(MT,1) [expr {$yMT-0.08}] 4.6 [expr {$yMT+0.08}]
+# DONE: from the MD12 stack up the axis in M4 to MS's gate
+set ydg [expr {$yR3g - 0.05}]
+wire m4 0 $yd 0 $ydg
+rect m4 -0.1 [expr {$ydg-0.35}] 0.405 [expr {$ydg+0.15}]
+v14 0.255 $ydg
+# CLKB: from its track up in M5 to MT's gate; a mirror stub with no device on the P side
+foreach x {3.5 -3.5} {
+    vstack $x $tCLKB 2 5
+    wire m5 $x $tCLKB $x $ydg
+}
+vstack 3.5 $ydg 1 5
 
-# ---- top VDD rail, n-well --------------------------------------------------------------------------
-rect m1 -2.6 23.05 5.0 23.55
-rect nsd -2.4 23.12 4.8 23.48
-rect nsc -2.3 23.22 4.7 23.38
-rect nwell -9.75 9.2 9.75 23.9
+# ---- n-well over R4, R3 and the pair ----------------------------------------------------------------
+rect nwell -9.75 9.2 9.75 [expr {$yT+1.4}]
 
 # ---- ports and net names --------------------------------------------------------------------------
-label_on m1 1.0 23.3 VDD 1
+label_on m1 -5.0 11.15 VDD 1
 label_on m1 -9.5 2.25 VSS 2
 label_on m2 -2.0 $CT1 INP 3
 label_on m2 2.0 $CT1 INN 4
@@ -397,7 +401,7 @@ label_on m2 -7.0 $tCLK CLK 5
 label_on m2 -0.8 $tOUT OUTP 6
 label_on m2 0.8 $tOUT OUTN 7
 foreach {ly x y t} [list m2 -5.0 $ya DP m2 5.0 $ya DN m2 -8.0 $tX XP m2 8.0 $tX XN m2 -1.0 $tLP LP \
-        m2 1.0 $tLN LN m2 0 20.0 SRC m1 0.8 $yR1 TAILS m2 -3.0 $tCLKB CLKB m4 0 15.0 DONE m2 0 0.5 TAIL2 \
+        m2 1.0 $tLN LN m3 0 [expr {$yB-1.5}] SRC m1 0.8 [expr {$yMS+0.18}] TAILS m2 -3.0 $tCLKB CLKB m4 0 10.9 DONE m2 0 0.5 TAIL2 \
         m2 -2.0 $tX BP m2 2.0 $tX BN] {
     label_on $ly $x $y $t
 }
