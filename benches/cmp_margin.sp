@@ -13,6 +13,9 @@ cmp_margin: decision time, tail and pair Vds margins of cmp_core at 0.5 V and 0 
 *  energy_fj            largest energy a decision drawn from the cell's VDD pin over one clock period
 *  clk_energy_fj        energy of the kit buffer that drives CLK (its load is the cell's clock pin)
 * Mid-integration: halfway from CMPCLK to the hand-over, when the XP/XN common mode has fallen to 0.9 VDD.
+* The margins are read on monitor copies of MT, M1 and M2 (same model and size) whose terminals follow the
+* core's nodes through voltage-controlled sources, which sense without loading: the core's own devices
+* have no stable names once it is extracted. With no mismatch run here they are the core devices' figures.
 
 * --- parameters ---
 .param vcm = 0.5          $ input common mode, set by alterparam
@@ -65,6 +68,19 @@ XDRVN vref 0 dlo dlo dlo dlo dlo dlo dlo dlo dlo bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7
 XCMP vddc 0 topp topn clk outp outn cmp_core
 XSRP cmpp outn cmpn vdd 0 sg13g2_nand2_1
 XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
+* monitors (bench elements, no load on the core): MT (D TAILS, G CLKB, S and B VDD), M1 (D DP, G INP, S SRC,
+* B VDD), M2 (D DN, G INN, S SRC, B VDD)
+EMS mon_vdd 0 vddc 0 1
+EMTD mon_tails 0 xcmp.tails 0 1
+EMTG mon_clkb 0 xcmp.clkb 0 1
+EM1D mon_dp 0 xcmp.dp 0 1
+EM2D mon_dn 0 xcmp.dn 0 1
+EMSRC mon_src 0 xcmp.src 0 1
+EM1G mon_inp 0 topp 0 1
+EM2G mon_inn 0 topn 0 1
+XMONT mon_tails mon_clkb mon_vdd mon_vdd sg13_lv_pmos w=0.15u l=3u ng=1 m=1
+XMON1 mon_dp mon_inp mon_src mon_vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+XMON2 mon_dn mon_inn mon_src mon_vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 
 * --- measures (in .control) ---
 .csparam tclk = {tclk}
@@ -89,14 +105,14 @@ foreach cm 0.5 0
   alterparam vcm = $cm
   reset
   save v(clk) v(outp) v(outn) v(xcmp.xp) v(xcmp.xn) v(xcmp.src) v(vddc) i(vddc) i(vddk)
-  save @n.xcmp.xmt.nsg13_lv_pmos[vds] @n.xcmp.xmt.nsg13_lv_pmos[vdss]
-  save @n.xcmp.xm1.nsg13_lv_pmos[vds] @n.xcmp.xm1.nsg13_lv_pmos[vdss]
-  save @n.xcmp.xm2.nsg13_lv_pmos[vds] @n.xcmp.xm2.nsg13_lv_pmos[vdss]
+  save @n.xmont.nsg13_lv_pmos[vds] @n.xmont.nsg13_lv_pmos[vdss]
+  save @n.xmon1.nsg13_lv_pmos[vds] @n.xmon1.nsg13_lv_pmos[vdss]
+  save @n.xmon2.nsg13_lv_pmos[vds] @n.xmon2.nsg13_lv_pmos[vdss]
   tran 0.1n 2.8u
   let xs = (v(xcmp.xp) + v(xcmp.xn)) / 2
-  let mt = abs(@n.xcmp.xmt.nsg13_lv_pmos[vds]) - abs(@n.xcmp.xmt.nsg13_lv_pmos[vdss])
-  let m1 = abs(@n.xcmp.xm1.nsg13_lv_pmos[vds]) - abs(@n.xcmp.xm1.nsg13_lv_pmos[vdss])
-  let m2 = abs(@n.xcmp.xm2.nsg13_lv_pmos[vds]) - abs(@n.xcmp.xm2.nsg13_lv_pmos[vdss])
+  let mt = abs(@n.xmont.nsg13_lv_pmos[vds]) - abs(@n.xmont.nsg13_lv_pmos[vdss])
+  let m1 = abs(@n.xmon1.nsg13_lv_pmos[vds]) - abs(@n.xmon1.nsg13_lv_pmos[vdss])
+  let m2 = abs(@n.xmon2.nsg13_lv_pmos[vds]) - abs(@n.xmon2.nsg13_lv_pmos[vdss])
   meas tran t0 when v(clk)=vh rise=2
   meas tran th when xs=x9 fall=1 from=tclk
   meas tran tn when v(outn)=vh fall=1 from=tclk
