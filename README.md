@@ -23,10 +23,11 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | folder | what |
 |---|---|
 | `xschem/` | the four leaf cells as xschem schematics: sample_boot, cdac9, bp_drv, cmp_core |
+| `layout/` | cmp_core.tcl, the comparator core drawn by Magic with the kit's device generators; cmp_core_png.py, its plot |
 | `spice/` | sar10_afe (the analog front end with its kit-cell glue) and sar10 (afe + synthesised logic) |
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
 | `benches/` | plain ngspice decks, one a bench |
-| `signoff/` | sar10.toml (the sign-off configuration), sar10.limits.toml (copy of the locked limits), pending |
+| `signoff/` | sar10.toml (the sign-off configuration), cmp_core.toml (the drawn comparator core alone: DRC, LVS, its noise row), the copies of the locked limits, pending |
 | `doc/` | datasheet, design review table, design notes (doc/notes/), plots |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy, each starting with the words "deliberate test bug" |
 
@@ -34,13 +35,16 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 
 The project needs, on PATH: `signoff` (the project's sign-off command; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE and its `vlnggen` script,
-Verilator, xschem, Yosys, Icarus Verilog, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`
+Verilator, xschem, Yosys, Icarus Verilog, Magic, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`
 (default /opt/pdk). `.ci/run` installs what a clean machine lacks.
 
 ## Build and test
 
-    make            # netlists the leaves, builds the d_cosim library, synthesises the logic
-    make check      # the test command: project tests, then `signoff run signoff/sar10.toml`
+    make            # netlists the leaves, builds the d_cosim library, synthesises the logic,
+                    # draws cmp_core (build/layout/cmp_core.gds)
+    make check      # the test command: project tests, then `signoff run` on signoff/sar10.toml
+                    # and on signoff/cmp_core.toml
+    make layout-png # redraws doc/cmp_core_layout.png from the GDS
 
 `make check` ends with signoff's verdict and prints signoff/pending. While designing, run one bench
 at one corner:

@@ -1,10 +1,12 @@
 # sar10 datasheet
 
 10-bit, 100 kS/s SAR ADC macro, IHP SG13G2, sg13_lv devices. First circuit: every block as
-transistors (schematic, with estimated wire loads), the logic synthesised onto the kit's cells.
-Nothing is drawn yet, so no figure here is extracted; the model is not built yet, so no figure
-here is from the model. Each figure names its run. "Schematic" means the xschem leaves netlisted
-by `make`, with the kit's models at the named corner, simulated by ngspice under signoff.
+transistors, the logic synthesised onto the kit's cells. cmp_core is drawn (layout/cmp_core.tcl)
+and every bench simulates its extraction; the other blocks are schematics with estimated wire
+loads. The model is not built yet, so no figure here is from the model. Each figure names its run.
+"Schematic" means the xschem leaves netlisted by `make`, with the kit's models at the named corner,
+simulated by ngspice under signoff; "extracted" means Magic's extraction of the drawn cell with its
+wiring capacitance, checked against the schematic by LVS.
 
 ## Operating conditions
 
@@ -43,7 +45,7 @@ at c12; the drivers return to VREF when TRK rises.
 | sample_boot | xschem | bootstrapped NMOS switch, two 0.6/0.13 um devices in series in an isolated p-well that follows the input in track (no body effect), cross-coupled dummy stack from the other input; at fast_hot the off-current of a minimum-length stack is less than that of a long device (doc/notes/sample_boot-switch-length.md) |
 | cdac9 | xschem | 512 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, dummy unit on VREF |
 | bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
-| cmp_core | xschem | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided |
+| cmp_core | xschem; drawn in Magic (layout/cmp_core.tcl, doc/cmp_core_layout.png), 498 um2 | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided. Layout: the pair as a 2 x 2 cross with a dummy at each row end, the second stage mirrored about the pair's axis |
 | sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator |
 | sar_logic | SystemVerilog | 39 flops, synthesised onto 157 sg13g2 cells by `make logic` |
 
@@ -63,6 +65,30 @@ range: the plan now carries it as its own term, and an offset trim (TRIM[5:0], +
 steps on the first stage's drains, found by a command bench's search, held to 0.25 LSB in every
 mismatch sample) is planned and not built; the offset_shift row is stated without trim and stays so.
 
+## cmp_core as drawn
+
+The comparator's benches at typ, 1.2 V, 27 C, on the extracted core and on the schematic (the
+latter before the layout, with its estimated wire loads). Runs: `signoff sim signoff/sar10.toml
+BENCH --corner typ` (cmp_offset with two mismatch samples), and `signoff run signoff/cmp_core.toml`
+for the noise row at the three corners.
+
+| figure | extracted | schematic |
+|---|---|---|
+| kickback, 1 mV at 0.5 V (cmp_kickback) | 0.0118 mV | 0.0117 mV |
+| noise at 0.5 / 0.05 / 0.003 V, an estimate from .noise (cmp_noise) | 0.294 / 0.290 / 0.293 mV rms | 0.306 / 0.301 / 0.304 mV rms |
+| noise at 0.5 V, slow_cold / fast_hot (cmp_noise under cmp_core.toml) | 0.228 / 0.384 mV rms | - |
+| offset shift 0.5 V to 0.05 V, two samples (cmp_offset) | 0.014, 0.022 mV | 0.039, 0.115 mV |
+| decision, 0.25 LSB at 0.5 / 0 V (cmp_margin) | 41.6 / 31.9 ns | 35.9 / 27.7 ns |
+| pair margin at 0.5 / 0 V (cmp_margin) | 583 / 134 mV | 577 / 130 mV |
+| tail Vds at 0.5 / 0 V (cmp_margin) | 296 / 713 mV | 296 / 713 mV |
+| energy a decision (cmp_margin) | 239 fJ | 200 fJ |
+| systematic offset (cmp_noise deck at 0.5 V, +-1 mV, by hand) | -0.06 mV | within 0.004 mV (cmp_offset) |
+
+The extracted wiring is 6.6 fF on each latch node and 7.4 fF on each first-stage drain, more
+than the schematic's estimates (2 and 3 fF): the decision is 4 to 6 ns slower and takes 19 % more
+energy. The extracted netlist's devices are not the schematic's (each pair finger is a device of
+its own), so its two mismatch samples are other samples than the schematic's.
+
 ## Results
 
 The specification's rows and the project's own, from the sign-off run named below the table.
@@ -73,5 +99,4 @@ RESULTS_TABLE
 
 signoff/pending lists every row not met and every part not built: the model (so SNDR, DNL and the
 model's agreement have no figure yet), the logic's Icarus bench, reset test and OpenROAD flow, the
-cmp_core layout (so kickback and offset shift are schematic figures, not extracted), the offset
-trim, and three of the four planted faults.
+offset trim, and two of the four planted faults.
