@@ -66,9 +66,8 @@ proc label_on {layer x y text {port 0}} {
 
 # ---- devices ---------------------------------------------------------------------------------
 # dev NAME TYPE X Y PARAMS: the kit's generator draws the device; it is placed so that the centre
-# of its diffusion contacts (the gate centre) sits at (X, Y). Returns nothing; records geometry:
-# strip(NAME,i) x of S/D strip i (left to right), gate(NAME,i) x of gate i, gy(NAME) y of its
-# gate contacts, w/l.
+# of its diffusion contacts (the gate centre) sits at (X, Y), and records: strip(NAME,i) x of S/D
+# strip i (left to right), gate(NAME,i) x of gate i, gy(NAME) y of its gate contacts, devw(NAME) w.
 proc dev {name type x y pars} {
     global strip gate gy devw
     box values 0 0 0 0
@@ -98,7 +97,7 @@ proc dev {name type x y pars} {
     set l [dict get $p l]
     set w [dict get $p w]
     set devw($name) $w
-    set pitch [expr {$l + 0.38}]
+    set pitch [expr {$l + 0.38}]         ;# the generator's finger pitch: 0.19 from gate to contact centre
     for {set i 0} {$i <= $nf} {incr i} {
         set strip($name,$i) [expr {$x + ($i - $nf / 2.0) * $pitch}]
     }
@@ -258,7 +257,7 @@ set x $strip(MCP,0)
 v13 $x [ysp MCP]; v13 $x [ysn MCN]; wire m3 $x [ysp MCP] $x [ysn MCN]; v23 $x $tCLKB
 # its mirror image on the P side, a CLKB stub with no device, so that XP and DP cross CLKB as XN and DN do
 v13 -$x [ysp MCP]; v13 -$x [ysn MCN]; wire m3 -$x [ysp MCP] -$x [ysn MCN]; v23 -$x $tCLKB
-# DONE: MD12 middle strip and MD34 left strip, jog under R4, to L1
+# DONE: MD12 middle strip and MD34 left strip, with a jog under R4
 set yd [expr {[yp 0.3] + 0.1}]
 rect m1 -0.13 [yp 0.3] 0.13 [expr {$yd+0.15}]
 v14 0 $yd
