@@ -8,7 +8,7 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout layout-png check clean
+.PHONY: all netlists layout layout-png convert check clean
 all: netlists cosim logic layout
 
 # --- logic: d_cosim library (make cosim) and synthesis onto the kit's cells (make logic) ----------
@@ -35,6 +35,10 @@ $(BUILD)/layout/cmp_core.gds: layout/cmp_core.tcl
 # the committed plot of the layout (KLayout's Python module, as $$PYTHON_EXE has it)
 layout-png: $(BUILD)/layout/cmp_core.gds
 	$(PYTHON_EXE) layout/cmp_core_png.py $< doc/cmp_core_layout.png
+
+# --- the main job: the eight DC levels at the typical corner, codes printed ----------------------
+convert: all
+	signoff sim signoff/sar10.toml adc_dc --corner typ --out $(BUILD)/signoff/convert
 
 # --- the test command: everything from source, then the sign-off of each configuration -----------
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0) means
