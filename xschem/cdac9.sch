@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {cdac9: one side of the binary top-plate DAC, 512 Cu (bits 256..1 and one dummy unit).
+T {cdac9: one side of the binary top-plate DAC, bits 256..1 Cu and a reduced dummy (R3-2).
 Every bit is 2^k identical cap_cmim units, each its own instance (its own mismatch draw, no shared
 multiplier, no large plate: cap_cmim's perimeter term would break the ratio by about 3 % at the unit).
 PLUS (upper plate) is the top plate TOP; MINUS (lower plate) is the bit's bottom plate B<k>.
 Cu = 4.2 x 4.2 um: 1.5 fF/um2 x 17.64 um2 + 40 aF/um x 16.8 um = 27.1 fF, sigma(Cu) = 1 %/4.2 = 0.24 %.
-Ctot = 512 Cu = 13.9 pF at typ, 12.5 pF at cap_bcs; 2kT/C at 125 C is 0.03 mV rms.} 0 -420 0 0 0.3 0.3 {}
+Ctot = 511 Cu + Cd = 13.9 pF at typ, 12.5 pF at cap_bcs; 2kT/C at 125 C is 0.03 mV rms.} 0 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=B0}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=B1}
@@ -57,10 +57,17 @@ C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CB0 model=cap_cmim w=4.2e-6 l=4.2e-6 
 C {lab_pin.sym} 960 -30 0 0 {name=l00 lab=TOP}
 C {lab_pin.sym} 960 30 0 0 {name=l01 lab=B0}
 T {bit 0: 1 Cu} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CBD model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CBD model=cap_cmim w=2.265e-6 l=2.265e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -30 0 0 {name=lD0 lab=TOP}
 C {lab_pin.sym} 1080 30 0 0 {name=lD1 lab=BD}
-T {dummy: 1 Cu, so that Ctot = 512 Cu} 1060 50 0 0 0.2 0.2 {}
+T {dummy Cd = Cu - Cp: 8.06 fF at typ, 2.265 x 2.265 um.
+The top plate's parasitic Cp (switch, dummy switch, equaliser,
+comparator, wiring) then completes the 512th unit: DAC steps
+of 2^k Cu / 512 Cu against the sample. Cp from samp_gain with
+a whole dummy: 18.9 / 20.0 / 17.9 fF (typ / slow_cold /
+fast_hot); the side centres the gain over the corners.
+Trim after layout: Cd(typ) = 8.06 fF - dCp(typ), the side s
+from 1.5 s^2 + 0.16 s = Cd (fF, um).} 1060 50 0 0 0.2 0.2 {}
 T {Estimated wire loads to the substrate (kit's cparasitic, scaled by the corner's cap_cpara).
 Array about 24 x 22 units at 5.6 um pitch, 135 x 125 um.
 Top plate: one TopMetal1 trunk of about 150 um across the array to the sampler and comparator,
