@@ -26,7 +26,7 @@ XBTRK  trk_i TRK VDD VSS sg13g2_buf_2
 * CMPCLK drives the comparator's clocked tails and its inner inverter, 150 um away: buf_2, so
 * that its edge stays a few 100 ps and the decision window is the logic's.
 XBCLK  clk_i CMPCLK VDD VSS sg13g2_buf_2
-* EQ drives two gates of the equaliser: buf_1.
+* EQ drives the four gates of the equaliser (about 2 fF): buf_1.
 XBEQ   eq_i EQ VDD VSS sg13g2_buf_1
 * Driver inputs: bit 8's inverter gate is 6 um of gate (about 8 fF) plus 150 um of wire: buf_1
 * serves every bit (edges about 150 ps against a 385 ns low half).
@@ -53,12 +53,17 @@ XBN8 dni8 DN8 VDD VSS sg13g2_buf_1
 XSP VDD VSS trk_i VIP VIN TOPP sample_boot
 XSN VDD VSS trk_i VIN VIP TOPN sample_boot
 
-* --- top-plate equaliser: closes at the end of the calibration's first conversion -----------------
-* Both plates sit near 0 V there (the SAR has converged, the common mode has fallen by VREF/2), so
-* an NMOS with VGS = VDD is strong at minimum size. Two in series: their off-current between the
-* plates in hold is a third of one device's at fast_hot.
-XMEQ1 TOPP eq_i eqm VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMEQ2 eqm eq_i TOPN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* --- top-plate equaliser: closed in the calibration's first conversion's c12 ----------------------
+* Both plates sit within a few mV of 0 V there, so an lv NMOS with VGS = VDD conducts well at any
+* corner; open, the stack sees up to VREF across it in the first cycles of a full-scale conversion.
+* Four in series, 0.3/0.13 um (runs of build/work eq_dc, schematic): closed 12.5 kohm at slow_cold,
+* tau 90 ns on the plates' 7 pF in series; open 0.21 nA at 1 V, fast_hot, against 1.75 nA for one
+* device and 0.66 nA for the first cut's two of 0.15 um. Minimum L leaks least (reverse
+* short-channel effect), and 0.3 um less than 0.15 um (narrow-width effect).
+XMEQ1 TOPP eq_i eq1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMEQ2 eq1 eq_i eq2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMEQ3 eq2 eq_i eq3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMEQ4 eq3 eq_i TOPN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * --- DAC: one cdac9 a side; the dummy unit's plate sits on VREF --------------------------------
 XDACP TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 VREF cdac9
