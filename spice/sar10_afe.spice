@@ -1,24 +1,11 @@
-* sar10_afe: the analog front end of sar10, above the four leaf cells (xschem/), with its glue from
-* the kit's standard cells as transistors. Fully differential, top-plate sampling, monotonic
-* set-down switching: DP[k] = 1 moves the P side's bit-k bottom plate from VREF to VSS.
-*
-*   VIP -[sample_boot P]- TOPP -+- cdac9 P - BP[8:0] - bp_drv P - DP[8:0] (through kit buffers)
-*                               +- INP
-*                                 cmp_core - OUTP,OUTN - NAND SR latch - buffers - CMPP, CMPN
-*                               +- INN
-*   VIN -[sample_boot N]- TOPN -+- cdac9 N - BN[8:0] - bp_drv N - DN[8:0] (through kit buffers)
-*
-* Ports: supplies, reference, inputs, the logic's controls in, the latched decision out.
-* CMPP = 1 means TOPP > TOPN at the last decision (P side higher).
-* Junction areas: the kit's sg13_lv wrapper computes as, ad, ps, pd from w and ng; the kit cells
-* carry their own. Wire loads are the kit's cparasitic, estimated from the floorplan below.
-* Floorplan estimate: two DAC arrays of 135 x 125 um side by side, samplers at their outer edges,
-* comparator and latch between them, drivers along the arrays' lower edge, logic below.
+* sar10_afe: the analog front end of sar10, its four leaf cells and their kit-cell glue.
 
 .subckt sar10_afe VDD VSS VREF VIP VIN TRK EQ CMPCLK
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8
 + DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8
 + CMPP CMPN
+* DP[k] = 1: the P side's bit-k bottom plate from VREF to VSS. CMPP = 1: TOPP > TOPN at the last
+* decision. MOS junction areas from the kit's sg13_lv wrapper (w, ng); the kit cells carry their own.
 
 * --- buffers on the logic's outputs ------------------------------------------------------------
 * TRK drives the two samplers' clock inverters (a few fF each) over about 300 um: buf_2.
@@ -53,19 +40,17 @@ XBN8 dni8 DN8 VDD VSS sg13g2_buf_1
 XSP VDD VSS trk_i VIP VIN TOPP sample_boot
 XSN VDD VSS trk_i VIN VIP TOPN sample_boot
 
-* --- top-plate equaliser: closed in the calibration's first conversion's c12 ----------------------
-* Both plates sit within a few mV of 0 V there, so an lv NMOS with VGS = VDD conducts well at any
-* corner; open, the stack sees up to VREF across it in the first cycles of a full-scale conversion.
-* Four in series, 0.3/0.13 um (runs of build/work eq_dc, schematic): closed 12.5 kohm at slow_cold,
-* tau 90 ns on the plates' 7 pF in series; open 0.21 nA at 1 V, fast_hot, against 1.75 nA for one
-* device and 0.66 nA for the first cut's two of 0.15 um. Minimum L leaks least (reverse
-* short-channel effect), and 0.3 um less than 0.15 um (narrow-width effect).
-XMEQ1 TOPP eq_i eq1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMEQ2 eq1 eq_i eq2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMEQ3 eq2 eq_i eq3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMEQ4 eq3 eq_i TOPN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* --- top-plate equaliser: closed by EQ in the c12 of the calibration's first conversion --------
+* Closed, both plates sit within a few mV of 0 V: 12.5 kohm at slow_cold, tau 90 ns on 7 pF.
+* Open, up to VREF across it early in a full-scale conversion: 0.21 nA at 1 V, fast_hot, against
+* 1.75 nA for one device. Minimum L leaks least (reverse short-channel effect); 0.3 um of width
+* leaks less than 0.15 um (narrow-width effect) and conducts more.
+XMEQ1 TOPP eq_i eq1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ its drain junction is Cp on TOPP
+XMEQ2 eq1 eq_i eq2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   $ each inner node lifts in hold:
+XMEQ3 eq2 eq_i eq3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   $ negative VGS on the device above
+XMEQ4 eq3 eq_i TOPN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ mirror of XMEQ1 on TOPN
 
-* --- DAC: one cdac9 a side; the dummy unit's plate sits on VREF --------------------------------
+* --- DAC: one cdac9 a side; its reduced dummy's plate sits on VREF (dummy plus Cp = one unit) --------------------------------
 XDACP TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 VREF cdac9
 XDACN TOPN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 VREF cdac9
 
@@ -96,6 +81,8 @@ XBOP CMPP srp VDD VSS sg13g2_buf_1
 XBON CMPN srn VDD VSS sg13g2_buf_1
 
 * --- estimated wire loads (kit cparasitic, to the substrate) -------------------------------------
+* Floorplan: two DAC arrays of 135 x 125 um side by side, samplers at their outer edges,
+* comparator and latch between them, drivers along the arrays' lower edge, logic below.
 * Top plates between sampler, DAC edge and comparator, beyond cdac9's own trunk: 40 um of Metal3
 * at about 0.05 fF/um each side.
 XWTP TOPP VSS cparasitic C=2f
