@@ -1,19 +1,5 @@
-hold_droop: differential hold droop over one conversion, the drivers stepping through the input's own bits
-
-* sar10_afe on transistors (both samplers, both cdac9 with their bp_drv, cmp_core on the top plates
-* with its latch) samples {vid} at 0.5 V common mode, then is clocked as in a conversion (DR5):
-* CMPCLK high in the high half of c2..c11, and after each of the first nine decisions the bench
-* sets DP[k] or DN[k] (k = 8 down to 0) on the side that the ideal code floor(Vid/LSB) + 512 makes
-* higher, bit by bit, MSB first, 20 ns after CMPCLK falls. So the top plates walk the real path
-* (TOPP 1.0, 0.5, 0.25 V while TOPN stays near 0 at full scale) with every leak in place.
-* Drift: between two switching events the differential top-plate voltage should not move. Ten
-* intervals cover the hold: from the fall of TRK to the first driver step, between consecutive
-* driver steps, and from the last step to the end of c12. Each is read from 50 ns after its
-* opening event (the step settled, the comparator in reset) to 2 ns before its closing event
-* (the comparator in reset again), and that drift is scaled to the whole interval (the
-* 52 ns left out around each event are counted at the interval's own rate).
-* droop_mv = the sum of the magnitudes of the ten scaled drifts, in mV; droop_net_mv their sum.
-* settle_lsb: the bottom-plate drivers' settling, 100 ns after each of the nine steps (see .control).
+hold_droop: differential hold droop over one conversion, the drivers stepping through the input's own bits (DR5)
+* sar10_afe on transistors, the equaliser open; the bench plays the logic, one bit a cycle.
 
 *---- includes -----------------------------------------------------------------------------------
 .include $ROOT/spice/sar10_afe.spice
@@ -123,6 +109,11 @@ XLN cmpn_b cmpn vdd vss sg13g2_inv_1
 
 *---- run and measures ------------------------------------------------------------------------------
 .control
+* Drift: between two switching events the plates' difference should not move. Ten intervals cover
+* the hold: TRK's fall to the first driver step, step to step, the last step to the end of c12.
+* Each is read from 50 ns after its opening event (the step settled, the comparator in reset) to
+* 2 ns before its closing event, and scaled to the whole interval.
+* droop_mv = the sum of the magnitudes of the ten scaled drifts, in mV; droop_net_mv their sum.
 save xafe.topp xafe.topn
 let tstop = tc0 + 13*tclk
 tran 0.5n $&tstop 0 2n

@@ -12,7 +12,7 @@ together so that what kicks back onto the floating top plates is mostly common m
 | reference | 1.0 V, from outside, through 10 ohm |
 | clock | 1.3 MHz, 13 cycles a conversion, 100 kS/s |
 | input | 2.0 Vpp differential full scale, 0.5 V common mode; LSB 1.953 mV |
-| transfer | code = floor(Vid / LSB) + 512, no calibration |
+| transfer | code = floor(Vid / LSB) + 512, after an offset calibration that follows each reset |
 
 What is built, what it measured and what is still open: [doc/datasheet.md](doc/datasheet.md)
 (every figure with its run, and whether it is schematic, extracted or model) and
@@ -27,7 +27,7 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
 | `benches/` | plain ngspice decks, one a bench |
 | `signoff/` | sar10.toml (the sign-off configuration), sar10.limits.toml (copy of the locked limits), pending |
-| `doc/` | datasheet, design review table, design notes (doc/notes/), plots |
+| `doc/` | datasheet, design review table (design_review.rst), design notes (doc/notes/), plots |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy, each starting with the words "deliberate test bug" |
 
 ## Tools

@@ -15,7 +15,7 @@ by `make`, with the kit's models at the named corner, simulated by ngspice under
 | temperature | -40 to 125 C |
 | CLK | 1.3 MHz, 13 cycles a conversion: 100 kS/s |
 | input | VIP, VIN 0 to 1.0 V each, 0.5 V common mode, 2.0 Vpp differential full scale; keep both at or above VSS |
-| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV; a comparator that has not decided reads as 1 |
+| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration; a comparator that has not decided reads as 1 |
 
 ## Pins
 
@@ -25,7 +25,7 @@ by `make`, with the kit's models at the named corner, simulated by ngspice under
 | VREF | supply | reference for the bottom-plate drivers: the DAC's full scale |
 | VIP, VIN | in | differential input, sampled on the top plates |
 | CLK | in | conversion clock |
-| RST_N | in | asynchronous reset, active low; synchronised inside; TRK stays low through reset and at least one cycle after |
+| RST_N | in | asynchronous reset, active low; synchronised inside; TRK stays low through reset and at least one cycle after; each release starts the offset calibration (two conversions, 26 cycles, no EOC), with the input live |
 | D0..D9 | out | code of the last conversion, valid from EOC's rise to the next |
 | EOC | out | high for one cycle (c12) when D0..D9 take a new code |
 
@@ -41,27 +41,69 @@ at c12; the drivers return to VREF when TRK rises.
 | block | form | what sets it |
 |---|---|---|
 | sample_boot | xschem | bootstrapped NMOS switch, two 0.6/0.13 um devices in series in an isolated p-well that follows the input in track (no body effect), cross-coupled dummy stack from the other input; at fast_hot the off-current of a minimum-length stack is less than that of a long device (doc/notes/sample_boot-switch-length.md) |
-| cdac9 | xschem | 512 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, dummy unit on VREF |
+| cdac9 | xschem | 511 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, and a dummy of 2.265 x 2.265 um (8.06 fF) on VREF: dummy plus the top plate's parasitics make one unit, so the DAC's steps are not attenuated against the sample (doc/notes/cdac9-gain-dummy.md) |
 | bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
 | cmp_core | xschem | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided |
-| sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator |
+| sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator, and the top-plate equaliser for the calibration: four lv NMOS of 0.3/0.13 um in series, closed only at the end of the calibration's first conversion, when both plates are near 0 V (doc/notes/sar10_afe-equaliser-leak.md) |
 | sar_logic | SystemVerilog | 39 flops, synthesised onto 157 sg13g2 cells by `make logic` |
+
+## Offset calibration
+
+After each reset the logic converts twice before its first EOC. CAL_A converts the live input
+and, in its c12, the equaliser joins the two top plates, which the converged SAR has left near
+0 V. CAL_B keeps the samplers open; its bottom plates return to VREF, which puts back on the
+plates the difference that CAL_A's DAC pattern stands for, and it converts that. The comparator
+adds its offset in both, so CAL_B's code less CAL_A's code with its LSB set is floor(offset /
+LSB); the logic holds it (-16..15) and subtracts it from every later code. What is left is 0 to
+1 LSB, by the floor. No zero input is needed.
 
 ## Code-accuracy budget at +-447.5 LSB (the codes row: 2 LSB; levels are mid-code, so 2.5 LSB of analog error)
 
 | term | budget | measured (run, schematic) |
 |---|---|---|
-| gain error Cp/Ctot | 0.9 LSB (0.2 %) | 0.116 / 0.107 / 0.154 % at typ / slow_cold / fast_hot (samp_gain) |
-| input-dependent channel charge | 0.2 LSB | 0.020 / 0.032 / 0.029 LSB (samp_gain) |
-| systematic offset | 0.3 LSB | comparator nominal trip within 0.004 mV (cmp_offset, typ, no mismatch) |
-| random comparator offset, untrimmed | not in the plan's budget (R2-1) | 2.38 mV sigma, 1.2 LSB (cmp_offset, ten samples, typ) |
-| DAC nonlinearity and settling | 0.1 LSB | driver settling 0.011 LSB at typ (hold_droop, vid 0.998) |
-| droop by the last decision | 0.3 LSB | 0.40 to 0.47 mV over a whole conversion at fast_hot (hold_droop) |
+| gain error left after the dummy, over corners | 0.2 LSB (0.045 %) | -0.0012 / -0.0060 / +0.0060 % at typ / slow_cold / fast_hot, 0.03 LSB at most (samp_gain) |
+| input-dependent channel charge | 0.2 LSB | 0.018 / 0.030 / 0.027 LSB (samp_gain) |
+| comparator offset left after the calibration | 1.0 LSB | 0 to 1 LSB by the floor; code at +0.5 LSB 512 or 513 in every sample (adc_cal, below) |
+| equaliser: difference left, and its opening step | part of the above | at most 0.001 and 0.008 LSB over corners and samples (adc_cal, below) |
+| systematic offset, DAC settling, droop | 0.7 LSB | driver settling 0.054 LSB and droop 0.56 to 0.66 mV over a whole conversion at fast_hot (hold_droop) |
 
-The random offset of the comparator, at 1.2 LSB sigma, takes most of the margin at one end of the
-range: the plan now carries it as its own term, and an offset trim (TRIM[5:0], +-8 mV in 0.25 mV
-steps on the first stage's drains, found by a command bench's search, held to 0.25 LSB in every
-mismatch sample) is planned and not built; the offset_shift row is stated without trim and stays so.
+## Codes after the calibration (schematic)
+
+adc_dc, nominal devices, `signoff sim signoff/sar10.toml adc_dc --corner C`: the first conversion
+after reset and calibration (+447.5 LSB, ideal 959), then the eight levels (ideal 64 192 320 448
+575 703 831 959):
+
+| corner | code_first | code0..code7 | code_err_lsb | CPU |
+|---|---|---|---|---|
+| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 13.0 min |
+| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.5 min |
+| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.3 min |
+
+Every code reads one high, the ends no more than the middle: the gain error is gone, and what is
+left is the floor's residual offset, which the nominal comparator (a hair below zero) puts just
+under 1 LSB.
+
+adc_cal, `signoff sim signoff/sar10.toml adc_cal --corner C --samples N`: +447.5 LSB from
+power-up through the calibration, then +447.5, -447.5 and +0.5 LSB (ideal 959, 64, 512). cal_a
+is the calibration's first code, uncorrected: the input is live through it (R3-1).
+
+| corner, sample | cal_a | +447.5 | -447.5 | +0.5 | code_err_lsb | ofs_err_lsb | eq_start_lsb | eq_res_lsb | eq_inj_lsb |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold, nominal | 959 | 960 | 65 | 513 | 1 | 1 | 0.450 | 0.00018 | 0.00001 |
+| slow_cold, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.466 | 0.00017 | 0.0020 |
+| slow_cold, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.482 | 0.00017 | 0.0030 |
+| typ, 1 | 959 | 959 | 64 | 512 | 0 | 0 | 0.494 | 0.00001 | 0.0028 |
+| typ, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.510 | 0.00001 | 0.0044 |
+| typ, 3 | 960 | 959 | 64 | 513 | 1 | 1 | -1.495 | 0.00001 | 0.0082 |
+| typ, 4 | 960 | 959 | 64 | 512 | 0 | 0 | -1.508 | 0.00002 | 0.0022 |
+| typ, 5 | 959 | 960 | 65 | 513 | 1 | 1 | 0.494 | 0.00001 | 0.0023 |
+| fast_hot, 1 | 959 | 959 | 64 | 513 | 1 | 1 | 0.433 | 0.00097 | 0.0060 |
+| fast_hot, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.460 | 0.00078 | 0.0022 |
+
+eq_start_lsb is the plates' difference when the equaliser closes (CAL_A's residue), eq_res_lsb
+what is left when it opens, eq_inj_lsb the step that its opening leaves 200 ns later. A run costs
+5.4 (slow_cold, typ) to 6.0 (fast_hot) CPU minutes alone, 6.7 with the machine loaded; its
+budget is 12 minutes.
 
 ## Results
 
@@ -73,5 +115,7 @@ RESULTS_TABLE
 
 signoff/pending lists every row not met and every part not built: the model (so SNDR, DNL and the
 model's agreement have no figure yet), the logic's Icarus bench, reset test and OpenROAD flow, the
-cmp_core layout (so kickback and offset shift are schematic figures, not extracted), the offset
-trim, and three of the four planted faults.
+cmp_core layout (so kickback and offset shift are schematic figures, not extracted), and three of
+the four planted faults. The dummy of cdac9 is sized on the schematic's estimate of the
+comparator's input wiring; once the comparator is drawn it takes one more trim
+(doc/notes/cdac9-gain-dummy.md).

@@ -27,6 +27,7 @@ constant of about 90 ns on the plates' 7 pF in series at slow_cold, so the 769 n
 leave nothing to see: adc_cal at slow_cold printed eq_res_lsb = 0.00018 from a starting
 difference of 0.45 LSB.
 
-**After.** hold_droop at fast_hot: droop_mv = 0.662, 0.562 and 0.672 at vid = -0.998, 0 and
-0.998 (schematic, `signoff sim signoff/sar10.toml hold_droop --corner fast_hot` at each vid),
-against 0.40, 0.47 and 0.40 before the equaliser.
+**After.** hold_droop at fast_hot: droop_mv = 0.662, 0.562 and 0.662 at vid = -0.998, 0 and
+0.998 (schematic, with the reduced dummy of cdac9-gain-dummy.md, `signoff sim
+signoff/sar10.toml hold_droop --corner fast_hot`), against 0.40, 0.47 and 0.40 before the
+equaliser; drv_settle's settle_lsb = 0.054 there.
