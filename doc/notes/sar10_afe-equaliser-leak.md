@@ -27,6 +27,11 @@ constant of about 90 ns on the plates' 7 pF in series at slow_cold, so the 769 n
 leave nothing to see: adc_cal at slow_cold printed eq_res_lsb = 0.00018 from a starting
 difference of 0.45 LSB.
 
+**Its share of Cp.** The MSB step of samp_gain read 0.1333 % on sar10_afe and 0.1171 % on the leaf
+cells alone at typ, a difference of 2.25 fF; sar10_afe adds 2 fF of estimated wiring on each
+top plate, which leaves about 0.25 fF for the equaliser's end device (drain junction and gate
+overlap to EQ at 0 V), 0.002 % of the DAC. cdac9's reduced dummy absorbs it with the rest.
+
 **After.** hold_droop at fast_hot: droop_mv = 0.662, 0.562 and 0.662 at vid = -0.998, 0 and
 0.998 (schematic, with the reduced dummy of cdac9-gain-dummy.md, `signoff sim
 signoff/sar10.toml hold_droop --corner fast_hot`), against 0.40, 0.47 and 0.40 before the
