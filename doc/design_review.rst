@@ -102,7 +102,7 @@ under a key with no colon).
    * - R3-1
      - a calibration after reset has no zero input
      - adc_cal at every corner, input +447.5 LSB from power-up through the calibration (rows cal_codes, cal_residual, eq_residual, eq_injection; 5 samples in ``signoff run``)
-     - code_cal_a = 959 or 960 (CAL_A converts the live input with its offset); after it, codes within 1 LSB at +447.5, -447.5 and +0.5 LSB, 2 samples at slow_cold and fast_hot, 5 at typ (doc/datasheet.md); adc_dc code_err_lsb = 1 at each corner
+     - code_cal_a = 959 or 960 (CAL_A converts the live input with its offset); after it, codes within 1 LSB at +447.5, -447.5 and +0.5 LSB, 5 samples at each corner (doc/datasheet.md); adc_dc code_err_lsb = 1 at each corner
      - shown
    * - R3-2
      - offset remedies on the top plates break the gain cancellation; the gain row must be two-sided

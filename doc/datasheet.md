@@ -64,7 +64,7 @@ LSB); the logic holds it (-16..15) and subtracts it from every later code. What 
 | gain error left after the dummy, over corners | 0.2 LSB (0.045 %) | -0.0012 / -0.0060 / +0.0060 % at typ / slow_cold / fast_hot, 0.03 LSB at most (samp_gain) |
 | input-dependent channel charge | 0.2 LSB | 0.018 / 0.030 / 0.027 LSB (samp_gain) |
 | comparator offset left after the calibration | 1.0 LSB | 0 to 1 LSB by the floor; code at +0.5 LSB 512 or 513 in every sample (adc_cal, below) |
-| equaliser: difference left, and its opening step | part of the above | at most 0.001 and 0.008 LSB over corners and samples (adc_cal, below) |
+| equaliser: difference left, and its opening step | part of the above | at most 0.001 and 0.008 LSB over three corners and five samples (adc_cal, below) |
 | systematic offset, DAC settling, droop | 0.7 LSB | driver settling 0.054 LSB and droop 0.56 to 0.66 mV over a whole conversion at fast_hot (hold_droop) |
 
 ## Codes after the calibration (schematic)
@@ -92,6 +92,9 @@ is the calibration's first code, uncorrected: the input is live through it (R3-1
 | slow_cold, nominal | 959 | 960 | 65 | 513 | 1 | 1 | 0.450 | 0.00018 | 0.00001 |
 | slow_cold, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.466 | 0.00017 | 0.0020 |
 | slow_cold, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.482 | 0.00017 | 0.0030 |
+| slow_cold, 3 | 960 | 959 | 65 | 512 | 1 | 0 | -1.524 | 0.00060 | 0.0056 |
+| slow_cold, 4 | 960 | 959 | 64 | 512 | 0 | 0 | -1.542 | 0.00056 | 0.0013 |
+| slow_cold, 5 | 959 | 960 | 65 | 513 | 1 | 1 | 0.468 | 0.00016 | 0.0016 |
 | typ, 1 | 959 | 959 | 64 | 512 | 0 | 0 | 0.494 | 0.00001 | 0.0028 |
 | typ, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.510 | 0.00001 | 0.0044 |
 | typ, 3 | 960 | 959 | 64 | 513 | 1 | 1 | -1.495 | 0.00001 | 0.0082 |
@@ -99,11 +102,14 @@ is the calibration's first code, uncorrected: the input is live through it (R3-1
 | typ, 5 | 959 | 960 | 65 | 513 | 1 | 1 | 0.494 | 0.00001 | 0.0023 |
 | fast_hot, 1 | 959 | 959 | 64 | 513 | 1 | 1 | 0.433 | 0.00097 | 0.0060 |
 | fast_hot, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.460 | 0.00078 | 0.0022 |
+| fast_hot, 3 | 961 | 960 | 65 | 513 | 1 | 1 | -1.353 | 0.00042 | 0.0080 |
+| fast_hot, 4 | 960 | 960 | 65 | 513 | 1 | 1 | -1.447 | 0.00046 | 0.0040 |
+| fast_hot, 5 | 958 | 959 | 65 | 513 | 1 | 1 | 0.345 | 0.00045 | 0.0012 |
 
 eq_start_lsb is the plates' difference when the equaliser closes (CAL_A's residue), eq_res_lsb
-what is left when it opens, eq_inj_lsb the step that its opening leaves 200 ns later. A run costs
-5.4 (slow_cold, typ) to 6.0 (fast_hot) CPU minutes alone, 6.7 with the machine loaded; its
-budget is 12 minutes.
+what is left when it opens, eq_inj_lsb the step that its opening leaves 200 ns later. Fixed seeds
+1 to 5 at each corner, as in `signoff run`. A run costs 5.4 (slow_cold, typ) to 6.0 (fast_hot) CPU
+minutes on an idle machine and up to 7.5 on a loaded one; its budget is 12 minutes.
 
 ## Results
 
