@@ -44,3 +44,8 @@ value is one number: Cd(typ) = 8.06 fF - dCp, and s from 1.5 s^2 + 0.16 s = Cd (
 s = 2.265 um that is ds = -dCp / 6.96 fF per um. Then samp_gain at the three corners checks it.
 An extracted input of more than about 6 fF over the estimate leaves no room: the kit's smallest
 MIM (1.3 um2, 1.14 um wide) is 2.1 fF. Then Cp must shrink, or Cu grow.
+
+**After the layout.** With cmp_core extracted (its 2 fF estimates gone, Magic's wiring in),
+samp_gain prints cp_gain_pct = -0.0029 / -0.0088 / +0.0069 % at typ / slow_cold / fast_hot
+(`signoff sim signoff/sar10.toml samp_gain --corner C`, extracted core): dCp is about -0.3 fF,
+and the dummy stays at 2.265 um.
