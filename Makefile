@@ -8,7 +8,7 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout layout-png convert check clean
+.PHONY: all netlists layout layout-png convert crossings check clean
 all: netlists cosim logic layout
 
 # --- logic: d_cosim library (make cosim) and synthesis onto the kit's cells (make logic) ----------
@@ -39,6 +39,12 @@ layout-png: $(BUILD)/layout/cmp_core.gds
 # --- the main job: the eight DC levels at the typical corner, codes printed ----------------------
 convert: all
 	signoff sim signoff/sar10.toml adc_dc --corner typ --out $(BUILD)/signoff/convert
+
+# --- the crossings of the ranges, outside CI (doc/notes/crossings.md) -------------------------------
+crossings: all
+	signoff sim sweeps/crossings.toml samp_stress samp_gain cmp_kickback cmp_margin -j 4 --out $(BUILD)/signoff/crossings
+	signoff sim sweeps/crossings.toml hold_droop --at vid=-0.998,0.998 -j 4 --out $(BUILD)/signoff/crossings_droop
+	signoff sim sweeps/crossings.toml cmp_noise --at vcm=0.5,0.05,0.003 -j 4 --out $(BUILD)/signoff/crossings_noise
 
 # --- the test command: everything from source, then the sign-off of each configuration -----------
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0) means
