@@ -1,134 +1,127 @@
 sar10 design review
 ===================
 
-Each finding of the design review of the plan (DR1..DR14), each case of the second review
-(R2-1, R2-2) and the front end's findings of the review of the revision (R3-1, R3-2), with the
-run that shows it, what that run printed, and its status. Runs are
-``signoff sim signoff/sar10.toml BENCH --corner C`` on the schematic (kind models; no block is
-drawn yet) unless another command is named; the figures of the whole check are those of the
-last ``signoff run signoff/sar10.toml``, listed in doc/datasheet.md. Status: shown (the run
-prints what the finding asks), open (listed in signoff/pending), or not built (listed there
-under a key with no colon).
+Every finding of the three reviews: the plan (DR1 to DR14), a second reading of the plan (R2-1,
+R2-2) and the revision after the first circuit (R3-1 to R3-5). Each row gives the failing case,
+its severity, the fix or the reason for none, and the run that covers it with what that run
+printed. "signoff run" is ``signoff run signoff/sar10.toml`` (kind models, benches at typ,
+slow_cold and fast_hot, ten or five fixed-seed mismatch samples where a row names them); figures
+marked "sim" come from ``signoff sim signoff/sar10.toml BENCH --corner C``. cmp_core is extracted
+from its layout in every run; the other blocks are schematics with estimated wire loads. Status
+words: shown (the run prints what the finding asks, and the row holds), open (listed in
+signoff/pending with its figure), not built (listed there under a key with no colon).
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 20 30 30 14
+   :widths: 5 27 7 28 33
 
    * - ID
-     - finding, in short
-     - run that shows it
-     - printed
-     - status
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run that covers it, and what it printed
    * - DR1
-     - vlnggen reorders ports; one vector each way
-     - cosim_check at typ (fixed decisions through sar_cosim in d_cosim, dp, dn and dout bit by bit); adc_dc at typ
-     - cosim_errors = 0 of cosim_checks = 2666; code_err_lsb = 1
-     - shown
+     - vlnggen reorders the d_cosim module's ports: with cmp_p/cmp_n or dp/dn swapped every positive level converts to 1023
+     - serious
+     - sar_cosim wraps sar_logic in one input and one output vector; the bridges follow its concatenation (now 32 bits with EQ)
+     - cosim_check at typ (fixed decisions, calibration included, every output bit): cosim_errors = 0 (row cosim_vectors); adc_dc codes at every corner. Shown
    * - DR2
-     - the offset search must keep its mismatch sample
-     - cmp_offset, 10 samples at typ (row offset_repeat)
-     - repeat_mv = 0 in every sample (resolution 0.0078 mV)
-     - shown at typ; 2 samples at slow_cold and fast_hot while designing, 10 in ``signoff run``
+     - a reset in the alterparam search could redraw the mismatch sample, and shift_mv would read about 4 mV of artefact
+     - serious
+     - none needed in the design; cmp_offset repeats its last step after a reset
+     - cmp_offset, 10 samples at each corner (row offset_repeat): repeat_mv = 0 in all 30. Shown
    * - DR3
-     - sample_boot needs the other input for its dummy
-     - build/xschem/sample_boot.spice (ports VDD VSS TRK IN INX TOP); hold_droop at fast_hot with the dummy in place
-     - droop_mv = 0.662, 0.562, 0.662 at vid = -0.998, 0, 0.998, with the equaliser (0.40, 0.47, 0.40 before it)
-     - shown
+     - sample_boot had no port for the opposite input, so the cross-coupled dummy could not be built
+     - serious
+     - ports VDD VSS TRK IN INX TOP
+     - build/xschem/sample_boot.spice; hold_droop at fast_hot with the dummy: droop_mv 0.659 / 0.561 / 0.658 at vid -0.998 / 0 / 0.998 (row 1 mV). Shown
    * - DR4
-     - comparator headroom at both common-mode ends
-     - cmp_margin at slow_cold (rows cmp_decision_*, cmp_pair_margin_*, cmp_tail_vds_*)
-     - decision 53.4 / 31.4 ns at 0.5 / 0 V; pair margin 629 / 164 mV; tail Vds 135 / 546 mV
-     - shown
+     - the comparator's clocked tail is in triode at 0.5 V common mode and the pair nears triode at 0 V, worst at slow_cold
+     - serious
+     - pair n-well on VDD (its body effect lifts the tail node at a low common mode); the tail sized as a resistor in triode with its Vds held as a row
+     - cmp_margin at slow_cold: decision 63.4 / 36.5 ns at 0.5 / 0 V (max 100), pair margin 638 / 172 mV (min 0), tail Vds 135 / 546 mV (min 100). Crossing ff, 1.08 V, 125 C: pair margin at 0 V 72 mV (doc/notes/crossings.md). Shown
    * - DR5
-     - droop in the real switching sequence
-     - hold_droop at fast_hot, drivers stepping the input's own bits with cmp_core clocked on the plates
-     - droop_mv = 0.662, 0.562, 0.662 with the equaliser (row 1 mV; 0.40, 0.47, 0.40 before it, doc/notes/sar10_afe-equaliser-leak.md)
-     - shown
+     - hold_droop set the final pattern at once, the one state where the two plates' leakage cancels; it under-read by about 3.5 times
+     - serious
+     - the drivers step through the input's own bits, one a cycle, with cmp_core clocked on the plates; droop is the sum of the drifts between events
+     - hold_droop at fast_hot, three inputs: 0.659 / 0.561 / 0.658 mV (row 1 mV), with the equaliser's off-current in it. Shown
    * - DR6
-     - bootstrap device stress, cascode source held at VDD
-     - samp_stress at slow_cold and fast_hot, inputs 0 to 1.1 V (row sampler_stress)
-     - vmax_v = 1.308 (slow_cold), 1.342 (fast_hot) against 1.32
-     - open: fast_hot unmet by 22 mV (doc/notes/sample_boot-stress.md)
+     - the bootstrap's gate pull-down cascode sees 1.5 to 1.65 V with a floating source
+     - serious
+     - the cascode's source held at VDD in track; turn-off in two steps (doc/notes/sample_boot-stress.md)
+     - samp_stress (row sampler_stress, 1.32 V): 1.308 V at slow_cold, 1.342 V at fast_hot; crossing ss, 1.32 V, -40 C: 1.369 V. Open: the boosted nodes stay inside the limit, kit-cell and inner logic nodes overshoot their rails at the 1.32 V supply (five attempts recorded)
    * - DR7
-     - first conversion after power-up
-     - adc_dc: the first conversion after reset samples +447.5 LSB; cosim_check checks TRK low through reset and one cycle after
-     - code_first = 960 (ideal 959) at typ and slow_cold
-     - shown; logic_reset (Icarus) not built
+     - the first conversion after power-up samples with empty bootstrap capacitors and lands near mid-scale
+     - serious
+     - TRK low through reset and a whole cycle after, RST_N synchronised; the calibration's two conversions follow before the first EOC
+     - adc_dc: the first code after reset and calibration, +447.5 LSB: 960 (ideal 959) at every corner; cosim_check checks TRK low through reset. Shown; the Icarus reset test is not built
    * - DR8
-     - model blind to the last decisions' common mode
-     - cmp_noise at vcm = 0.003 V (row cmp_noise_low)
-     - noise_mv = 0.304 (typ), 0.243 (slow_cold), 0.399 (fast_hot)
-     - shown for the noise row; the model's five-point parameter file is not built
+     - offset and noise known only at 0.5 and 0.05 V, while decisions 5 to 10 run at 31 mV to 1 mV
+     - serious
+     - characterise at 0.5, 0.25, 0.1, 0.03 and 0.003 V; the noise row held down to 3 mV
+     - cmp_noise at 0.003 V (row cmp_noise_low): 0.293 / 0.233 / 0.384 mV rms at typ / slow_cold / fast_hot, an estimate from .noise. Shown for the row; the model's five-point file is not built
    * - DR9
-     - gain budget at cap_bcs and the channel-charge term
-     - samp_gain at every corner (rows sampler_gain_cp, sampler_injection); adc_dc at every corner
-     - cp_gain_pct = -0.0012 / -0.0060 / +0.0060 with the reduced dummy (R3-2); inj_lsb = 0.018 / 0.030 / 0.027 (typ / slow_cold / fast_hot); adc_dc code_err_lsb = 1 at each corner
-     - shown
+     - the gain budget was sized at nominal capacitance, and the input-dependent channel charge was missing
+     - serious
+     - Cu 27 fF, Ctot about 14 pF, Cp held; a channel-charge line in the budget; gain error then cancelled (R3-2)
+     - samp_gain at every corner: cp_gain_pct -0.0029 / -0.0088 / +0.0069 % (row +-0.045 %), inj_lsb 0.018 / 0.030 / 0.027 LSB (row 0.2); adc_dc code_err_lsb = 1 at every corner. Shown
    * - DR10
-     - offset shift is the second stage over A1
-     - cmp_offset, 10 samples at typ
-     - shift_mv 0.002 to 0.115
-     - shown at typ; 10 samples at every corner in ``signoff run``
+     - the offset-shift budget rested on the tail, while the shift is the second stage's offset over a first-stage gain that falls with common mode
+     - serious
+     - the budget carries sigma2 x delta(1/A1) and the pair's own change; 400 fJ a decision
+     - cmp_offset, 10 samples at each corner (row offset_shift, 1 mV): 0.0008 to 0.078 mV; cmp_margin energy 239 fJ at typ. Shown
    * - DR11
-     - first comparison on the sampling edge
-     - cosim_check (TRK falls at a falling clk edge, CMPCLK's first rise half a cycle later); adc_dc (row first_decision_delay)
-     - trk_to_cmpclk_ns = 384.67 at slow_cold
-     - shown
+     - TRK and CMPCLK on one edge: the first evaluation kicks charge through the still-closed switch into the sample
+     - serious
+     - TRK falls at the falling edge of c1; CMPCLK first rises 385 ns later
+     - adc_dc (row first_decision_delay, min 350 ns): 384.7 ns at every corner; cosim_check checks the edges bit by bit. Shown
    * - DR12
-     - DNL stretch ignored the common-mode offset step
-     - model_sndr's dnl_lsb
-     - -
-     - not built (the model)
+     - the DNL stretch ignored the offset step between the 0.5 V and 0 V decisions (1.11 x the shift enters the 511/512 transition)
+     - minor
+     - the DNL budget carries it; shift target 0.6 mV
+     - model_sndr's dnl_lsb. Not built (the model); the shift itself is at most 0.078 mV (cmp_offset)
    * - DR13
-     - the power bench's logic was hand-written
-     - power at typ: sar10 with sar_logic synthesised by ``make logic`` onto sg13g2 cells, built from source in CI
-     - no figure: the run stops at a clock edge of the synthesised logic (doc/notes/sar10-power-convergence.md); estimate 2.96 uW from adc_dc and logic_tran at typ
-     - open: the bench is built from source; its run is listed in signoff/pending
+     - the power bench's logic was to be hand-written
+     - minor
+     - the Makefile synthesises sar_logic onto kit cells; sar10 includes that netlist
+     - power at typ, built from source in CI (doc/datasheet.md, power). See the power row
    * - DR14
-     - top-plate attenuation counted twice in the model
-     - model_agree at every corner
-     - -
-     - not built (the model)
+     - the model could count the top-plate attenuation twice
+     - minor
+     - the DAC's weights are the measured top-plate steps, with no separate factor
+     - model_agree at every corner. Not built (the model)
    * - R2-1
-     - random comparator offset is in no budget or row and can break 2 LSB
-     - cmp_offset, 10 samples at typ (offset_mv)
-     - offset_mv from -4.01 to +3.78 mV, sigma 2.38 mV (1.2 LSB)
-     - superseded by R3-2: the offset is corrected in the code domain by a calibration after reset, not trimmed; shown by adc_cal (R3-1)
+     - the comparator's random offset was in no budget or row: 2.38 mV sigma (1.2 LSB) at typ; with the gain error at one end, a third of samples could miss 2 LSB
+     - serious
+     - an offset correction; the trim first planned was replaced by a calibration in the code domain after each reset (R3-2, R3-3), and the budget carries the offset left after it (1 LSB)
+     - adc_cal, 5 samples at each corner (rows cal_codes, cal_residual): codes within 1 LSB at +447.5, -447.5 and +0.5 LSB in all 15; cmp_offset: offset -3.5 to +6.6 mV over 30 samples of the extracted core. Shown
    * - R2-2
-     - cmp_noise left out the second stage
-     - cmp_noise: stage 1 (.noise, sinc^2 over t_int), stage 2 (.noise, over its own window) and the drains' sampled reset noise, each referred through A1 from the transient at that corner and common mode
-     - fast_hot, 0.5 V: noise_mv = 0.402, a1 = 3.74
-     - fixed in the bench; the model's sigma will take the same figure (not built)
+     - cmp_noise left out the second stage and the first stage's sampled reset noise, so the noise and SNDR rows could pass on a comparator that fails
+     - serious
+     - noise_mv is the root sum of squares of stage 1 (.noise, sinc^2 over t_int), stage 2 and the drains' reset noise, each referred through A1 from a transient at the same corner and common mode
+     - cmp_noise (row cmp_noise, 0.7 mV): 0.294 / 0.231 / 0.384 mV rms at 0.5 V, typ / slow_cold / fast_hot, an estimate; signoff/cmp_core.toml holds the same row on the core alone. Fixed in the bench; the model will take its sigma from it
    * - R3-1
-     - a calibration after reset has no zero input
-     - adc_cal at every corner, input +447.5 LSB from power-up through the calibration (rows cal_codes, cal_residual, eq_residual, eq_injection; 5 samples in ``signoff run``)
-     - code_cal_a = 959 or 960 (CAL_A converts the live input with its offset); after it, codes within 1 LSB at +447.5, -447.5 and +0.5 LSB, 5 samples at each corner (doc/datasheet.md); adc_dc code_err_lsb = 1 at each corner
-     - shown
+     - a calibration after reset has no zero input: with +447.5 LSB live, a search cancels input plus offset and every later code is off by up to 4 LSB
+     - serious
+     - no zero input is needed: CAL_A converts the live input, an equaliser joins the two plates in its c12 (both near 0 V, where an NMOS with VGS = VDD is strong), CAL_B converts the difference that the returned bottom plates put back; CAL_B less CAL_A is floor(offset/LSB) (doc/notes/sar_logic-offset-calibration.md)
+     - adc_cal, +447.5 LSB from power-up, 5 samples at each corner: CAL_A's code 958 to 961 (the live input with its offset), then codes within 1 LSB; equaliser residue at most 0.001 LSB, its opening step at most 0.008 LSB (rows eq_residual, eq_injection). Shown
    * - R3-2
-     - offset remedies on the top plates break the gain cancellation; the gain row must be two-sided
-     - cdac9's dummy reduced to 2.265 um square (doc/notes/cdac9-gain-dummy.md); the offset corrected in the code domain; samp_gain at every corner (row sampler_gain_cp, +-0.045 %)
-     - cp_gain_pct = -0.0012 / -0.0060 / +0.0060 %; the equaliser's junctions are in that Cp
-     - shown
-
-
-Second review: the cases that held
-----------------------------------
-
-**R2-1. Random comparator offset.** The plan had no term for the comparator's random offset, and
-no row held it: codes has no mismatch samples, offset_shift cancels a fixed offset, and offset_mv
-had no limit. Measured: 2.38 mV sigma over ten samples at typ (schematic), of which the PMOS pair
-gives about 2.2 mV; an offset adds to the gain error at one end of the range. Plan: the code budget
-carries the random offset as its own term; cmp_core gets a static trim, TRIM[5:0] signed, +-8 mV in
-0.25 mV steps on the first stage's drains, set by a command bench's search, and absent (zero) for
-the offset_shift row, which the specification states with no trim; a project row holds the trimmed
-offset under 0.25 LSB in every mismatch sample, and the codes row is run with mismatch samples.
-That trim was not built: the review of the revision (R3-2, R3-3) moved the correction into the
-code domain, a calibration after each reset that loads no top plate (doc/datasheet.md, Offset
-calibration), shown by adc_cal.
-
-**R2-2. Comparator noise without its second stage.** A double-tail first stage has a gain A1 of
-only a few, and it falls with common mode, so the second stage's noise and the first stage's
-sampled reset noise, referred through A1, are not small. cmp_noise now adds both, each divided by
-A1 taken from a transient at the same corner and common mode, to the first stage's integrated
-noise; noise_mv is their root sum of squares and is printed as an estimate from .noise. The
-model's comparator sigma, when the model is built, takes noise_mv from this bench.
+     - remedies for the offset on the top plates add more capacitance than a reduced dummy absorbs; the gain row passed the uncancelled circuit
+     - serious
+     - the offset corrected in the code domain (on the plates only the equaliser's junctions, about 0.25 fF a side); cdac9's dummy reduced to 2.265 um square so that dummy plus Cp make one unit; the gain row two-sided at 0.045 %
+     - samp_gain at every corner: -0.0029 / -0.0088 / +0.0069 % with the extracted comparator; crossings -0.0099 to +0.0085 %. Shown
+   * - R3-3
+     - a trim by current or capacitance imbalance refers to the input in proportion to absolute temperature, while the pair's offset does not
+     - serious
+     - the correction is in the code domain, a fixed number of LSB of the external VREF; what moves is the comparator's own offset with temperature
+     - cmp_offset at typ, 5 samples at -40 C and at 125 C (sim, --at temp=-40,125, extracted): the offset moves by at most 0.49 mV (0.25 LSB), inside the 1 LSB budget, so temperature alone needs no recalibration. Shown
+   * - R3-4
+     - CI time: the model's characterisation as drafted is about 800 CPU minutes
+     - serious
+     - a CPU budget for each bench against 240 minutes; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation is later work, budgeted there
+     - the budget table in doc/datasheet.md (verification) with each bench's measured CPU minutes, and CI's time
+   * - R3-5
+     - the power bench cannot end in 30 minutes at a minute of CPU a cycle, and a calibration adds to it
+     - serious
+     - fewer flops and clock gates in the logic; the bench's window one or two conversions after the calibration; its run time recorded
+     - power at typ (doc/notes/sar10-power-convergence.md, doc/datasheet.md)

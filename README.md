@@ -14,6 +14,25 @@ together so that what kicks back onto the floating top plates is mostly common m
 | input | 2.0 Vpp differential full scale, 0.5 V common mode; LSB 1.953 mV |
 | transfer | code = floor(Vid / LSB) + 512, after an offset calibration that follows each reset |
 
+```
+ VIP ------[sample_boot]--TOPP--+--[cdac9 P]--BP[8:0]--[bp_drv P]--+
+                                |                                  |    VREF (1.0 V)
+                                +--INP                             DP[8:0]
+                         [EQ]   |  [cmp_core]--OUTP,OUTN--[SR]--CMPP,CMPN--+
+                                +--INN        (double-tail)                |
+                                |                                  DN[8:0] |
+ VIN ------[sample_boot]--TOPN--+--[cdac9 N]--BN[8:0]--[bp_drv N]--+       |
+                                                                           v
+                      CLK, RST_N --> [sar_logic: SAR, calibration] --> TRK, EQ, CMPCLK, DP, DN
+                                                                   --> D[9:0], EOC
+```
+
+sample_boot: bootstrapped top-plate switch; cdac9: 511 unit cap_cmim and a reduced dummy a side;
+bp_drv: bottom-plate inverters on VREF; cmp_core: PMOS-input double-tail comparator (drawn);
+EQ: the calibration's equaliser between the plates; sar_logic: synthesised onto the kit's cells.
+
+RESULTS
+
 What is built, what it measured and what is still open: [doc/datasheet.md](doc/datasheet.md)
 (every figure with its run, and whether it is schematic, extracted or model) and
 [signoff/pending](signoff/pending), the one list of what is not met or not built yet.
