@@ -40,9 +40,14 @@ $(BUILD)/cosim/sar_cosim.so: $(COSIM_RTL) rtl/logic.mk
 	@test -f $@ || { tail -30 $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
 # --- synthesis onto sg13g2_stdcell (DR13) -------------------------------------------------
+# clockgate puts each group of rising-edge flops that shares one enable (the code, the
+# offset, and trk/eq/eoc/phase) behind the kit's clock gate sg13g2_lgcp_1, so they see the
+# clock only on the edges where they load. Liberty marks lgcp_1 dont_use, so it is named.
 # Falling-edge flops are rising-edge flops on one shared inverter of clk (the kit has no
 # falling-edge flop); opt_merge -share_all after abc merges the per-flop clock inverters
-# that dfflibmap leaves. Constants go through tie cells; a constant left in the netlist fails.
+# that dfflibmap leaves. Inner nets lose their names (rst_sync keeps its own, for the benches),
+# so that no net is left as an alias of another: write_spice would need a jumper for it.
+# Constants go through tie cells; a constant left in the netlist fails.
 $(BUILD)/logic/sar_logic.v: $(LOGIC_RTL) rtl/logic.mk
 	@mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/yosys.log -p "\
@@ -50,11 +55,13 @@ $(BUILD)/logic/sar_logic.v: $(LOGIC_RTL) rtl/logic.mk
 	    read_slang $(LOGIC_RTL); \
 	    hierarchy -check -top sar_logic; \
 	    synth -top sar_logic -flatten; \
+	    clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 4; \
 	    dfflibmap -liberty $(LOGIC_LIB); \
 	    opt_merge; opt_clean; \
 	    abc -liberty $(LOGIC_LIB); \
 	    opt_merge -share_all; opt_clean; \
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	    rename -hide w:* i:* o:* w:rst_sync %u %u %d; splitnets; \
 	    opt_clean -purge; check -assert; \
 	    tee -o $(BUILD)/logic/sar_logic.stat stat -liberty $(LOGIC_LIB); \
 	    write_verilog -noattr -noexpr $@.tmp"

@@ -1,32 +1,46 @@
 // sar_logic: conversion control of sar10, with the comparator-offset calibration after reset.
 
 module sar_logic (
-    input  logic       clk,      // 1.3 MHz, 13 cycles a conversion
-    input  logic       rst_n,    // asynchronous at the pin, active low
-    input  logic       cmp_p,    // SR latch: INP higher, bit 1
-    input  logic       cmp_n,    // SR latch: INN higher, bit 0
-    output logic       trk,      // samplers on
-    output logic       eq,       // top-plate equaliser on
-    output logic       cmp_clk,  // comparator: evaluate high, reset low
-    output logic [8:0] dp,       // 1: P side's bit-k bottom plate to VSS
-    output logic [8:0] dn,       // 1: N side's bit-k bottom plate to VSS
-    output logic [9:0] dout,     // code, offset-corrected
-    output logic       eoc       // high during c12 of a converting cycle
+    input  logic       clk,      // clock
+    input  logic       rst_n,    // reset, active low
+    input  logic       cmp_p,    // decision, P side higher
+    input  logic       cmp_n,    // decision, N side higher
+    output logic       trk,      // track
+    output logic       eq,       // equalise top plates
+    output logic       cmp_clk,  // comparator clock
+    output logic [8:0] dp,       // P bottom plates to VSS
+    output logic [8:0] dn,       // N bottom plates to VSS
+    output logic [9:0] dout,     // code
+    output logic       eoc       // end of conversion
 );
 
-  // states: two idle cycles, then c0..c12; the unused code 15 runs into IDLE0
-  localparam logic [3:0] IDLE0 = 4'd0,
-                         C0    = 4'd2,
-                         C1    = 4'd3,
-                         C10   = 4'd12,
-                         C11   = 4'd13,
-                         C12   = 4'd14;
+  // Steps, counted on the falling clock edge: after reset, two idle cycles, then c0..c12. The
+  // step register holds the step of the cycle whose falling edge last passed, so on a rising
+  // edge it reads as the cycle that is ending, and on a falling edge step_next is the cycle in
+  // progress. It counts in Gray code: each falling edge changes one flop (c12 to c0, two), and
+  // the masks decoded from it move once, while the comparator is in reset.
+  localparam logic [3:0] RST   = 4'd0,
+                         IDLE0 = 4'd1,
+                         IDLE1 = 4'd2,
+                         C0    = 4'd3,
+                         C1    = 4'd4,
+                         C10   = 4'd13,
+                         C11   = 4'd14,
+                         C12   = 4'd15;
 
   // phases: CAL_A converts the input and equalises the plates in its c12; CAL_B converts
   // what the DAC gives back (its first code plus the offset); RUN converts and corrects
   localparam logic [1:0] CAL_A = 2'd0,
                          CAL_B = 2'd1,
                          RUN   = 2'd2;
+
+  function automatic logic [3:0] to_gray(input logic [3:0] b);
+    return b ^ (b >> 1);
+  endfunction
+
+  function automatic logic [3:0] from_gray(input logic [3:0] g);
+    return {g[3], ^g[3:2], ^g[3:1], ^g[3:0]};
+  endfunction
 
   // ---- reset synchroniser --------------------------------------------------------------
   logic rst_meta, rst_sync;
@@ -38,27 +52,35 @@ module sar_logic (
   assign clk_n = ~clk;
 
   // ---- decision: a tie reads as 1 ------------------------------------------------------
+  // The SR latch holds each decision until the comparator's next evaluation: the last one
+  // is still there at the rising edge of c12, where the code is registered.
   logic dec;
   assign dec = cmp_p | ~cmp_n;
 
+  // ---- step ----------------------------------------------------------------------------
+  logic [3:0] step_g;            // Gray code
+  logic [3:0] step, step_next;
+
+  assign step      = from_gray(step_g);
+  assign step_next = (step == C12) ? C0 : step + 4'd1;   // RST runs into IDLE0
+
   // ---- rising edge ---------------------------------------------------------------------
-  logic [3:0] state, state_next;
   logic [1:0] phase, phase_next;
   logic       trk_rise;
-  logic [8:0] dp_q, dn_q;
-  logic       lsb_q;
+  logic       ends;              // the rising edges of c12, c0 and c1
+  logic [8:0] dp_q;
   logic [4:0] ofs;               // offset in LSB, two's complement, -16..15
 
-  logic [9:0]  raw;              // this conversion's ten decisions
+  logic [9:0]  raw;              // this conversion's ten decisions, at the rising edge of c12
   logic [9:0]  code_q;           // the last conversion's ten decisions
   logic        cal_b;
   logic [10:0] cal_diff;         // CAL_B's code less CAL_A's with its LSB set
   logic [4:0]  ofs_next;
   logic [11:0] corr;             // code_q less the offset, before the ends are clipped
 
-  assign state_next = (state == C12) ? C0 : state + 4'd1;
-  assign phase_next = (state == C12 && phase != RUN) ? phase + 2'd1 : phase;
-  assign raw        = {dp_q, lsb_q};
+  assign phase_next = (step == C12 && phase != RUN) ? phase + 2'd1 : phase;
+  assign raw        = {dp_q, dec};
+  assign ends       = (step == IDLE1) || (step == C11) || (step == C12) || (step == C0);
 
   // operands held at zero outside CAL_B: this subtractor does not toggle while converting
   assign cal_b    = (phase == CAL_B);
@@ -70,57 +92,62 @@ module sar_logic (
   assign corr = {2'b00, code_q} - {{7{ofs[4]}}, ofs};
   assign dout = corr[11] ? 10'd0 : (corr[10] ? 10'd1023 : corr[9:0]);
 
+  // Three groups load on few edges, each on its own enable, which synthesis turns into a
+  // clock gate: trk, eq, eoc and the phase at the ends of a conversion, the code once a
+  // conversion, the offset once after reset.
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) begin
-      state    <= IDLE0;
       phase    <= CAL_A;
       trk_rise <= 1'b0;
       eq       <= 1'b0;
       eoc      <= 1'b0;
-      code_q   <= '0;
-      ofs      <= '0;
-    end else begin
-      state    <= state_next;
+    end else if (ends) begin
       phase    <= phase_next;
-      trk_rise <= (state_next == C0) && (phase_next != CAL_B);
-      eq       <= (state_next == C12) && (phase == CAL_A);
-      eoc      <= (state_next == C12) && (phase == RUN);
-      if (state_next == C12) begin
-        code_q <= raw;
-        if (cal_b) ofs <= ofs_next;
-      end
+      trk_rise <= (step_next == C0) && (phase_next != CAL_B);
+      eq       <= (step_next == C12) && (phase == CAL_A);
+      eoc      <= (step_next == C12) && (phase == RUN);
     end
+
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync)          code_q <= '0;
+    else if (step == C11)   code_q <= raw;
+
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync)                ofs <= '0;
+    else if (step == C11 && cal_b) ofs <= ofs_next;
 
   // ---- falling edge --------------------------------------------------------------------
   logic trk_fall;
-  logic cmp_en;                  // changes only while clk is low: cmp_clk cannot glitch
 
   always_ff @(posedge clk_n or negedge rst_sync)
     if (!rst_sync) begin
+      step_g   <= to_gray(RST);
       trk_fall <= 1'b0;
-      cmp_en   <= 1'b0;
       dp_q     <= '0;
-      dn_q     <= '0;
-      lsb_q    <= 1'b0;
     end else begin
-      trk_fall <= (state == C0) && (phase != CAL_B);
-      cmp_en   <= (state >= C1) && (state < C11);
-      if (state == C0) begin
-        dp_q <= '0;
-        dn_q <= '0;
-      end
+      step_g   <= to_gray(step_next);
+      trk_fall <= (step_next == C0) && (phase != CAL_B);
+      if (step_next == C0) dp_q <= '0;
       for (int k = 0; k < 9; k++)
-        if (state == C10 - 4'(k)) begin    // c2 sets k = 8 ... c10 sets k = 0
+        if (step_next == C10 - 4'(k))       // c2 sets k = 8 ... c10 sets k = 0
           dp_q[k] <= dec;
-          dn_q[k] <= ~dec;
-        end
-      if (state == C11) lsb_q <= dec;
     end
 
   // ---- outputs -------------------------------------------------------------------------
+  // bit k is decided from the falling edge of c(10-k) to that of the next c0; dn follows from
+  // dp_q there. cmp_en changes only after a falling edge, while clk is low: cmp_clk cannot
+  // glitch.
+  logic [8:0] decided;
+  logic       cmp_en;
+
+  for (genvar k = 0; k < 9; k++) begin : g_decided
+    assign decided[k] = (step >= C10 - 4'(k));
+  end
+
+  assign cmp_en  = (step >= C1) && (step <= C10);
   assign trk     = trk_rise | trk_fall;
   assign cmp_clk = clk & cmp_en;
   assign dp      = dp_q & {9{~trk}};
-  assign dn      = dn_q & {9{~trk}};
+  assign dn      = ~dp_q & decided & {9{~trk}};
 
 endmodule
