@@ -1,36 +1,31 @@
-cosim_check: sar_logic in d_cosim (Verilator, sar_cosim's vectors), fixed decisions, dp dn dout checked bit by bit
+cosim_check: sar_logic in d_cosim (Verilator, sar_cosim's vectors), two reset sequences with their calibration, every output bit checked
 
-* DR1: the bridges of the d_cosim instance follow sar_cosim's two vectors. A fixed decision
-* pattern is driven through cmp_p/cmp_n (as the comparator's SR latch would hold it) for three
-* conversions after a reset:
-*   conversion 0   0x2A5 (10 1010 0101)
-*   conversion 1   0x15A, its complement
-*   conversion 2   undecided: cmp_p = cmp_n = 0 and = 1 in turn; the fixed choice reads 1, 0x3FF
-* Every output (trk, cmp_clk, dp8..0, dn8..0, d9..0, eoc) is checked against the conversion
-* timing of architecture.md in the middle of each half cycle, 0.4 and 0.9 of a period after
-* each rising clk edge, from reset to the c0 after the last conversion.
-* Prints cosim_errors (row: 0) and cosim_checks, and trk_fall_ns (first trk fall after the
-* falling clk edge of c1) and cmp_first_ns (first cmp_clk rise after it, half a period).
-* A check that does not run counts as an error; a failed measure voids the run.
+* DR1, R3-1: fixed decisions on cmp_p/cmp_n as the SR latch holds them; every output checked 0.4
+* and 0.9 of a period after each rising clk edge. The codes are listed in the control section.
 
 *---- parameters -------------------------------------------------------------------------
 .param tclk   = {1/1.3e6}         $ clock period, 1.3 MHz, 13 cycles a conversion
 .param tedge  = 2n                $ edge of every drive and bridge
 .param tramp  = 1u                $ supplies ramp from 0
-.param trst   = 1.5u              $ rst_n released at the pin (rising clk edge n at (n+0.5) T)
+.param trst   = 1.5u              $ rst_n first released (rising clk edge n at (n+0.5) T)
 .param n0     = {ceil(trst/tclk - 0.5) + 3}  $ edge of the first c0: the fourth after the release
-.param nconv  = 3                 $ conversions checked
-.param tc0    = {(n0 + 0.5)*tclk} $ first c0
+.param nr2    = {n0 + 4*13 + 3}   $ second reset: asserted in the low half of c3 of the fifth conversion
+.param nrl    = {nr2 + 3}         $ and released 0.15 T after this edge
+.param n0b    = {nrl + 4}         $ edge of the first c0 after the second reset
+.param tc0    = {(n0 + 0.5)*tclk}
+.param tc0b   = {(n0b + 0.5)*tclk}
 .param tconv  = {13*tclk}         $ one conversion
 * the latch output of decision j (0..9) of conversion m settles 0.25 T into c(j+2)'s high half
-.func tset(m, j) {tc0 + m*tconv + (j + 2.25)*tclk}
-* checks from the second rising edge after the ramp to the c0 after the last conversion
+.func tset(m, j)  {tc0 + m*tconv + (j + 2.25)*tclk}
+.func tsetb(m, j) {tc0b + m*tconv + (j + 2.25)*tclk}
 .csparam vth    = {vdd/2}         $ logic threshold of the checks
 .csparam tper   = {tclk}
 .csparam nc0    = {n0}
+.csparam nc0b   = {n0b}
+.csparam nrst2  = {nr2}
 .csparam nfirst = {ceil(tramp/tclk - 0.5) + 1}
-.csparam nlast  = {n0 + 13*nconv}
-.csparam tstop  = {(n0 + 13*nconv + 1.6)*tclk}
+.csparam nlast  = {n0b + 4*13}
+.csparam tstop  = {(n0b + 4*13 + 1.6)*tclk}
 
 *---- supplies, ramped from 0 --------------------------------------------------------------
 Vvdd vdd 0 PWL(0 0 {tramp} {vdd})
@@ -38,38 +33,54 @@ Vvss vss 0 0
 
 *---- drives: real edges through 1 kohm into kit buffers ------------------------------------
 Vclk  clk_s  0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
-Vrst  rstn_s 0 PWL(0 0 {trst} 0 {trst + tedge} {vdd})
-* comparator latch outputs: conversion 0 = 0x2A5, 1 = 0x15A, 2 = ties (both low, both high, ...)
+Vrst  rstn_s 0 PWL(0 0 {trst} 0 {trst + tedge} {vdd}
++ {(nr2 + 1.15)*tclk} {vdd} {(nr2 + 1.15)*tclk + tedge} 0
++ {(nrl + 0.65)*tclk} 0 {(nrl + 0.65)*tclk + tedge} {vdd})
+* comparator latch outputs, decision by decision (ties: both low, then both high, in turn)
 Vcmpp cmpp_s 0 PWL(0 0
 + {tset(0,0)} 0 {tset(0,0)+tedge} {vdd}  {tset(0,1)} {vdd} {tset(0,1)+tedge} 0
 + {tset(0,2)} 0 {tset(0,2)+tedge} {vdd}  {tset(0,3)} {vdd} {tset(0,3)+tedge} 0
 + {tset(0,4)} 0 {tset(0,4)+tedge} {vdd}  {tset(0,5)} {vdd} {tset(0,5)+tedge} 0
 + {tset(0,7)} 0 {tset(0,7)+tedge} {vdd}  {tset(0,8)} {vdd} {tset(0,8)+tedge} 0
-+ {tset(0,9)} 0 {tset(0,9)+tedge} {vdd}  {tset(1,0)} {vdd} {tset(1,0)+tedge} 0
-+ {tset(1,1)} 0 {tset(1,1)+tedge} {vdd}  {tset(1,2)} {vdd} {tset(1,2)+tedge} 0
-+ {tset(1,3)} 0 {tset(1,3)+tedge} {vdd}  {tset(1,4)} {vdd} {tset(1,4)+tedge} 0
-+ {tset(1,5)} 0 {tset(1,5)+tedge} {vdd}  {tset(1,7)} {vdd} {tset(1,7)+tedge} 0
++ {tset(0,9)} 0 {tset(0,9)+tedge} {vdd}  {tset(1,1)} {vdd} {tset(1,1)+tedge} 0
++ {tset(1,2)} 0 {tset(1,2)+tedge} {vdd}  {tset(1,3)} {vdd} {tset(1,3)+tedge} 0
++ {tset(1,4)} 0 {tset(1,4)+tedge} {vdd}  {tset(1,5)} {vdd} {tset(1,5)+tedge} 0
 + {tset(1,8)} 0 {tset(1,8)+tedge} {vdd}  {tset(1,9)} {vdd} {tset(1,9)+tedge} 0
 + {tset(2,1)} 0 {tset(2,1)+tedge} {vdd}  {tset(2,2)} {vdd} {tset(2,2)+tedge} 0
 + {tset(2,3)} 0 {tset(2,3)+tedge} {vdd}  {tset(2,4)} {vdd} {tset(2,4)+tedge} 0
-+ {tset(2,5)} 0 {tset(2,5)+tedge} {vdd}  {tset(2,6)} {vdd} {tset(2,6)+tedge} 0
-+ {tset(2,7)} 0 {tset(2,7)+tedge} {vdd}  {tset(2,8)} {vdd} {tset(2,8)+tedge} 0
-+ {tset(2,9)} 0 {tset(2,9)+tedge} {vdd})
++ {tset(2,5)} 0 {tset(2,5)+tedge} {vdd}  {tset(2,7)} {vdd} {tset(2,7)+tedge} 0
++ {tset(2,8)} 0 {tset(2,8)+tedge} {vdd}  {tset(2,9)} {vdd} {tset(2,9)+tedge} 0
++ {tset(3,1)} 0 {tset(3,1)+tedge} {vdd}  {tset(3,2)} {vdd} {tset(3,2)+tedge} 0
++ {tset(3,3)} 0 {tset(3,3)+tedge} {vdd}  {tset(3,4)} {vdd} {tset(3,4)+tedge} 0
++ {tset(3,5)} 0 {tset(3,5)+tedge} {vdd}  {tset(3,6)} {vdd} {tset(3,6)+tedge} 0
++ {tset(3,7)} 0 {tset(3,7)+tedge} {vdd}  {tset(3,8)} {vdd} {tset(3,8)+tedge} 0
++ {tset(3,9)} 0 {tset(3,9)+tedge} {vdd}  {tsetb(0,0)} {vdd} {tsetb(0,0)+tedge} 0
++ {tsetb(0,9)} 0 {tsetb(0,9)+tedge} {vdd}  {tsetb(2,0)} {vdd} {tsetb(2,0)+tedge} 0
++ {tsetb(2,7)} 0 {tsetb(2,7)+tedge} {vdd}  {tsetb(2,8)} {vdd} {tsetb(2,8)+tedge} 0
++ {tsetb(2,9)} 0 {tsetb(2,9)+tedge} {vdd}  {tsetb(3,1)} {vdd} {tsetb(3,1)+tedge} 0
++ {tsetb(3,6)} 0 {tsetb(3,6)+tedge} {vdd})
 Vcmpn cmpn_s 0 PWL(0 0
 + {tset(0,1)} 0 {tset(0,1)+tedge} {vdd}  {tset(0,2)} {vdd} {tset(0,2)+tedge} 0
 + {tset(0,3)} 0 {tset(0,3)+tedge} {vdd}  {tset(0,4)} {vdd} {tset(0,4)+tedge} 0
 + {tset(0,5)} 0 {tset(0,5)+tedge} {vdd}  {tset(0,7)} {vdd} {tset(0,7)+tedge} 0
 + {tset(0,8)} 0 {tset(0,8)+tedge} {vdd}  {tset(0,9)} {vdd} {tset(0,9)+tedge} 0
-+ {tset(1,0)} 0 {tset(1,0)+tedge} {vdd}  {tset(1,1)} {vdd} {tset(1,1)+tedge} 0
-+ {tset(1,2)} 0 {tset(1,2)+tedge} {vdd}  {tset(1,3)} {vdd} {tset(1,3)+tedge} 0
-+ {tset(1,4)} 0 {tset(1,4)+tedge} {vdd}  {tset(1,5)} {vdd} {tset(1,5)+tedge} 0
-+ {tset(1,7)} 0 {tset(1,7)+tedge} {vdd}  {tset(1,8)} {vdd} {tset(1,8)+tedge} 0
-+ {tset(1,9)} 0 {tset(1,9)+tedge} {vdd}  {tset(2,0)} {vdd} {tset(2,0)+tedge} 0
-+ {tset(2,1)} 0 {tset(2,1)+tedge} {vdd}  {tset(2,2)} {vdd} {tset(2,2)+tedge} 0
-+ {tset(2,3)} 0 {tset(2,3)+tedge} {vdd}  {tset(2,4)} {vdd} {tset(2,4)+tedge} 0
-+ {tset(2,5)} 0 {tset(2,5)+tedge} {vdd}  {tset(2,6)} {vdd} {tset(2,6)+tedge} 0
++ {tset(1,1)} 0 {tset(1,1)+tedge} {vdd}  {tset(1,2)} {vdd} {tset(1,2)+tedge} 0
++ {tset(1,3)} 0 {tset(1,3)+tedge} {vdd}  {tset(1,4)} {vdd} {tset(1,4)+tedge} 0
++ {tset(1,5)} 0 {tset(1,5)+tedge} {vdd}  {tset(1,8)} {vdd} {tset(1,8)+tedge} 0
++ {tset(1,9)} 0 {tset(1,9)+tedge} {vdd}  {tset(2,1)} {vdd} {tset(2,1)+tedge} 0
++ {tset(2,2)} 0 {tset(2,2)+tedge} {vdd}  {tset(2,3)} {vdd} {tset(2,3)+tedge} 0
++ {tset(2,4)} 0 {tset(2,4)+tedge} {vdd}  {tset(2,5)} {vdd} {tset(2,5)+tedge} 0
 + {tset(2,7)} 0 {tset(2,7)+tedge} {vdd}  {tset(2,8)} {vdd} {tset(2,8)+tedge} 0
-+ {tset(2,9)} 0 {tset(2,9)+tedge} {vdd})
++ {tset(2,9)} 0 {tset(2,9)+tedge} {vdd}  {tset(3,0)} {vdd} {tset(3,0)+tedge} 0
++ {tset(3,1)} 0 {tset(3,1)+tedge} {vdd}  {tset(3,2)} {vdd} {tset(3,2)+tedge} 0
++ {tset(3,3)} 0 {tset(3,3)+tedge} {vdd}  {tset(3,4)} {vdd} {tset(3,4)+tedge} 0
++ {tset(3,5)} 0 {tset(3,5)+tedge} {vdd}  {tset(3,6)} {vdd} {tset(3,6)+tedge} 0
++ {tset(3,7)} 0 {tset(3,7)+tedge} {vdd}  {tset(3,8)} {vdd} {tset(3,8)+tedge} 0
++ {tset(3,9)} 0 {tset(3,9)+tedge} {vdd}  {tset(4,0)} {vdd} {tset(4,0)+tedge} 0
++ {tsetb(0,0)} 0 {tsetb(0,0)+tedge} {vdd}  {tsetb(0,9)} {vdd} {tsetb(0,9)+tedge} 0
++ {tsetb(2,0)} 0 {tsetb(2,0)+tedge} {vdd}  {tsetb(2,7)} {vdd} {tsetb(2,7)+tedge} 0
++ {tsetb(2,8)} 0 {tsetb(2,8)+tedge} {vdd}  {tsetb(2,9)} {vdd} {tsetb(2,9)+tedge} 0
++ {tsetb(3,1)} 0 {tsetb(3,1)+tedge} {vdd}  {tsetb(3,6)} {vdd} {tsetb(3,6)+tedge} 0)
 Rclk  clk_s  clk_r  1k
 Rrst  rstn_s rstn_r 1k
 Rcmpp cmpp_s cmpp_r 1k
@@ -82,21 +93,22 @@ Xbcmpn cmpn  cmpn_r vdd vss sg13g2_buf_1
 *---- the logic in d_cosim: bridges in sar_cosim's vector order (rtl/sar_cosim.sv) -------
 * in[3:0] = {cmp_n, cmp_p, rst_n, clk}
 Ain [cmpn cmpp rstn clk] [q_cmpn q_cmpp q_rstn q_clk] to_logic
-* out[30:0] = {eoc, dout[9:0], dn[8:0], dp[8:0], cmp_clk, trk}
+* out[31:0] = {eq, eoc, dout[9:0], dn[8:0], dp[8:0], cmp_clk, trk}
 Alogic [q_cmpn q_cmpp q_rstn q_clk]
-+ [q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
++ [q_eq q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
 +  q_dn8 q_dn7 q_dn6 q_dn5 q_dn4 q_dn3 q_dn2 q_dn1 q_dn0
 +  q_dp8 q_dp7 q_dp6 q_dp5 q_dp4 q_dp3 q_dp2 q_dp1 q_dp0 q_cmpclk q_trk] sar
-Aout [q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
+Aout [q_eq q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
 +  q_dn8 q_dn7 q_dn6 q_dn5 q_dn4 q_dn3 q_dn2 q_dn1 q_dn0
 +  q_dp8 q_dp7 q_dp6 q_dp5 q_dp4 q_dp3 q_dp2 q_dp1 q_dp0 q_cmpclk q_trk]
-+ [eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ [eqo eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 +  dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 cmp_clk trk] to_analog
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=1n
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={tedge} t_fall={tedge}
 
-*---- loads: each output drives a kit inverter, as the output buffers in sar10 ------------
+*---- loads: each output drives a kit inverter, as the buffers in sar10 and sar10_afe ----
+Xleq   eq_l   eqo     vdd vss sg13g2_inv_1
 Xleoc  eoc_l  eoc     vdd vss sg13g2_inv_1
 Xltrk  trk_l  trk     vdd vss sg13g2_inv_1
 Xlcclk cclk_l cmp_clk vdd vss sg13g2_inv_1
@@ -131,7 +143,7 @@ Xld9 d9_l d9 vdd vss sg13g2_inv_1
 
 *---- run and checks ---------------------------------------------------------------------
 .control
-save clk trk cmp_clk eoc dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
+save clk trk eqo cmp_clk eoc dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 tran 1n $&tstop 0 20n
 * sampling (DR11): trk falls at the falling clk edge of c1, cmp_clk rises half a period later
@@ -145,8 +157,8 @@ let cmp_ns = (t_cmp_rise - t_trk_fall)*1e9
 echo "trk_fall_ns = $&fall_ns"
 echo "cmp_first_ns = $&cmp_ns"
 linearize
-* outputs as words: ctl = trk + 2 cmp_clk + 4 eoc; dp, dn and dout bit k at weight 2^k
-let ctl = (v(trk) gt vth) + 2*(v(cmp_clk) gt vth) + 4*(v(eoc) gt vth)
+* outputs as words: ctl = trk + 2 cmp_clk + 4 eoc + 8 eq; dp, dn and dout bit k at weight 2^k
+let ctl = (v(trk) gt vth) + 2*(v(cmp_clk) gt vth) + 4*(v(eoc) gt vth) + 8*(v(eqo) gt vth)
 let wdp = (v(dp0) gt vth) + 2*(v(dp1) gt vth) + 4*(v(dp2) gt vth) + 8*(v(dp3) gt vth)
 + + 16*(v(dp4) gt vth) + 32*(v(dp5) gt vth) + 64*(v(dp6) gt vth) + 128*(v(dp7) gt vth)
 + + 256*(v(dp8) gt vth)
@@ -157,59 +169,140 @@ let wd = (v(d0) gt vth) + 2*(v(d1) gt vth) + 4*(v(d2) gt vth) + 8*(v(d3) gt vth)
 + + 16*(v(d4) gt vth) + 32*(v(d5) gt vth) + 64*(v(d6) gt vth) + 128*(v(d7) gt vth)
 + + 256*(v(d8) gt vth) + 512*(v(d9) gt vth)
 let tstep = time[1] - time[0]
-let codes = vector(3)
-let codes[0] = 677
-let codes[1] = 346
-let codes[2] = 1023
+* Conversions, in order: first c0 edge, kind (0 CAL_A, 1 CAL_B, 2 RUN), the ten decisions, and
+* dout from its c12 on. The second reset comes in c3 of conversion 4.
+*   0 CAL_A 0x2A5 (677)             dout 677 (no offset yet)
+*   1 CAL_B 0x2A2 (674)             ofs = 674 - 677 = -3; dout = 674 + 3 = 677
+*   2 RUN   0x15A (346)             dout 349
+*   3 RUN   ties, read as 1: 1023   dout 1026, clipped to 1023
+*   4 RUN   1, 1, then reset
+*   5 CAL_A 0x001                   dout 1
+*   6 CAL_B 0x3FF                   ofs = 1023 - 1 = 1022, held at 15; dout 1008
+*   7 RUN   0x005                   dout 5 - 15, clipped to 0
+*   8 RUN   0x20F (527)             dout 512
+*   9 RUN   its c0 only
+let cstart = vector(10)
+let ckind = vector(10)
+let ccode = vector(10)
+let cdout = vector(10)
+let cstart[0] = nc0
+let cstart[1] = nc0 + 13
+let cstart[2] = nc0 + 26
+let cstart[3] = nc0 + 39
+let cstart[4] = nc0 + 52
+let cstart[5] = nc0b
+let cstart[6] = nc0b + 13
+let cstart[7] = nc0b + 26
+let cstart[8] = nc0b + 39
+let cstart[9] = nc0b + 52
+let ckind[0] = 0
+let ckind[1] = 1
+let ckind[2] = 2
+let ckind[3] = 2
+let ckind[4] = 2
+let ckind[5] = 0
+let ckind[6] = 1
+let ckind[7] = 2
+let ckind[8] = 2
+let ckind[9] = 2
+let ccode[0] = 677
+let ccode[1] = 674
+let ccode[2] = 346
+let ccode[3] = 1023
+let ccode[4] = 1023
+let ccode[5] = 1
+let ccode[6] = 1023
+let ccode[7] = 5
+let ccode[8] = 527
+let ccode[9] = 0
+let cdout[0] = 677
+let cdout[1] = 677
+let cdout[2] = 349
+let cdout[3] = 1023
+let cdout[4] = 0
+let cdout[5] = 1
+let cdout[6] = 1008
+let cdout[7] = 0
+let cdout[8] = 512
+let cdout[9] = 0
 let matches = 0
 let checks = 0
-* rising edge n at (n + 0.5) T; edge nc0 starts the first c0, edges before it are in and
-* just after reset, edge nlast starts the c0 after the last conversion
+* rising edge n at (n + 0.5) T; checks from edge nfirst to nlast, the c0 after conversion 8
 let n = nfirst
 while n <= nlast
   let h = 0
   while h < 2
     let t = (n + 0.9 + 0.5*h) * tper
     let i = floor(t/tstep + 0.5)
-    let conv = floor((n - nc0)/13)
-    let j = n - nc0 - 13*conv
-    * expected control outputs
-    let etrk = 0
-    let eclk = 0
-    let eeoc = 0
+    let ectl = 0
     let edout = 0
     let edp = 0
     let edn = 0
-    if n >= nc0
-      if j = 0
-        let etrk = 1
+    * conversion in progress, and whether the second reset holds everything at 0
+    let c = -1
+    let q = 0
+    while q < 10
+      if n >= cstart[q]
+        let c = q
       end
-      if j = 1
-        if h = 0
-          let etrk = 1
-        end
+      let q = q + 1
+    end
+    let held = 0
+    if n > nrst2
+      if n < nc0b
+        let held = 1
       end
-      if j >= 2
-        if j <= 11
-          if h = 0
-            let eclk = 1
+    end
+    if n = nrst2
+      if h = 1
+        let held = 1
+      end
+    end
+    if c >= 0
+      if held = 0
+        let j = n - cstart[c]
+        let kind = ckind[c]
+        * trk: c0 and the high half of c1, not in CAL_B
+        if kind ne 1
+          if j = 0
+            let ectl = ectl + 1
+          end
+          if j = 1
+            if h = 0
+              let ectl = ectl + 1
+            end
           end
         end
-      end
-      if j = 12
-        let eeoc = 1
-      end
-      * dout: this conversion's code from c12, the previous one's before
-      let cdone = conv
-      if j < 12
-        let cdone = conv - 1
-      end
-      if cdone >= 0
-        let edout = codes[cdone]
-      end
-      * plates: bit k (dp[k] is code bit k+1) set at the falling edge of c(10-k)
-      if conv < 3
-        let c = codes[conv]
+        * cmp_clk: the high halves of c2..c11
+        if j >= 2
+          if j <= 11
+            if h = 0
+              let ectl = ectl + 2
+            end
+          end
+        end
+        * eoc in c12 of RUN, eq in c12 of CAL_A
+        if j = 12
+          if kind = 2
+            let ectl = ectl + 4
+          end
+          if kind = 0
+            let ectl = ectl + 8
+          end
+        end
+        * dout: this conversion's from c12, the one before in the same sequence before it
+        if j = 12
+          let edout = cdout[c]
+        else
+          if c ne 0
+            if c ne 5
+              let edout = cdout[c - 1]
+            end
+          end
+        end
+        * plates: bit k (dp[k] is code bit k+1) set at the falling edge of c(10-k); in the
+        * high half of CAL_B's c0 the plates still hold CAL_A's code (no trk to clear them)
+        let code = ccode[c]
         let k = 0
         while k < 9
           let sk = 0
@@ -221,22 +314,29 @@ while n <= nlast
               let sk = 1
             end
           end
-          let b = floor(c/2^(k+1)) - 2*floor(c/2^(k+2))
+          let b = floor(code/2^(k+1)) - 2*floor(code/2^(k+2))
+          if j = 0
+            if h = 0
+              if kind = 1
+                let sk = 1
+                let b = floor(ccode[c - 1]/2^(k+1)) - 2*floor(ccode[c - 1]/2^(k+2))
+              end
+            end
+          end
           let edp = edp + sk*b*2^k
           let edn = edn + sk*(1-b)*2^k
           let k = k + 1
         end
       end
     end
-    let ectl = etrk + 2*eclk + 4*eeoc
-    * compare bit by bit: 3 control bits, 9 dp, 9 dn, 10 dout. A comparison that fails to
+    * compare bit by bit: 4 control bits, 9 dp, 9 dn, 10 dout. A comparison that fails to
     * evaluate adds no match, and every check not matched counts as an error.
     let bit = 0
-    while bit < 3
+    while bit < 4
       let checks = checks + 1
       let matches = matches + ((floor(ectl/2^bit) - 2*floor(ectl/2^(bit+1))) eq (floor(ctl[i]/2^bit) - 2*floor(ctl[i]/2^(bit+1))))
       if (floor(ectl/2^bit) - 2*floor(ectl/2^(bit+1))) ne (floor(ctl[i]/2^bit) - 2*floor(ctl[i]/2^(bit+1)))
-        echo "mismatch: control bit $&bit (0 trk, 1 cmp_clk, 2 eoc) after edge $&n, half $&h"
+        echo "mismatch: control bit $&bit (0 trk, 1 cmp_clk, 2 eoc, 3 eq) after edge $&n, half $&h"
       end
       let bit = bit + 1
     end
@@ -266,8 +366,8 @@ while n <= nlast
   end
   let n = n + 1
 end
-* 31 outputs at two times a cycle; a check that did not run is an error
-let planned = 62*(nlast - nfirst + 1)
+* 32 outputs at two times a cycle; a check that did not run is an error
+let planned = 64*(nlast - nfirst + 1)
 let errors = planned - matches
 if checks ne planned
   echo "cosim_check: $&checks checks ran, $&planned planned"
