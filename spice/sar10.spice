@@ -16,24 +16,25 @@ XBRS rst_i RST_N VDD VSS sg13g2_buf_1
 XLOGIC VDD VSS clk_i rst_i cmpp cmpn trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 eoc sar_logic
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 eocq sar_logic
 XAFE VDD VSS VREF VIP VIN trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + cmpp cmpn sar10_afe
 
 * --- output buffers: the code and EOC leave the macro through buf_2 (a few 10 fF of routing) ------
-XBO0 D0 d0 VDD VSS sg13g2_buf_2
-XBO1 D1 d1 VDD VSS sg13g2_buf_2
-XBO2 D2 d2 VDD VSS sg13g2_buf_2
-XBO3 D3 d3 VDD VSS sg13g2_buf_2
-XBO4 D4 d4 VDD VSS sg13g2_buf_2
-XBO5 D5 d5 VDD VSS sg13g2_buf_2
-XBO6 D6 d6 VDD VSS sg13g2_buf_2
-XBO7 D7 d7 VDD VSS sg13g2_buf_2
-XBO8 D8 d8 VDD VSS sg13g2_buf_2
-XBO9 D9 d9 VDD VSS sg13g2_buf_2
-XBOE EOC eoc VDD VSS sg13g2_buf_2
+* The logic's side is dq0..dq9 and eocq: SPICE names ignore case, so d0 would be the pin D0.
+XBO0 D0 dq0 VDD VSS sg13g2_buf_2
+XBO1 D1 dq1 VDD VSS sg13g2_buf_2
+XBO2 D2 dq2 VDD VSS sg13g2_buf_2
+XBO3 D3 dq3 VDD VSS sg13g2_buf_2
+XBO4 D4 dq4 VDD VSS sg13g2_buf_2
+XBO5 D5 dq5 VDD VSS sg13g2_buf_2
+XBO6 D6 dq6 VDD VSS sg13g2_buf_2
+XBO7 D7 dq7 VDD VSS sg13g2_buf_2
+XBO8 D8 dq8 VDD VSS sg13g2_buf_2
+XBO9 D9 dq9 VDD VSS sg13g2_buf_2
+XBOE EOC eocq VDD VSS sg13g2_buf_2
 
 * --- estimated wire loads (kit cparasitic) ---------------------------------------------------------
 * Clock tree: 200 um of Metal2 over the logic, 0.1 fF/um.
