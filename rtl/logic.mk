@@ -72,7 +72,8 @@ $(BUILD)/logic/sar_logic.v: $(LOGIC_RTL) rtl/logic.mk
 # .subckt lines (every cell ends in VDD VSS, which is checked) and Yosys writes the instances
 # in that order; VDD VSS are then added before each cell name. Bus bits become dp0, dn0, d0
 # (dout), other dots underscores. Any line other than a cell instance (a jumper source
-# for an alias, say) fails, as does a port of the subcircuit that no cell touches.
+# for an alias, say) fails, as does a port of the subcircuit that no cell touches, or a cell
+# that signoff/sar10.toml does not list for its extracted wiring.
 $(BUILD)/logic/sg13g2_spice_order.v: $(LOGIC_CELLS) rtl/logic.mk
 	@mkdir -p $(BUILD)/logic
 	awk '/^\.subckt sg13g2_/ { \
@@ -82,7 +83,7 @@ $(BUILD)/logic/sg13g2_spice_order.v: $(LOGIC_CELLS) rtl/logic.mk
 	    for (i = 3; i <= NF - 2; i++) print "  inout " $$i ";"; print "endmodule" }' $< > $@.tmp
 	@mv $@.tmp $@
 
-$(BUILD)/logic/sar_logic.spice: $(BUILD)/logic/sar_logic.v $(BUILD)/logic/sg13g2_spice_order.v
+$(BUILD)/logic/sar_logic.spice: $(BUILD)/logic/sar_logic.v $(BUILD)/logic/sg13g2_spice_order.v signoff/sar10.toml
 	yosys -q -p "read_verilog $(BUILD)/logic/sg13g2_spice_order.v; read_verilog $<; \
 	    hierarchy -check -top sar_logic; write_spice -inames -pos VDD -neg VSS $@.raw"
 	awk -v ports="$(LOGIC_PORTS)" ' \
@@ -99,4 +100,7 @@ $(BUILD)/logic/sar_logic.spice: $(BUILD)/logic/sar_logic.v $(BUILD)/logic/sg13g2
 	    END { print ".ends sar_logic"; if (bad || cells == 0) exit 1 }' $@.raw > $@.tmp
 	@for p in $(LOGIC_PORTS); do \
 	    grep -q "^X.* $$p " $@.tmp || { echo "port $$p reaches no cell in $@"; exit 1; }; done
+	@for c in $$(awk '/^X/ { print $$NF }' $@.tmp | sort -u); do \
+	    grep -q "^name = \"$$c\"" signoff/sar10.toml || \
+	    { echo "$$c has no [[cell]] in signoff/sar10.toml: the benches would simulate it without its wiring"; exit 1; }; done
 	@mv $@.tmp $@ && rm -f $@.raw
