@@ -45,7 +45,7 @@ at c12; the drivers return to VREF when TRK rises.
 | bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
 | cmp_core | xschem | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided |
 | sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator |
-| sar_logic | SystemVerilog | 39 flops, synthesised onto 157 sg13g2 cells by `make logic` |
+| sar_logic | SystemVerilog | 36 flops, 20 of them behind three of the kit's clock gates (sg13g2_lgcp_1), synthesised onto 268 sg13g2 cells by `make logic`; offset calibration after reset, in the code domain |
 
 ## Code-accuracy budget at +-447.5 LSB (the codes row: 2 LSB; levels are mid-code, so 2.5 LSB of analog error)
 

@@ -28,5 +28,7 @@ minute of simulation a clock cycle, so logic_tran now checks two conversions (0x
 (`signoff sim build/work/logic.toml logic_tran --corner typ`, schematic) gave 0 errors in
 1860 checks and took 33 minutes.
 
-**Open.** The power bench runs the same netlist for at least four conversions beside the
-analog blocks, without trtol = 1; it will meet the same edges and at least the same cost.
+**Later.** trtol = 1 only moved the stop. With the revised logic (36 flops, 268 cells) the same
+deck stops at 8.077 us whatever the netlist's details, with a NaN in the solution at a clock
+edge; the deck is gone, its checks and rows are in the power bench, and the cause is followed
+in sar10-power-convergence.md.
