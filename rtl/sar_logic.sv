@@ -17,8 +17,7 @@ module sar_logic (
   // Steps, counted on the falling clock edge: after reset, two idle cycles, then c0..c12. The
   // step register holds the step of the cycle whose falling edge last passed, so on a rising
   // edge it reads as the cycle that is ending, and on a falling edge step_next is the cycle in
-  // progress. It counts in Gray code: each falling edge changes one flop (c12 to c0, two), and
-  // the masks decoded from it move once, while the comparator is in reset.
+  // progress. It counts in Gray code: each falling edge changes one flop (c12 to c0, two).
   localparam logic [3:0] RST   = 4'd0,
                          IDLE0 = 4'd1,
                          IDLE1 = 4'd2,
@@ -68,7 +67,7 @@ module sar_logic (
   logic [1:0] phase, phase_next;
   logic       trk_rise;
   logic       ends;              // the rising edges of c12, c0 and c1
-  logic [8:0] dp_q;
+  logic [8:0] dp_q, dn_q;
   logic [4:0] ofs;               // offset in LSB, two's complement, -16..15
 
   logic [9:0]  raw;              // this conversion's ten decisions, at the rising edge of c12
@@ -119,35 +118,36 @@ module sar_logic (
   // ---- falling edge --------------------------------------------------------------------
   logic trk_fall;
 
+  // dp and dn each have their flop: dn taken as ~dp_q under a mask decoded from the step
+  // glitched at the edges where both move (doc/notes/sar_logic-dn-glitch.md)
   always_ff @(posedge clk_n or negedge rst_sync)
     if (!rst_sync) begin
       step_g   <= to_gray(RST);
       trk_fall <= 1'b0;
       dp_q     <= '0;
+      dn_q     <= '0;
     end else begin
       step_g   <= to_gray(step_next);
       trk_fall <= (step_next == C0) && (phase != CAL_B);
-      if (step_next == C0) dp_q <= '0;
+      if (step_next == C0) begin
+        dp_q <= '0;
+        dn_q <= '0;
+      end
       for (int k = 0; k < 9; k++)
-        if (step_next == C10 - 4'(k))       // c2 sets k = 8 ... c10 sets k = 0
+        if (step_next == C10 - 4'(k)) begin  // c2 sets k = 8 ... c10 sets k = 0
           dp_q[k] <= dec;
+          dn_q[k] <= ~dec;
+        end
     end
 
   // ---- outputs -------------------------------------------------------------------------
-  // bit k is decided from the falling edge of c(10-k) to that of the next c0; dn follows from
-  // dp_q there. cmp_en changes only after a falling edge, while clk is low: cmp_clk cannot
-  // glitch.
-  logic [8:0] decided;
-  logic       cmp_en;
-
-  for (genvar k = 0; k < 9; k++) begin : g_decided
-    assign decided[k] = (step >= C10 - 4'(k));
-  end
+  // cmp_en changes only after a falling edge, while clk is low: cmp_clk cannot glitch
+  logic cmp_en;
 
   assign cmp_en  = (step >= C1) && (step <= C10);
   assign trk     = trk_rise | trk_fall;
   assign cmp_clk = clk & cmp_en;
   assign dp      = dp_q & {9{~trk}};
-  assign dn      = ~dp_q & decided & {9{~trk}};
+  assign dn      = dn_q & {9{~trk}};
 
 endmodule
