@@ -1,10 +1,5 @@
 cmp_kickback: differential kickback of cmp_core onto the two DAC top plates during one decision
-* The top plates are sampled through kit lv transmission gates from the input sources (1 kohm, 2 pF),
-* then float on two cdac9 (13.9 pF each) whose bottom plates sit at VREF through bp_drv. One measured
-* decision at 0.5 V common mode and 1 mV differential, 385 ns after sampling (a first decision comes one
-* clock period earlier, while the plates still track). signoff supplies the models, corner, {vdd}, {vref} and the
-* cells (cmp_core, cdac9, bp_drv and the kit's standard cells).
-* Prints kick_mv: the peak of |Vdiff - Vdiff before| on the top plates over the evaluation half-cycle.
+* Top plates sampled, then floating on cdac9; one decision at 0.5 V common mode, 1 mV in.
 
 * --- parameters ---
 .param vcm = 0.5          $ input common mode at the decision, V
@@ -58,6 +53,12 @@ XSRP cmpp outn cmpn vdd 0 sg13g2_nand2_1
 XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
 
 * --- measures ---
+* The top plates are sampled through kit lv transmission gates from the input sources (1 kohm, 2 pF),
+* then float on two cdac9 (13.9 pF each) whose bottom plates sit at VREF through bp_drv. One measured
+* decision at 0.5 V common mode and 1 mV differential, 385 ns after sampling (a first decision comes one
+* clock period earlier, while the plates still track). signoff supplies the models, corner, {vdd}, {vref} and the
+* cells (cmp_core, cdac9, bp_drv and the kit's standard cells).
+* Prints kick_mv: the peak of |Vdiff - Vdiff before| on the top plates over the evaluation half-cycle.
 * Taken in .control: Vdiff on the top plates, its value 5 ns before CMPCLK rises as the reference,
 * its peak excursion over the evaluation half-cycle, and the decision delay from CMPCLK at 50 %.
 .csparam tclk = {tclk}

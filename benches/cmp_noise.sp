@@ -1,19 +1,5 @@
 cmp_noise: input-referred noise of cmp_core at common mode {vcm}, an estimate from .noise
-* ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of this
-* clocked circuit is estimated from .noise at operating points that a transient of the same corner shows:
-*  1. transient: a first decision, then the measured one a clock period later, with 1 mV in; t_int = CMPCLK (50 %) to the hand-over, when stage 2's XP/XN
-*     common mode has fallen to 0.9 VDD; A1 = (V(DN) - V(DP))/vid at the hand-over; the drains' common
-*     mode at mid-integration (t_int/2) and at the hand-over.
-*  2. stage 1: .noise with CMPCLK held high and DP/DN held at their mid-integration level through
-*     noiseless 1 kohm fixtures; output V(DP,DN) = 1 kohm x the pair's differential noise current, referred
-*     to the INP node; integrated with sinc^2 over t_int (a boxcar integrator of length t_int).
-*  3. stage 2: .noise with DP/DN held stiff at their hand-over level and XP/XN held at 0.9 VDD through
-*     1 kohm; output V(XN,XP), referred to DP/DN; sinc^2 over t2 (XP/XN common mode from 0.9 to 0.5 VDD);
-*     divided by A1.
-*  4. reset: kT/C sampled on each drain when MR1/MR2 open, 2kT/C_D differential, C_D from an AC run at
-*     the operating point of 2; divided by A1.
-* noise_mv is the root sum of squares. The fixtures are bench elements for these small-signal runs only;
-* in the transient they are 1 Tohm and load nothing. {vcm} is set by signoff from the row's 'at'.
+* An estimate: .noise at the operating points of a transient of the same corner (R2-2).
 
 * --- parameters ---
 .param vid = 1m           $ differential input of the transient, V (A1 is linear here)
@@ -58,6 +44,22 @@ VXB vxb 0 dc 0
 .csparam fhi = {fhi}
 .option noinit
 
+* --- measures (in .control) ---
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of this
+* clocked circuit is estimated from .noise at operating points that a transient of the same corner shows:
+*  1. transient: a first decision, then the measured one a clock period later, with 1 mV in; t_int = CMPCLK (50 %) to the hand-over, when stage 2's XP/XN
+*     common mode has fallen to 0.9 VDD; A1 = (V(DN) - V(DP))/vid at the hand-over; the drains' common
+*     mode at mid-integration (t_int/2) and at the hand-over.
+*  2. stage 1: .noise with CMPCLK held high and DP/DN held at their mid-integration level through
+*     noiseless 1 kohm fixtures; output V(DP,DN) = 1 kohm x the pair's differential noise current, referred
+*     to the INP node; integrated with sinc^2 over t_int (a boxcar integrator of length t_int).
+*  3. stage 2: .noise with DP/DN held stiff at their hand-over level and XP/XN held at 0.9 VDD through
+*     1 kohm; output V(XN,XP), referred to DP/DN; sinc^2 over t2 (XP/XN common mode from 0.9 to 0.5 VDD);
+*     divided by A1.
+*  4. reset: kT/C sampled on each drain when MR1/MR2 open, 2kT/C_D differential, C_D from an AC run at
+*     the operating point of 2; divided by A1.
+* noise_mv is the root sum of squares. The fixtures are bench elements for these small-signal runs only;
+* in the transient they are 1 Tohm and load nothing. {vcm} is set by signoff from the row's 'at'.
 .control
 * results live in the constants plot, where every later plot can read them
 let a1 = 0

@@ -1,18 +1,5 @@
 samp_settle: sampler settling at the end of tracking, a 0 V to full-scale step
-*
-* Both samplers on their cdac9 top plates (bottom plates held at VREF by bp_drv), sources through
-* 1 kohm with 2 pF at the pins. The first track phase samples VIP = 0 V (VIN = 1.0 V); during the
-* hold the sources step to VIP = 1.0 V (VIN = 0 V), the single-ended full-scale ends, so the second
-* track phase starts from the far old sample, as in a conversion where the drivers return the top
-* plates to the previous sample when TRK rises. The error is the top plate against its source at
-* the moment TRK (the buffer's output) falls through VDD/2, in LSB (2.0 V / 1024); settle_lsb is
-* the larger of the two sides.
-* HD3: from the third conversion on, the sources carry a coherent tone, fin = 15/32 fs (46.9 kHz,
-* near 50 kHz) at -0.5 dBFS (0.944 V differential amplitude) on 0.5 V common mode; the held Vdiff
-* of 32 conversions, 300 ns after TRK falls, gives a 32-point DFT; hd3_dbc is its third harmonic
-* (folded to bin 13) against the tone (bin 15). The drivers stay idle: this is the sampler alone.
-* Power: the two samplers have their own VDD source; samp_uw is its mean power over the 32
-* conversions of the tone record (100 kS/s), the bootstrap charge and the clock inverters.
+* Settling of a 0 V to full-scale step, HD3 of a near-Nyquist tone, the samplers' power.
 
 * ---- parameters ------------------------------------------------------------------------------
 .param tclk = 769n          $ clock period, 1.3 MHz
@@ -74,6 +61,19 @@ XLP op_b outp vdd vss sg13g2_inv_1
 XLN on_b outn vdd vss sg13g2_inv_1
 
 * ---- run and measures ----------------------------------------------------------------------------
+* Both samplers on their cdac9 top plates (bottom plates held at VREF by bp_drv), sources through
+* 1 kohm with 2 pF at the pins. The first track phase samples VIP = 0 V (VIN = 1.0 V); during the
+* hold the sources step to VIP = 1.0 V (VIN = 0 V), the single-ended full-scale ends, so the second
+* track phase starts from the far old sample, as in a conversion where the drivers return the top
+* plates to the previous sample when TRK rises. The error is the top plate against its source at
+* the moment TRK (the buffer's output) falls through VDD/2, in LSB (2.0 V / 1024); settle_lsb is
+* the larger of the two sides.
+* HD3: from the third conversion on, the sources carry a coherent tone, fin = 15/32 fs (46.9 kHz,
+* near 50 kHz) at -0.5 dBFS (0.944 V differential amplitude) on 0.5 V common mode; the held Vdiff
+* of 32 conversions, 300 ns after TRK falls, gives a 32-point DFT; hd3_dbc is its third harmonic
+* (folded to bin 13) against the tone (bin 15). The drivers stay idle: this is the sampler alone.
+* Power: the two samplers have their own VDD source; samp_uw is its mean power over the 32
+* conversions of the tone record (100 kS/s), the bootstrap charge and the clock inverters.
 .control
 save vdd trk topp topn ip in vvds#branch
 let tstop = tstart + (nrec + 2)*tconv

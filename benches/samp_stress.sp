@@ -1,14 +1,5 @@
 samp_stress: largest voltage between any two terminals of any lv device of sample_boot (DR6)
-*
-* Both samplers (P: IN = VIP, INX = VIN; N: IN = VIN, INX = VIP) on their cdac9 top plates, the
-* bottom plates held at VREF by bp_drv, cmp_core in reset on the plates, through three track/hold
-* cycles with an over-range input: each input is sampled at 1.1 V (0.1 V beyond the 0 to 1.0 V
-* single-ended full scale, above VDD at slow_cold) or at 0 V (VSS: a source on the macro's supplies
-* goes no lower), and jumps to the other extreme during the hold, so the open switch also holds
-* 1.1 V across it and the next track phase starts from the far old sample.
-* Each row of st[] is one terminal pair of one MOS device of the cell, all four terminals, bulk
-* included (the isolbox diodes and the cap_cmim are not lv MOS and are left out); vmax_v is the
-* largest over the run, and the pairs within 0.1 V of it are listed by index.
+* Over-range input (1.1 V and 0 V) across three track/hold cycles, every terminal pair.
 
 * ---- parameters ------------------------------------------------------------------------------
 .param tclk = 769n          $ clock period, 1.3 MHz
@@ -60,6 +51,15 @@ XLP op_b outp vdd vss sg13g2_inv_1
 XLN on_b outn vdd vss sg13g2_inv_1
 
 * ---- run and measures ----------------------------------------------------------------------------
+* Both samplers (P: IN = VIP, INX = VIN; N: IN = VIN, INX = VIP) on their cdac9 top plates, the
+* bottom plates held at VREF by bp_drv, cmp_core in reset on the plates, through three track/hold
+* cycles with an over-range input: each input is sampled at 1.1 V (0.1 V beyond the 0 to 1.0 V
+* single-ended full scale, above VDD at slow_cold) or at 0 V (VSS: a source on the macro's supplies
+* goes no lower), and jumps to the other extreme during the hold, so the open switch also holds
+* 1.1 V across it and the next track phase starts from the far old sample.
+* Each row of st[] is one terminal pair of one MOS device of the cell, all four terminals, bulk
+* included (the isolbox diodes and the cap_cmim are not lv MOS and are left out); vmax_v is the
+* largest over the run, and the pairs within 0.1 V of it are listed by index.
 .control
 save in ip topn topp trk vdd vss xsn.cbb xsn.cbt xsn.dmid xsn.g xsn.hold xsn.holdb xsn.mid xsn.n1 xsn.nx xsn.pg xsn.trkb xsp.cbb xsp.cbt xsp.dmid xsp.g xsp.hold xsp.holdb xsp.mid xsp.n1 xsp.nx xsp.pg xsp.trkb
 tran 0.5n 32u 0 2n
