@@ -1,46 +1,80 @@
 # power: the whole macro with its logic as transistors stops at a clock edge
 
-**Seen.** The power bench (spice/sar10.spice: sar10_afe, sar_logic as 157 kit cells, pin
-buffers; typ) stops with `Timestep too small ... timestep = 2.5e-20` at a clock edge, before
-the three measured conversions end, so power.total_uw has no figure. adc_dc, the same front
-end with the logic in d_cosim, runs through at every corner.
+**Seen.** The power bench (spice/sar10.spice: sar10_afe, sar_logic as kit cells, pin buffers;
+typ) stops with `Timestep too small ... timestep = 2.5e-20` at a clock edge, long before the
+calibration and the measured conversion end, so power.total_uw has no figure. adc_dc, the same
+front end with the logic in d_cosim, runs through at every corner.
 
-**Cause, as far as the runs show.** Newton fails at a time point where many of the kit's
-flops switch, and no shorter step recovers. Four sg13g2_dfrbpq_1 with their clock buffers,
-in ngspice alone (tt, gear, reltol 1e-4, no signoff), stop the same way at a clock edge
-(11.15 us); raising the iteration limit (itl4 = 100) stops at the same time point, so it is a
-point with no converged solution near the last one, not a slow one. The node that ngspice
-names moves from run to run (vref, vip, a buffer's inner node, an isolated well's diode),
-as it does in the logic's own bench (sar_logic-tran-convergence.md).
+**Cause, as far as the runs show.** With `set ngdebug` the stop shows its cause: in one Newton
+iteration at the edge the solution vector turns to NaN (`Warning: non-convergence, node clk_r
+is nan`), and since the retries start from that vector, no shorter step recovers. The NaN
+comes from a device model, not from the step: ngspice's count of NaN warnings is global and
+shows none before the stop. Which node ngspice names as the trouble is only the first NaN in
+its numbering, so it moves from run to run (vref, clk_r, a buffer's inner node, an isolated
+well's diode). In the logic alone (the former logic_tran deck, about 2500 PSP devices) the same
+stop comes at the same edge whatever else changes in the netlist (no tie cell, no clock gates,
+itl4 = 50: all at 8.077 us), and moves when the clock's timing moves by 0.1 ns (to 1.923 us): it
+is set by the exact values at one edge, which is why each option tried before moved it.
 
-**Attempts** (each `signoff sim` of a copy of benches/power.sp at typ, schematic; the time is
-where the transient stopped; the whole run ends at 45.8 us):
+The kit's PSP 103 with its gate-current model switched off (swigate = 0 in a copy of the model
+card, outside the project, as a diagnostic) ran the reproducer past the edge where the kit's
+card stops; so did switching it off on the NMOS only or on the PMOS only, so one edge alone does
+not prove the gate-current model to be the source. Attempt 16 settles it for the committed
+netlist: with swigate = 0 it stops at the very time point where the kit's card stops, after the
+same steps, so the gate current is not what stops it; attempt 14 ending was the luck of that
+netlist's step sequence.
 
-| attempt | stopped at |
-|---|---|
-| the deck as first written (gear, reltol 1e-4) | 10.39 us |
-| 2.4 pF of VREF decoupling in sar10_afe (kept: a design change in its own right) | 9.64 us |
-| rshunt 1e12 / trap / gmin 1e-15 with abstol 1e-13 | 11.92 / 11.92 / 11.54 us |
-| maxord 2, trtol 1, chgtol 1e-16 | 11.92 us |
-| trtol 1 (the logic bench's fix) | 20.00 us |
-| trtol 1 with reltol 1e-5 / with KLU | 8.85 / 11.92 us |
-| reltol 1e-5 alone / trtol 1 with vntol 1e-7 | 11.92 / 11.92 us |
-| step limit 2 ns | not ended after 60 min of CPU; stopped by hand |
+**Attempts** (whole macro unless marked; typ, schematic leaves; logic 36 flops, 268 cells;
+CPU time of the ngspice run; the bench needs 44.5 clock periods, 34.2 us):
 
-On the four-flop reproducer (120 us): trtol 1, reltol 1e-5, chgtol 1e-16 and vntol 1e-7 each
-ran through; maxord 1, abstol 1e-15, gmin 1e-15, itl4 100, and trap with trtol 1 stopped.
-Which options pass depends on the sequence of steps, not on one setting.
+| # | change | stopped at | CPU |
+|---|---|---|---|
+| 1 | gear, reltol 1e-4, trtol 1; clock PULSE through 1 kohm; kit cells as schematic | 8.077 us, rising edge 10 (c5 of CAL_A) | 958 s (91 s a period) |
+| 2 | 1 with the kit cells extracted (parasitics = "c") | 11.923 us, rising edge 15 | 1527 s (98 s a period) |
+| 3 | 2 with a tanh clock (no breakpoints), trtol default | 1.920 us, onset of edge 2 | 214 s |
+| 4 | 3 with trtol 1 | 2.674 us | 311 s |
+| 5 | 3 with KLU (ngspice alone, to 3 us) | 0.766 us, supply ramp | 81 s |
+| 6 | 3 with gmin 1e-10 | 1.915 us | 197 s |
+| 7 | 3 with abstol 1e-10, vntol 1e-5 | 2.297 us | 212 s |
+| 8 | 3 with pivrel 1 | not at 3 us after 25 min of CPU; stopped by hand | - |
+| 9 | logic alone, trtol 1 (as 1) | 8.077 us | 690 s (66 s a period) |
+| 10 | 9 without the tie cell / with itl4 50 / without clock gates | 8.077 us, each | 758, 762, about 700 s |
+| 11 | 9 with the clock 0.1 ns later | 1.923 us, NaN at clk_r | 195 s |
+| 12 | 11 with the clock driven by a kit buffer straight from the source (no resistor on a gate) | past 2.2 us; to 25 us: 8.077 us, NaN at the driver | 752 s |
+| 13 | 2 with clock and reset from kit buffers on the bench's supply, trtol default | 2.693 us, NaN at vref | 212 s |
+| 14 | 13 with the kit's PSP card at swigate = 0 (ngspice alone, outside the project) | ended: total_uw 2.344 (vdd 1.559, vref 0.786); 2688 checks matched, 8 extra edges on dn (sar_logic-dn-glitch.md) | 3462 s (78 s a period) |
+| 15 | 13 with dn on its own flops again (45 flops, 287 cells): the bench as committed, under signoff | 7.693 us, falling edge 10 | 757 s |
+| 16 | 15 with the kit's PSP card at swigate = 0 (ngspice alone, outside the project) | 7.693 us, the same time point and the same 2207 points as 15; trouble named at sample_boot's isolated-well diode | 635 s |
 
-Two more were still running when this was written (trtol 1 with chgtol 1e-16 and vntol 1e-7;
-trtol 1 with a 1 ns step limit). trtol 1, reltol 1e-5, chgtol 1e-16 and vntol 1e-7 each passed
-the reproducer alone, and the whole macro stopped with them anyway.
+Earlier, with the first logic (47 flops, 319 cells) and its output buffers shorted
+(sar10-output-buffers-shorted.md): gear and reltol 1e-4 alone 10.39 us; trtol 1, 20.00 us;
+rshunt, trap, gmin, maxord 2, chgtol, reltol 1e-5, KLU, vntol 1e-7: 8.85 to 11.92 us; a 2 ns step
+limit did not end in 60 min of CPU.
 
-**Where it stands.** The row power is open in signoff/pending. Its figure is estimated from two
-runs that do end, both typ, schematic: the front end with its glue draws 0.366 uW from VDD and
-0.721 uW from VREF over adc_dc's eight conversions (afe_vdd_uw, afe_vref_uw; the logic there is
-in d_cosim and draws nothing), and the synthesised logic with its clock buffer draws 1.874 uW
-(logic_tran's logic_uw, two conversions): about 2.96 uW, against the row's 10 uW and the
-stretch's 6 uW. The next step is at the cause: a reproducer small enough to bisect the kit
-flop's devices, then a change of the logic's cells or of the netlist's drive (the synthesised
-netlist has unbuffered nets of fanout 38, rst_sync, and 22, the inverted clock) that lets the
-power bench end.
+**What the gate current adds.** The same netlist (attempt 15) run to 7.2 us with the kit's card
+and with swigate = 0 (both end there): over 5.4 to 7.0 us, in CAL_A's conversion, VDD draws
+1.3911 and 1.3698 uA, VREF 2.6920 and 2.6910 uA; in reset (1.2 to 1.9 us) VDD 0.5883 and 0.5682
+uA. The gate current is 0.021 uA from VDD, 0.026 uW: a figure with swigate = 0 reads about
+0.03 uW low.
+
+**Cost.** The logic's PSP devices set it: 85 % of the run is device evaluation (matrix load
+245 s of 307 s in a 3.5 us run), about 2800 PSP devices of which 2500 are the logic's; 440 time
+points and 3 to 7 Newton iterations a period. The front end alone with the logic in d_cosim
+costs about 6 s a period (adc_dc). A whole run is about 70 CPU minutes at 91 to 98 s a period:
+over the 45-minute aim, and 44.5 periods is the least that holds reset, CAL_A, CAL_B and one
+measured conversion.
+
+**Where it stands.** Sixteen attempts: the bench's options, the clock's drive, the netlist, and
+the kit's card with its gate current off. Each moved the stop or left it; none is a setting that
+makes the bench end, and the stop is a NaN inside a device model, not a limit of the design. The
+rows power, logic_tran, trk_after_reset, trk_fall_edge and cmp_clk_first stand in
+signoff/pending with reasons that start 'tool:'. What stands in for power is attempt 14, the one
+whole run that ended: 2.344 uW (VDD 1.559, VREF 0.786; typ, schematic leaves, cmp_core and kit
+cells extracted, swigate = 0) on the previous logic (36 flops, 268 cells, with the dn glitch
+that adds bottom-plate charge), plus about 0.03 uW of gate current that it leaves out. The
+committed logic's nine more flops (dn's, clocked every cycle, not behind a clock gate) add what
+the typ Liberty gives sg13g2_dfrbpq_1 at its clock pin: 0.031 pJ of internal energy a cycle and
+2.8 fF, about 0.046 uW a flop at 1.3 MHz and 1.2 V, 0.41 uW for nine. About 2.8 uW in all, an
+estimate against the row's 10 uW and the stretch's 6 uW. The bench stays in CI
+under its 75-minute budget; it stops in about 13 minutes of CPU, and a run that ends is judged
+as it stands.
