@@ -54,7 +54,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the first conversion after power-up samples with empty bootstrap capacitors and lands near mid-scale
      - serious
      - TRK low through reset and a whole cycle after, RST_N synchronised; the calibration's two conversions follow before the first EOC
-     - adc_dc: the first code after reset and calibration, +447.5 LSB: 960 (ideal 959) at every corner; cosim_check checks TRK low through reset. Shown; the Icarus reset test is not built
+     - adc_dc: the first code after reset and calibration, +447.5 LSB: 960 (ideal 959) at every corner; cosim_check checks TRK low through reset. Shown; the Icarus reset test is not built, and trk_after_reset on the logic as transistors is open ('tool:', the power bench stops first)
    * - DR8
      - offset and noise known only at 0.5 and 0.05 V, while decisions 5 to 10 run at 31 mV to 1 mV
      - serious
@@ -74,7 +74,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - TRK and CMPCLK on one edge: the first evaluation kicks charge through the still-closed switch into the sample
      - serious
      - TRK falls at the falling edge of c1; CMPCLK first rises 385 ns later
-     - adc_dc (row first_decision_delay, min 350 ns): 384.7 ns at every corner; cosim_check checks the edges bit by bit. Shown
+     - adc_dc (row first_decision_delay, min 350 ns): 384.7 ns at every corner; cosim_check checks the edges bit by bit. Shown; on the logic as transistors (rows trk_fall_edge, cmp_clk_first in the power bench) open, 'tool:' in signoff/pending: the run stops first
    * - DR12
      - the DNL stretch ignored the offset step between the 0.5 V and 0 V decisions (1.11 x the shift enters the 511/512 transition)
      - minor
@@ -84,7 +84,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the power bench's logic was to be hand-written
      - minor
      - the Makefile synthesises sar_logic onto kit cells; sar10 includes that netlist
-     - power at typ, built from source in CI (doc/datasheet.md, power). See the power row
+     - the power bench simulates sar10 with the synthesised netlist, 287 kit cells with their extracted wiring, built from source in CI; ``make logic`` fails on a cell whose wiring is not listed. The run stops in ngspice at a clock edge (a NaN inside the kit's PSP model), so logic_tran has no figure: open, 'tool:' in signoff/pending
    * - DR14
      - the model could count the top-plate attenuation twice
      - minor
@@ -118,10 +118,10 @@ signoff/pending with its figure), not built (listed there under a key with no co
    * - R3-4
      - CI time: the model's characterisation as drafted is about 800 CPU minutes
      - serious
-     - a CPU budget for each bench against 240 minutes; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation is later work, budgeted there
-     - the budget table in doc/datasheet.md (verification) with each bench's measured CPU minutes, and CI's time
+     - a CPU budget for each bench (signoff's minutes a run) against 240 minutes in all; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation is not built, and its budget comes with it
+     - ``make check`` on a clean clone: 303 CPU minutes, 41 minutes of wall time on 8 cores (doc/datasheet.md, verification: each bench's runs and minutes). Over the 240-minute aim before the model is added: open, as the verification table shows
    * - R3-5
      - the power bench cannot end in 30 minutes at a minute of CPU a cycle, and a calibration adds to it
      - serious
-     - fewer flops and clock gates in the logic; the bench's window one or two conversions after the calibration; its run time recorded
-     - power at typ (doc/notes/sar10-power-convergence.md, doc/datasheet.md)
+     - the window is one conversion after the calibration (44.5 clock periods), the least that holds reset, CAL_A, CAL_B and one measured conversion; clock gates (sg13g2_lgcp_1) on 20 of the 45 flops; a 75-minute budget. Fewer flops were tried and undone: dn derived from dp glitched (doc/notes/sar_logic-dn-glitch.md)
+     - power at typ: stops at 7.69 to 8.08 us of 34.2 us in ngspice, a NaN in the kit's PSP model at a clock edge (16 attempts, doc/notes/sar10-power-convergence.md); a whole run that ended outside signoff (the previous logic, the gate-current model off) cost 58 CPU minutes and drew 2.344 uW; about 2.8 uW estimated for the committed logic. Open, 'tool:' in signoff/pending

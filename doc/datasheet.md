@@ -46,8 +46,9 @@ at c12; the drivers return to VREF when TRK rises.
 | cdac9 | xschem | 511 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, and a dummy of 2.265 x 2.265 um (8.06 fF) on VREF: dummy plus the top plate's parasitics make one unit, so the DAC's steps are not attenuated against the sample (doc/notes/cdac9-gain-dummy.md) |
 | bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
 | cmp_core | xschem; drawn in Magic (layout/cmp_core.tcl, doc/cmp_core_layout.png), 498 um2 | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided. Layout: the pair as a 2 x 2 cross with a dummy at each row end, the second stage mirrored about the pair's axis |
-| sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator, and the top-plate equaliser for the calibration: four lv NMOS of 0.3/0.13 um in series, closed only at the end of the calibration's first conversion, when both plates are near 0 V (doc/notes/sar10_afe-equaliser-leak.md) |
-| sar_logic | SystemVerilog | 39 flops, synthesised onto 157 sg13g2 cells by `make logic` |
+| sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator, 2.4 pF of cap_cmim on VREF beside the drivers, and the top-plate equaliser for the calibration: four lv NMOS of 0.3/0.13 um in series, closed only at the end of the calibration's first conversion, when both plates are near 0 V (doc/notes/sar10_afe-equaliser-leak.md) |
+| sar_logic | SystemVerilog | 45 flops (sg13g2_dfrbpq_1), 20 of them behind three of the kit's clock gates (sg13g2_lgcp_1); 287 sg13g2 cells, 4518 um2 of cell area, by `make logic` (Yosys, typ library); each control to the front end comes from one flop through one gate (doc/notes/sar_logic-dn-glitch.md) |
+| sar10 | SPICE | sar10_afe and sar_logic with kit buffers on CLK and RST_N and sg13g2_buf_2 on each output; the logic's side of the output buffers is dq0..dq9 and eocq (doc/notes/sar10-output-buffers-shorted.md) |
 
 ## Offset calibration
 
@@ -59,59 +60,67 @@ adds its offset in both, so CAL_B's code less CAL_A's code with its LSB set is f
 LSB); the logic holds it (-16..15) and subtracts it from every later code. What is left is 0 to
 1 LSB, by the floor. No zero input is needed.
 
+Use: each release of RST_N calibrates; the first EOC comes 26 cycles after the usual first
+conversion. Temperature alone needs no new calibration: over -40 to 125 C the offset of five
+samples of the extracted core moved by at most 0.49 mV, 0.25 LSB (cmp_offset at typ, `--at
+temp=-40,125`; doc/notes/sar_logic-offset-calibration.md). How it moves with VDD was not run: after
+a change of supply, pulse RST_N. The correction covers -16 to +15 LSB of offset (-31 to +29 mV);
+the extracted core's 30 samples span -3.5 to +6.6 mV.
+
 ## Code-accuracy budget at +-447.5 LSB (the codes row: 2 LSB; levels are mid-code, so 2.5 LSB of analog error)
 
-| term | budget | measured (run, schematic) |
+Measured in the run of the Results section (`make check`): cmp_core extracted, the other leaves
+schematic.
+
+| term | budget | measured (bench) |
 |---|---|---|
-| gain error left after the dummy, over corners | 0.2 LSB (0.045 %) | -0.0012 / -0.0060 / +0.0060 % at typ / slow_cold / fast_hot, 0.03 LSB at most (samp_gain) |
+| gain error left after the dummy, over corners | 0.2 LSB (0.045 %) | -0.0029 / -0.0088 / +0.0069 % at typ / slow_cold / fast_hot, 0.04 LSB at most (samp_gain) |
 | input-dependent channel charge | 0.2 LSB | 0.018 / 0.030 / 0.027 LSB (samp_gain) |
 | comparator offset left after the calibration | 1.0 LSB | 0 to 1 LSB by the floor; code at +0.5 LSB 512 or 513 in every sample (adc_cal, below) |
-| equaliser: difference left, and its opening step | part of the above | at most 0.001 and 0.008 LSB over three corners and five samples (adc_cal, below) |
+| equaliser: difference left, and its opening step | part of the above | at most 0.0018 and 0.0082 LSB over three corners and five samples (adc_cal, below) |
 | systematic offset, DAC settling, droop | 0.7 LSB | driver settling 0.054 LSB and droop 0.56 to 0.66 mV over a whole conversion at fast_hot (hold_droop) |
 
-## Codes after the calibration (schematic)
+## Codes after the calibration
 
-adc_dc, nominal devices, `signoff sim signoff/sar10.toml adc_dc --corner C`: the first conversion
-after reset and calibration (+447.5 LSB, ideal 959), then the eight levels (ideal 64 192 320 448
-575 703 831 959):
+adc_dc, nominal devices, in the same run: the first conversion after reset and calibration
+(+447.5 LSB, ideal 959), then the eight levels (ideal 64 192 320 448 575 703 831 959):
 
 | corner | code_first | code0..code7 | code_err_lsb | CPU |
 |---|---|---|---|---|
-| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 13.0 min |
-| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.5 min |
-| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.3 min |
+| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.2 min |
+| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.2 min |
+| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.6 min |
 
 Every code reads one high, the ends no more than the middle: the gain error is gone, and what is
 left is the floor's residual offset, which the nominal comparator (a hair below zero) puts just
 under 1 LSB.
 
-adc_cal, `signoff sim signoff/sar10.toml adc_cal --corner C --samples N`: +447.5 LSB from
-power-up through the calibration, then +447.5, -447.5 and +0.5 LSB (ideal 959, 64, 512). cal_a
-is the calibration's first code, uncorrected: the input is live through it (R3-1).
+adc_cal, in the same run: +447.5 LSB from power-up through the calibration, then +447.5, -447.5
+and +0.5 LSB (ideal 959, 64, 512). cal_a is the calibration's first code, uncorrected: the input
+is live through it (R3-1).
 
 | corner, sample | cal_a | +447.5 | -447.5 | +0.5 | code_err_lsb | ofs_err_lsb | eq_start_lsb | eq_res_lsb | eq_inj_lsb |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold, nominal | 959 | 960 | 65 | 513 | 1 | 1 | 0.450 | 0.00018 | 0.00001 |
-| slow_cold, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.466 | 0.00017 | 0.0020 |
-| slow_cold, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.482 | 0.00017 | 0.0030 |
-| slow_cold, 3 | 960 | 959 | 65 | 512 | 1 | 0 | -1.524 | 0.00060 | 0.0056 |
-| slow_cold, 4 | 960 | 959 | 64 | 512 | 0 | 0 | -1.542 | 0.00056 | 0.0013 |
-| slow_cold, 5 | 959 | 960 | 65 | 513 | 1 | 1 | 0.468 | 0.00016 | 0.0016 |
-| typ, 1 | 959 | 959 | 64 | 512 | 0 | 0 | 0.494 | 0.00001 | 0.0028 |
-| typ, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.510 | 0.00001 | 0.0044 |
-| typ, 3 | 960 | 959 | 64 | 513 | 1 | 1 | -1.495 | 0.00001 | 0.0082 |
-| typ, 4 | 960 | 959 | 64 | 512 | 0 | 0 | -1.508 | 0.00002 | 0.0022 |
-| typ, 5 | 959 | 960 | 65 | 513 | 1 | 1 | 0.494 | 0.00001 | 0.0023 |
-| fast_hot, 1 | 959 | 959 | 64 | 513 | 1 | 1 | 0.433 | 0.00097 | 0.0060 |
-| fast_hot, 2 | 959 | 960 | 65 | 513 | 1 | 1 | 0.460 | 0.00078 | 0.0022 |
-| fast_hot, 3 | 961 | 960 | 65 | 513 | 1 | 1 | -1.353 | 0.00042 | 0.0080 |
-| fast_hot, 4 | 960 | 960 | 65 | 513 | 1 | 1 | -1.447 | 0.00046 | 0.0040 |
-| fast_hot, 5 | 958 | 959 | 65 | 513 | 1 | 1 | 0.345 | 0.00045 | 0.0012 |
+| slow_cold, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.433 | 0.00018 | 0.0041 |
+| slow_cold, 2 | 960 | 959 | 64 | 512 | 0 | 0 | -1.551 | 0.00065 | 0.0055 |
+| slow_cold, 3 | 960 | 960 | 65 | 513 | 1 | 1 | -1.561 | 0.00078 | 0.0015 |
+| slow_cold, 4 | 958 | 960 | 65 | 513 | 1 | 1 | 0.444 | 0.00018 | 0.0019 |
+| slow_cold, 5 | 960 | 959 | 65 | 513 | 1 | 1 | -1.586 | 0.00043 | 0.0006 |
+| typ, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.463 | 0.00000 | 0.0060 |
+| typ, 2 | 960 | 959 | 64 | 512 | 0 | 0 | -1.516 | 0.00003 | 0.0082 |
+| typ, 3 | 960 | 960 | 65 | 513 | 1 | 1 | -1.530 | 0.00003 | 0.0021 |
+| typ, 4 | 958 | 960 | 65 | 513 | 1 | 1 | 0.474 | 0.00001 | 0.0029 |
+| typ, 5 | 960 | 959 | 65 | 513 | 1 | 1 | -1.553 | 0.00001 | 0.0011 |
+| fast_hot, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.314 | 0.00068 | 0.0046 |
+| fast_hot, 2 | 960 | 959 | 64 | 513 | 1 | 1 | -1.470 | 0.00080 | 0.0066 |
+| fast_hot, 3 | 960 | 960 | 65 | 513 | 1 | 1 | -1.521 | 0.00175 | 0.0035 |
+| fast_hot, 4 | 958 | 959 | 64 | 512 | 0 | 0 | 0.319 | 0.00028 | 0.0022 |
+| fast_hot, 5 | 961 | 960 | 65 | 513 | 1 | 1 | -1.387 | 0.00061 | 0.0034 |
 
 eq_start_lsb is the plates' difference when the equaliser closes (CAL_A's residue), eq_res_lsb
 what is left when it opens, eq_inj_lsb the step that its opening leaves 200 ns later. Fixed seeds
-1 to 5 at each corner, as in `signoff run`. A run costs 5.4 (slow_cold, typ) to 6.0 (fast_hot) CPU
-minutes on an idle machine and up to 7.5 on a loaded one; its budget is 12 minutes.
+1 to 5 at each corner. A run took 7.0 to 7.3 minutes with the machine's eight cores busy; its
+budget is 12.
 
 ## cmp_core as drawn
 
@@ -137,18 +146,120 @@ than the schematic's estimates (2 and 3 fF): the decision is 4 to 6 ns slower an
 energy. The extracted netlist's devices are not the schematic's (each pair finger is a device of
 its own), so its two mismatch samples are other samples than the schematic's.
 
+## Power
+
+Row power (10 uW, stretch 6 uW, typ, with the logic and the reference's charge) has no figure
+from signoff: its bench (benches/power.sp: sar10 whole, the logic as 287 kit cells in
+transistors, one conversion after the calibration) stops in ngspice at a clock edge, where the
+kit's PSP 103 model returns NaN (doc/notes/sar10-power-convergence.md, 16 recorded attempts).
+The row stands open in signoff/pending with a reason starting 'tool:'. What stands in, at typ,
+1.2 V, 27 C, all from transistors:
+
+| part | VDD | VREF | run |
+|---|---|---|---|
+| whole macro, the previous logic (36 flops, 268 cells) | 1.559 uW | 0.786 uW | the power deck in ngspice alone, outside signoff, the kit's card with its gate-current model off (swigate = 0); the one whole run that ended (attempt 14); schematic leaves, cmp_core and kit cells extracted |
+| gate current that the above leaves out | about 0.025 uW | 0.001 uW | the committed netlist to 7.2 us with both cards (the note's table) |
+| nine more flops in the committed logic, clocked every cycle | about 0.41 uW | - | typ Liberty of sg13g2_dfrbpq_1: 0.031 pJ a cycle and 2.8 fF at its clock pin (an estimate, not a run) |
+| front end with its glue, logic in d_cosim (part of the first line) | 0.420 uW | 0.721 uW | adc_dc at typ, eight conversions (afe_vdd_uw, afe_vref_uw) |
+| the two samplers (part of the first line) | 0.016 uW | - | samp_settle at typ (row sampler_power, at most 0.3 uW) |
+| comparator (part of the first line) | 239 fJ a decision, about 0.24 uW at ten a conversion | - | cmp_margin at typ (row cmp_energy, at most 400 fJ) |
+
+About 2.8 uW in all at 100 kS/s, against 10 uW and the 6 uW stretch; an estimate, since no run of
+the committed macro as transistors has ended. The logic's clock and flops take most of VDD's
+share, the DAC's charge most of VREF's.
+
 ## Results
 
-The specification's rows and the project's own, from the sign-off run named below the table.
+Run: `make check` (`signoff run` on signoff/sar10.toml and on signoff/cmp_core.toml) on a clean
+clone, 2026-12-21. Netlists: cmp_core extracted (Magic, with its wiring capacitance) in every bench;
+the kit's cells extracted; sample_boot, cdac9 and bp_drv schematic, with estimated wire loads. The
+noise figures are estimates from .noise. No figure is from the model, which is not built. The
+status words are signoff's: it says "on the schematic" of this configuration as a whole, since
+only cmp_core has a layout; the comparator's rows are on its extracted netlist.
 
-RESULTS_TABLE
+The specification's rows, one line a run (a dash where the row is not stated at that corner):
+
+| run | codes, LSB | kickback, mV | noise at 0.5 / 0.05 V, mV rms, estimate | offset shift, mV | hold droop, mV | power, uW | SNDR, dB |
+|---|---|---|---|---|---|---|---|
+| spec | <= 2 | <= 0.5 | <= 0.7 | <= 1 | <= 1 | <= 10 (stretch 6) | >= 56 |
+| typ | 1 | 0.010 | 0.294 / 0.291 | 0.061 | - | not measured (tool; about 2.8, estimate: Power) | not built |
+| slow_cold | 1 | 0.007 | 0.228 / 0.231 | 0.099 | - | - | not built |
+| fast_hot | 1 | 0.010 | 0.384 / 0.378 | 0.069 | 0.56 / 0.66 | - | not built |
+| mismatch | 1 (cal_codes, 5 samples a corner) | - | - | 0.099 (10 samples a corner) | - | - | - |
+
+Codes are from adc_dc (nominal devices) and, on the mismatch line, from adc_cal; offset shift is
+the worst mismatch sample at each corner. Hold droop at mid-scale / the worse full scale.
+
+The project's own rows (the worst over the runs named in signoff/sar10.toml):
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| sampler_stress | at most 1.32 | 1.342 | V | fast_hot | missed on the schematic |
+| sampler_gain_cp | at least -0.045, at most 0.045 | -0.008834 | % | slow_cold | met on the schematic |
+| sampler_injection | at most 0.2 | 0.02993 | LSB | slow_cold | met on the schematic |
+| sampler_settle | at most 0.1 | 0.01075 | LSB | fast_hot | met on the schematic |
+| sampler_hd3 | at most -70 | -74.33 | dBc | fast_hot | met on the schematic |
+| sampler_power | at most 0.3 | 0.01617 | uW | typ | met on the schematic |
+| drv_settle | at most 0.1 | 0.05386 | LSB | fast_hot vid=0.998 | met on the schematic |
+| first_decision_delay | at least 350 | 384.7 | ns | slow_cold | met on the schematic |
+| cal_codes | at most 2 | 1 | LSB | typ sample 1 | met on the schematic |
+| cal_residual | at most 1 | 1 | LSB | typ sample 1 | met on the schematic |
+| eq_residual | at most 0.05 | 0.001747 | LSB | fast_hot sample 3 | met on the schematic |
+| eq_injection | at most 0.05 | 0.008219 | LSB | typ sample 2 | met on the schematic |
+| cmp_noise_low | at most 0.7 | 0.3838 | mV rms | fast_hot vcm=0.003 | met |
+| offset_repeat | at most 0.0078125 | 0 | mV | typ sample 1 | met on the schematic |
+| cmp_decision_high | at most 100 | 63.48 | ns | slow_cold | met on the schematic |
+| cmp_decision_low | at most 100 | 36.55 | ns | slow_cold | met on the schematic |
+| cmp_pair_margin_high | at least 0 | 637.6 | mV | slow_cold | met on the schematic |
+| cmp_pair_margin_low | at least 0 | 172.2 | mV | slow_cold | met on the schematic |
+| cmp_tail_vds_high | at least 100 | 135.1 | mV | slow_cold | met on the schematic |
+| cmp_tail_vds_low | at least 100 | 545.6 | mV | slow_cold | met on the schematic |
+| cmp_energy | at most 400 | 238.8 | fJ | typ | met on the schematic |
+| cosim_vectors | at most 0 | 0 |  | typ | met |
+| logic_tran | at most 0 |  |  |  | not measured |
+| trk_after_reset | at least 1 |  | cycles |  | not measured |
+| trk_fall_edge | at least 0, at most 5 |  | ns |  | not measured |
+| cmp_clk_first | at least 375, at most 395 |  | ns |  | not measured |
+
+Open, each with its reason in signoff/pending: sampler_stress (1.342 V at fast_hot against
+1.32 V, five recorded attempts in doc/notes/sample_boot-stress.md), power and the four rows of the
+logic on transistors (tool: the bench stops in ngspice), and the rows of the parts not built (the
+model: sndr, model_agreement; the logic's bench, reset test and flow).
+
+## Verification
+
+What CI runs (`bash .ci/run`: `make`, then `make check`), its CPU time from the run folders of the
+run above (each ngspice run is one thread), and each bench's budget a run (signoff's `minutes`,
+30 where none is set):
+
+| configuration | part | bench | runs | CPU, min | longest run, min | budget a run, min |
+|---|---|---|---|---|---|---|
+| sar10 | spec | adc_cal | 15 | 107.0 | 7.3 | 12 |
+| sar10 | spec | cmp_offset | 30 | 87.3 | 3.7 | 6 |
+| sar10 | spec | adc_dc | 3 | 43.0 | 14.6 | 60 |
+| sar10 | spec | samp_settle | 3 | 16.7 | 5.7 | 30 |
+| sar10 | spec | power | 1 | 14.6 | 14.6 | 75 |
+| sar10 | spec | samp_gain | 3 | 7.6 | 2.6 | 30 |
+| sar10 | spec | hold_droop | 5 | 7.2 | 1.5 | 30 |
+| sar10 | spec | cmp_margin | 2 | 7.1 | 3.6 | 30 |
+| sar10 | spec | cmp_noise | 9 | 3.0 | 0.4 | 30 |
+| sar10 | spec | samp_stress | 2 | 2.9 | 1.5 | 30 |
+| sar10 | faults | bp_drv_msb_default_width | 3 | 2.3 | 0.8 | 30 |
+| sar10 | spec | cosim_check | 1 | 2.0 | 2.0 | 3 |
+| cmp_core | spec | cmp_noise | 6 | 1.3 | 0.3 | 30 |
+| sar10 | spec | cmp_kickback | 3 | 0.8 | 0.3 | 30 |
+| all | | | | 303 | | |
+
+In all 303 CPU minutes by the run folders (297 user minutes for the whole of `.ci/run` by
+/usr/bin/time, build included) and 40.6 minutes of wall time on the machine's 8 cores: over the
+aim of 240 CPU minutes and 30 minutes, before the model's characterisation is added (R3-4, open).
+The two largest are adc_cal (15 runs: the calibration at three corners, five samples each) and
+cmp_offset (the locked offset_shift row's 30 samples). power stops at its clock edge in 15
+minutes of its 75; a run that ends would take about 70.
 
 ## What is not done
 
-signoff/pending lists every row not met and every part not built: the model (so SNDR, DNL and the
-model's agreement have no figure yet), the logic's Icarus bench, reset test and OpenROAD flow, the
-offset trim, and two of the four planted faults.
-cmp_core layout (so kickback and offset shift are schematic figures, not extracted), and three of
-the four planted faults. The dummy of cdac9 is sized on the schematic's estimate of the
-comparator's input wiring; once the comparator is drawn it takes one more trim
-(doc/notes/cdac9-gain-dummy.md).
+The real-number model and what hangs on it (SNDR, DNL, the model's agreement, the fault that must
+move a model figure), the logic's Icarus bench and reset test, its OpenROAD flow and slack rows, the
+planted fault in the logic, and layout of every block but cmp_core. signoff/pending lists each, with
+the rows not met.

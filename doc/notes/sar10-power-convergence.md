@@ -45,6 +45,7 @@ CPU time of the ngspice run; the bench needs 44.5 clock periods, 34.2 us):
 | 14 | 13 with the kit's PSP card at swigate = 0 (ngspice alone, outside the project) | ended: total_uw 2.344 (vdd 1.559, vref 0.786); 2688 checks matched, 8 extra edges on dn (sar_logic-dn-glitch.md) | 3462 s (78 s a period) |
 | 15 | 13 with dn on its own flops again (45 flops, 287 cells): the bench as committed, under signoff | 7.693 us, falling edge 10 | 757 s |
 | 16 | 15 with the kit's PSP card at swigate = 0 (ngspice alone, outside the project) | 7.693 us, the same time point and the same 2207 points as 15; trouble named at sample_boot's isolated-well diode | 635 s |
+| - | 15 as committed, in `make check` on a clean clone (CI) | 8.077 us, trouble named at vref | 14.6 min with all 8 cores busy |
 
 Earlier, with the first logic (47 flops, 319 cells) and its output buffers shorted
 (sar10-output-buffers-shorted.md): gear and reltol 1e-4 alone 10.39 us; trtol 1, 20.00 us;
