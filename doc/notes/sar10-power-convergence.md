@@ -76,6 +76,8 @@ that adds bottom-plate charge), plus about 0.03 uW of gate current that it leave
 committed logic's nine more flops (dn's, clocked every cycle, not behind a clock gate) add what
 the typ Liberty gives sg13g2_dfrbpq_1 at its clock pin: 0.031 pJ of internal energy a cycle and
 2.8 fF, about 0.046 uW a flop at 1.3 MHz and 1.2 V, 0.41 uW for nine. About 2.8 uW in all, an
-estimate against the row's 10 uW and the stretch's 6 uW. The bench stays in CI
+estimate against the row's 10 uW and the stretch's 6 uW. A split bench (the front end in one transient, the
+logic as transistors in another, driven by the same sequence) was not built: the logic alone
+stops the same way (attempts 9 to 12). The bench stays in CI
 under its 75-minute budget; it stops in about 13 minutes of CPU, and a run that ends is judged
 as it stands.
