@@ -1,10 +1,9 @@
 adc_cal: offset calibration after reset with a full-scale input live, then three codes (R3-1)
-* sar10_afe on transistors with sar_logic in d_cosim; input +447.5 LSB from power-up.
 
-*---- includes -----------------------------------------------------------------------------------
+*---- INCLUDES -------------------------------------------------------------------------------------
 .include $ROOT/spice/sar10_afe.spice
 
-*---- parameters ---------------------------------------------------------------------------------
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param tclk  = {1/1.3e6}        $ clock period: 1.3 MHz, 13 cycles a conversion, 100 kS/s
 .param tedge = 2n               $ edges of the bench's clock, reset and the logic's bridges
 .param trst  = 1.5u             $ RST_N released at the pin, between rising edges 2 and 3
@@ -25,13 +24,14 @@ adc_cal: offset calibration after reset with a full-scale input live, then three
 .csparam vth    = {vdd/2}
 .csparam lsbv   = {lsb}
 
-*---- supplies and reference, ramped from 0 -------------------------------------------------------
+*---- SUPPLIES AND REFERENCE, RAMPED FROM 0 --------------------------------------------------------
 Vvdd  vdd  0 PWL(0 0 1u {vdd})
 Vvss  vss  0 0
 Vref  vref_s 0 PWL(0 0 1u {vref})
 Rref  vref_s vref 10
 
-*---- input: levels at 0.5 V common mode, through 1 kohm with 2 pF at each pin --------------------
+*---- INPUT ----------------------------------------------------------------------------------------
+* levels at 0.5 V common mode, through 1 kohm with 2 pF at each pin
 * ramped from 0 with the supplies to +447.5 LSB, and live through reset and calibration
 Vip vip_s 0 PWL(0 0 1u {vcm + l0*lsb/2}
 + {tlev(1)} {vcm + l0*lsb/2}  {tlev(1)+tedge} {vcm + l1*lsb/2}
@@ -44,7 +44,8 @@ Cip vip 0 2p
 Rin vin_s vin 1k
 Cin vin 0 2p
 
-*---- clock and reset: real edges through 1 kohm into the macro's input buffers (kit cells) -------
+*---- CLOCK AND RESET ------------------------------------------------------------------------------
+* real edges through 1 kohm into the macro's input buffers (kit cells)
 Vclk  clk_s  0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 Vrst  rstn_s 0 PWL(0 0 {trst} 0 {trst + tedge} {vdd})
 Rclk  clk_s  clk_r  1k
@@ -53,13 +54,14 @@ Rrst  rstn_s rstn_r 1k
 Xbclk clk  clk_r  vdd vss sg13g2_buf_4
 Xbrst rstn rstn_r vdd vss sg13g2_buf_1
 
-*---- the analog front end, transistors ------------------------------------------------------------
+*---- THE ANALOG FRONT END, TRANSISTORS ------------------------------------------------------------
 Xafe vdd vss vref vip vin trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + cmpp cmpn sar10_afe
 
-*---- the logic in d_cosim: bridges in sar_cosim's vector order (rtl/sar_cosim.sv) ----------------
+*---- LOGIC IN D_COSIM -----------------------------------------------------------------------------
+* bridges in sar_cosim's vector order (rtl/sar_cosim.sv)
 * in[3:0] = {cmp_n, cmp_p, rst_n, clk}
 Ain [cmpn cmpp rstn clk] [q_cmpn q_cmpp q_rstn q_clk] to_logic
 * out[31:0] = {eq, eoc, dout[9:0], dn[8:0], dp[8:0], cmp_clk, trk}
@@ -98,7 +100,7 @@ Rdn6 ldn6 dn6 1k
 Rdn7 ldn7 dn7 1k
 Rdn8 ldn8 dn8 1k
 
-*---- run and measures ---------------------------------------------------------------------------
+*---- RUN AND MEASURES -----------------------------------------------------------------------------
 .control
 save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 xafe.topp xafe.topn xafe.eq_i
 tran 5n $&tstop 0 20n

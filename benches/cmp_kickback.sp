@@ -1,7 +1,6 @@
 cmp_kickback: differential kickback of cmp_core onto the two DAC top plates during one decision
-* Top plates sampled, then floating on cdac9; one decision at 0.5 V common mode, 1 mV in.
 
-* --- parameters ---
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param vcm = 0.5          $ input common mode at the decision, V
 .param vid = 1m           $ differential input, V
 .param tramp = 20n        $ supply ramp from 0
@@ -11,7 +10,8 @@ cmp_kickback: differential kickback of cmp_core onto the two DAC top plates duri
 .param tper = 769n        $ clock period (1.3 MHz)
 .param tedge = 1n         $ edges of the bench pulses (the kit cells shape them further)
 
-* --- sources: supplies ramped from 0, reference through 10 ohm ---
+*---- SOURCES --------------------------------------------------------------------------------------
+* supplies ramped from 0, reference through 10 ohm
 VDDS vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 VREFS vref_s 0 dc {vref} pwl(0 0 {tramp} {vref})
 RREF vref_s vref 10
@@ -35,7 +35,7 @@ XCKB clk ck_i vdd 0 sg13g2_buf_2
 * driver inputs held low through a resistor: every bottom plate at VREF
 RDLO dlo 0 10k
 
-* --- circuit ---
+*---- CIRCUIT --------------------------------------------------------------------------------------
 * sampling switches: kit lv transmission gates (junction areas from the kit wrapper). Wide: at slow_cold
 * a 1u/2u gate left the plates 0.44 mV off after 1 us, still settling from the VREF ramp's push.
 XSWPN topp trk vip 0 sg13_lv_nmos w=8u l=0.13u ng=4
@@ -52,15 +52,7 @@ XCMP vdd 0 topp topn clk outp outn cmp_core
 XSRP cmpp outn cmpn vdd 0 sg13g2_nand2_1
 XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
 
-* --- measures ---
-* The top plates are sampled through kit lv transmission gates from the input sources (1 kohm, 2 pF),
-* then float on two cdac9 (13.9 pF each) whose bottom plates sit at VREF through bp_drv. One measured
-* decision at 0.5 V common mode and 1 mV differential, 385 ns after sampling (a first decision comes one
-* clock period earlier, while the plates still track). signoff supplies the models, corner, {vdd}, {vref} and the
-* cells (cmp_core, cdac9, bp_drv and the kit's standard cells).
-* Prints kick_mv: the peak of |Vdiff - Vdiff before| on the top plates over the evaluation half-cycle.
-* Taken in .control: Vdiff on the top plates, its value 5 ns before CMPCLK rises as the reference,
-* its peak excursion over the evaluation half-cycle, and the decision delay from CMPCLK at 50 %.
+*---- MEASURES -------------------------------------------------------------------------------------
 .csparam tclk = {tclk}
 .csparam thigh = {thigh}
 .csparam vdd = {vdd}

@@ -1,7 +1,6 @@
 cmp_margin: decision time, tail and pair Vds margins of cmp_core at 0.5 V and 0 V common mode, energy
-* Headroom at both ends of the common mode (DR4): 0.5 V, then 0 V, one decision on 0.25 LSB.
 
-* --- parameters ---
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param vcm = 0.5          $ input common mode, set by alterparam
 .param vid = 0.48828125m  $ 0.25 LSB, V
 .param tramp = 20n        $ supply ramp from 0
@@ -11,7 +10,8 @@ cmp_margin: decision time, tail and pair Vds margins of cmp_core at 0.5 V and 0 
 .param tper = 769n        $ clock period (1.3 MHz)
 .param tedge = 1n         $ edges of the bench pulses (the kit cells shape them further)
 
-* --- sources: supplies ramped from 0, reference through 10 ohm ---
+*---- SOURCES --------------------------------------------------------------------------------------
+* supplies ramped from 0, reference through 10 ohm
 VDDS vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * the cell's own supply, so that its charge is measured alone; the same ramp
 VDDC vddc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -39,7 +39,7 @@ XCKB clk ck_i vddk 0 sg13g2_buf_2
 * driver inputs held low through a resistor: every bottom plate at VREF
 RDLO dlo 0 10k
 
-* --- circuit ---
+*---- CIRCUIT --------------------------------------------------------------------------------------
 * sampling switches: kit lv transmission gates, wide enough to settle at slow_cold within 1 us
 XSWPN topp trk vip 0 sg13_lv_nmos w=8u l=0.13u ng=4
 XSWPP topp trkb vip vdd sg13_lv_pmos w=16u l=0.13u ng=8
@@ -66,24 +66,8 @@ XMONT mon_tails mon_clkb mon_vdd mon_vdd sg13_lv_pmos w=0.15u l=3u ng=1 m=1
 XMON1 mon_dp mon_inp mon_src mon_vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 XMON2 mon_dn mon_inn mon_src mon_vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 
-* --- measures (in .control) ---
-* The comparator's headroom at both ends of the common mode (design review DR4). The top plates are
-* sampled through kit lv transmission gates (sources through 1 kohm and 2 pF) onto two cdac9 whose bottom
-* plates sit at VREF through bp_drv; 385 ns after sampling one decision on 0.25 LSB (0.49 mV), after a
-* first decision one clock period earlier. Run at 0.5 V, then at 0 V common mode (alterparam, reset).
-* Prints, at each end (_high = 0.5 V, _low = 0 V):
-*  decision_*_ns        CMPCLK (50 %) to the losing output OUTN at VDD/2; a wrong or missing decision
-*                       prints an error and no figure
-*  tail_margin_*_mv     |Vds| - |Vdsat| of the stage-1 tail MT at mid-integration (negative: triode, which
-*                       it is by design at 0.5 V: a current-setting resistor, not a current source)
-*  tail_vds_*_mv        VDD - V(SRC), the voltage left across the tail branch (MT and its shut-off MS)
-*  pair_margin_*_mv     the same for the input device M1, the smaller of M1 and M2
-*  energy_fj            largest energy a decision drawn from the cell's VDD pin over one clock period
-*  clk_energy_fj        energy of the kit buffer that drives CLK (its load is the cell's clock pin)
-* Mid-integration: halfway from CMPCLK to the hand-over, when the XP/XN common mode has fallen to 0.9 VDD.
-* The margins are read on monitor copies of MT, M1 and M2 (same model and size) whose terminals follow the
-* core's nodes through voltage-controlled sources, which sense without loading: the core's own devices
-* have no stable names once it is extracted. With no mismatch run here they are the core devices' figures.
+*---- MEASURES -------------------------------------------------------------------------------------
+* in .control
 .csparam tclk = {tclk}
 .csparam tper = {tper}
 .csparam vddv = {vdd}

@@ -1,7 +1,6 @@
 cmp_noise: input-referred noise of cmp_core at common mode {vcm}, an estimate from .noise
-* An estimate: .noise at the operating points of a transient of the same corner (R2-2).
 
-* --- parameters ---
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param vid = 1m           $ differential input of the transient, V (A1 is linear here)
 .param tramp = 20n        $ supply ramp from 0
 .param tclk = 1u          $ CMPCLK rises for the measured decision; a first decision one period earlier
@@ -10,7 +9,8 @@ cmp_noise: input-referred noise of cmp_core at common mode {vcm}, an estimate fr
 .param flo = 10           $ lowest noise frequency, Hz: about one 4096-point record at 100 kS/s
 .param fhi = 20g          $ highest noise frequency, Hz
 
-* --- sources: supply ramped from 0 (DC value for the .noise operating points) ---
+*---- SOURCES --------------------------------------------------------------------------------------
+* supply ramped from 0 (DC value for the .noise operating points)
 VDDS vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * inputs through 1 kohm and 2 pF
 VIPS vip_s 0 dc {vcm+vid/2} ac 1
@@ -24,7 +24,7 @@ VCK ck_s 0 dc {vdd} pulse(0 {vdd} {tclk-tper} {tedge} {tedge} 384.5n {tper})
 RCK ck_s ck_i 1k
 XCKB clk ck_i vdd 0 sg13g2_buf_2
 
-* --- circuit ---
+*---- CIRCUIT --------------------------------------------------------------------------------------
 XCMP vdd 0 vip vin clk outp outn cmp_core
 XSRP cmpp outn cmpn vdd 0 sg13g2_nand2_1
 XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
@@ -44,22 +44,8 @@ VXB vxb 0 dc 0
 .csparam fhi = {fhi}
 .option noinit
 
-* --- measures (in .control) ---
-* ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of this
-* clocked circuit is estimated from .noise at operating points that a transient of the same corner shows:
-*  1. transient: a first decision, then the measured one a clock period later, with 1 mV in; t_int = CMPCLK (50 %) to the hand-over, when stage 2's XP/XN
-*     common mode has fallen to 0.9 VDD; A1 = (V(DN) - V(DP))/vid at the hand-over; the drains' common
-*     mode at mid-integration (t_int/2) and at the hand-over.
-*  2. stage 1: .noise with CMPCLK held high and DP/DN held at their mid-integration level through
-*     noiseless 1 kohm fixtures; output V(DP,DN) = 1 kohm x the pair's differential noise current, referred
-*     to the INP node; integrated with sinc^2 over t_int (a boxcar integrator of length t_int).
-*  3. stage 2: .noise with DP/DN held stiff at their hand-over level and XP/XN held at 0.9 VDD through
-*     1 kohm; output V(XN,XP), referred to DP/DN; sinc^2 over t2 (XP/XN common mode from 0.9 to 0.5 VDD);
-*     divided by A1.
-*  4. reset: kT/C sampled on each drain when MR1/MR2 open, 2kT/C_D differential, C_D from an AC run at
-*     the operating point of 2; divided by A1.
-* noise_mv is the root sum of squares. The fixtures are bench elements for these small-signal runs only;
-* in the transient they are 1 Tohm and load nothing. {vcm} is set by signoff from the row's 'at'.
+*---- MEASURES -------------------------------------------------------------------------------------
+* in .control
 .control
 * results live in the constants plot, where every later plot can read them
 let a1 = 0
@@ -82,7 +68,7 @@ let sin1 = 0
 let sin2 = 0
 let hin = 0
 
-* ---- 1. transient ----
+*---- 1. TRANSIENT ---------------------------------------------------------------------------------
 save v(clk) v(xcmp.dp) v(xcmp.dn) v(xcmp.xp) v(xcmp.xn) v(outp) v(outn)
 tran 0.1n 1.3u
 let xs = (v(xcmp.xp) + v(xcmp.xn)) / 2
@@ -104,7 +90,7 @@ let t2 = tx5 - th
 let tdecv = tdec - t0
 let tk = @rfp[temp] + 273.15
 
-* ---- 2. stage 1 ----
+*---- 2. STAGE 1 -----------------------------------------------------------------------------------
 save all
 alter rfp = 1k
 alter rfn = 1k
@@ -134,7 +120,7 @@ let df = f[1,n-1] - f[0,n-2]
 let ya = (y[1,n-1] + y[0,n-2]) / 2
 let s1 = mean(df * ya) * (n - 1)
 
-* ---- 3. stage 2 ----
+*---- 3. STAGE 2 -----------------------------------------------------------------------------------
 alter rfp = 1m
 alter rfn = 1m
 alter vbp dc = $&dhand
@@ -153,7 +139,7 @@ let df = f[1,n-1] - f[0,n-2]
 let ya = (y[1,n-1] + y[0,n-2]) / 2
 let s2 = mean(df * ya) * (n - 1)
 
-* ---- 4. results ----
+*---- 4. RESULTS -----------------------------------------------------------------------------------
 let noise1_mv = sqrt(s1) * 1000
 let noise2_mv = sqrt(s2) / abs(a1) * 1000
 let noise_reset_mv = sqrt(2 * kb * tk / cdrain) / abs(a1) * 1000

@@ -1,7 +1,6 @@
 cmp_offset: trip point of cmp_core at 0.5 V and 0.05 V common mode, real DAC as source, no trim
-* 12-step search by alterparam and reset at each common mode, the last step repeated (DR2).
 
-* --- parameters ---
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param vcm = 0.5          $ input common mode, set by the search
 .param vid = 0            $ differential input, set by the search
 .param tramp = 20n        $ supply ramp from 0
@@ -12,7 +11,8 @@ cmp_offset: trip point of cmp_core at 0.5 V and 0.05 V common mode, real DAC as 
 .param tmax = 40n         $ largest time step: the tracking needs no finer; edges and decisions set their own
 .csparam tmax = {tmax}
 
-* --- sources: supplies ramped from 0, reference through 10 ohm ---
+*---- SOURCES --------------------------------------------------------------------------------------
+* supplies ramped from 0, reference through 10 ohm
 VDDS vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 VREFS vref_s 0 dc {vref} pwl(0 0 {tramp} {vref})
 RREF vref_s vref 10
@@ -36,7 +36,7 @@ XCKB clk ck_i vdd 0 sg13g2_buf_2
 * driver inputs held low through a resistor: every bottom plate at VREF
 RDLO dlo 0 10k
 
-* --- circuit ---
+*---- CIRCUIT --------------------------------------------------------------------------------------
 * sampling switches: kit lv transmission gates, wide enough to settle at slow_cold within 1 us
 XSWPN topp trk vip 0 sg13_lv_nmos w=8u l=0.13u ng=4
 XSWPP topp trkb vip vdd sg13_lv_pmos w=16u l=0.13u ng=8
@@ -50,7 +50,8 @@ XCMP vdd 0 topp topn clk outp outn cmp_core
 XSRP cmpp outn cmpn vdd 0 sg13g2_nand2_1
 XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
 
-* --- measures (in .control) ---
+*---- MEASURES -------------------------------------------------------------------------------------
+* in .control
 .csparam tclk = {tclk}
 .csparam tread = {tread}
 .csparam vddv = {vdd}

@@ -1,9 +1,6 @@
 cosim_check: sar_logic in d_cosim (Verilator, sar_cosim's vectors), two reset sequences with their calibration, every output bit checked
 
-* DR1, R3-1: fixed decisions on cmp_p/cmp_n as the SR latch holds them; every output checked 0.4
-* and 0.9 of a period after each rising clk edge. The codes are listed in the control section.
-
-*---- parameters -------------------------------------------------------------------------
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param tclk   = {1/1.3e6}         $ clock period, 1.3 MHz, 13 cycles a conversion
 .param tedge  = 2n                $ edge of every drive and bridge
 .param tramp  = 1u                $ supplies ramp from 0
@@ -27,11 +24,12 @@ cosim_check: sar_logic in d_cosim (Verilator, sar_cosim's vectors), two reset se
 .csparam nlast  = {n0b + 4*13}
 .csparam tstop  = {(n0b + 4*13 + 1.6)*tclk}
 
-*---- supplies, ramped from 0 --------------------------------------------------------------
+*---- SUPPLIES, RAMPED FROM 0 ----------------------------------------------------------------------
 Vvdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vvss vss 0 0
 
-*---- drives: real edges through 1 kohm into kit buffers ------------------------------------
+*---- DRIVES ---------------------------------------------------------------------------------------
+* real edges through 1 kohm into kit buffers
 Vclk  clk_s  0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 Vrst  rstn_s 0 PWL(0 0 {trst} 0 {trst + tedge} {vdd}
 + {(nr2 + 1.15)*tclk} {vdd} {(nr2 + 1.15)*tclk + tedge} 0
@@ -90,7 +88,8 @@ Xbrst  rstn  rstn_r vdd vss sg13g2_buf_1
 Xbcmpp cmpp  cmpp_r vdd vss sg13g2_buf_1
 Xbcmpn cmpn  cmpn_r vdd vss sg13g2_buf_1
 
-*---- the logic in d_cosim: bridges in sar_cosim's vector order (rtl/sar_cosim.sv) -------
+*---- LOGIC IN D_COSIM -----------------------------------------------------------------------------
+* bridges in sar_cosim's vector order (rtl/sar_cosim.sv)
 * in[3:0] = {cmp_n, cmp_p, rst_n, clk}
 Ain [cmpn cmpp rstn clk] [q_cmpn q_cmpp q_rstn q_clk] to_logic
 * out[31:0] = {eq, eoc, dout[9:0], dn[8:0], dp[8:0], cmp_clk, trk}
@@ -107,7 +106,8 @@ Aout [q_eq q_eoc q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={tedge} t_fall={tedge}
 
-*---- loads: each output drives a kit inverter, as the buffers in sar10 and sar10_afe ----
+*---- LOADS ----------------------------------------------------------------------------------------
+* each output drives a kit inverter, as the buffers in sar10 and sar10_afe
 Xleq   eq_l   eqo     vdd vss sg13g2_inv_1
 Xleoc  eoc_l  eoc     vdd vss sg13g2_inv_1
 Xltrk  trk_l  trk     vdd vss sg13g2_inv_1
@@ -141,7 +141,7 @@ Xld7 d7_l d7 vdd vss sg13g2_inv_1
 Xld8 d8_l d8 vdd vss sg13g2_inv_1
 Xld9 d9_l d9 vdd vss sg13g2_inv_1
 
-*---- run and checks ---------------------------------------------------------------------
+*---- RUN AND CHECKS -------------------------------------------------------------------------------
 .control
 save clk trk eqo cmp_clk eoc dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9

@@ -1,10 +1,9 @@
 hold_droop: differential hold droop over one conversion, the drivers stepping through the input's own bits (DR5)
-* sar10_afe on transistors, the equaliser open; the bench plays the logic, one bit a cycle.
 
-*---- includes -----------------------------------------------------------------------------------
+*---- INCLUDES -------------------------------------------------------------------------------------
 .include $ROOT/spice/sar10_afe.spice
 
-*---- parameters ---------------------------------------------------------------------------------
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param vid   = 0                $ differential input, set by signoff from the row's at
 .param tclk  = 769n             $ clock period, 1.3 MHz
 .param tedge = 1n               $ edges of the bench's drives, into the macro's kit buffers
@@ -26,13 +25,14 @@ hold_droop: differential hold droop over one conversion, the drivers stepping th
 .csparam tlog = {tlog}
 .csparam code = {code}
 
-*---- supplies and reference, ramped from 0 -------------------------------------------------------
+*---- SUPPLIES AND REFERENCE, RAMPED FROM 0 --------------------------------------------------------
 VVDD vdd 0 PWL(0 0 1u {vdd})
 VVSS vss 0 0
 VREF vref_s 0 PWL(0 0 1u {vref})
 RREF vref_s vref 10
 
-*---- input: {vid} at 0.5 V common mode, through 1 kohm with 2 pF at each pin --------------------
+*---- INPUT ----------------------------------------------------------------------------------------
+* {vid} at 0.5 V common mode, through 1 kohm with 2 pF at each pin
 VIP vip_s 0 PWL(0 0 1u {vcm + vid/2})
 VIN vin_s 0 PWL(0 0 1u {vcm - vid/2})
 RIP vip_s vip 1k
@@ -40,7 +40,8 @@ CIP vip 0 2p
 RIN vin_s vin 1k
 CIN vin 0 2p
 
-*---- the logic's drives: bench sources, 1 kohm into the macro's kit buffers ----------------------
+*---- THE LOGIC'S DRIVES ---------------------------------------------------------------------------
+* bench sources, 1 kohm into the macro's kit buffers
 * TRK high from c0 to the falling edge of c1
 VTRK trk_s 0 PWL(0 0 {tc0} 0 {tc0+tedge} {vdd} {tc0+ttrk} {vdd} {tc0+ttrk+tedge} 0)
 RTRK trk_s trk 1k
@@ -98,7 +99,7 @@ VDN0 dn0_s 0 PWL(0 0 {te(8)} 0 {te(8)+tedge} {vdd*(1-b1)})
 RDP0 dp0_s dp0 1k
 RDN0 dn0_s dn0 1k
 
-*---- the analog front end, transistors ------------------------------------------------------------
+*---- THE ANALOG FRONT END, TRANSISTORS ------------------------------------------------------------
 XAFE vdd vss vref vip vin trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
@@ -107,7 +108,7 @@ XAFE vdd vss vref vip vin trk eq cmpclk
 XLP cmpp_b cmpp vdd vss sg13g2_inv_1
 XLN cmpn_b cmpn vdd vss sg13g2_inv_1
 
-*---- run and measures ------------------------------------------------------------------------------
+*---- RUN AND MEASURES -----------------------------------------------------------------------------
 .control
 * Drift: between two switching events the plates' difference should not move. Ten intervals cover
 * the hold: TRK's fall to the first driver step, step to step, the last step to the end of c12.

@@ -1,12 +1,11 @@
 power: sar10 whole macro, logic as kit cells in transistors; supply power over one conversion after the calibration, every logic output checked
-* Window: one period of the first converting cycle after CAL_A and CAL_B; figures only from a run that ends.
 
-*---- includes -----------------------------------------------------------------------------------
+*---- INCLUDES -------------------------------------------------------------------------------------
 .include $ROOT/spice/sar10.spice
 .include $ROOT/spice/sar10_afe.spice
 .include $ROOT/build/logic/sar_logic.spice
 
-*---- parameters ---------------------------------------------------------------------------------
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param tclk  = {1/1.3e6}        $ clock period: 1.3 MHz, 13 cycles a conversion, 100 kS/s
 .param tedge = 2n               $ edges of the bench's clock, reset and input steps
 .param tramp = 1u               $ supplies, reference and input ramp from 0
@@ -28,14 +27,15 @@ power: sar10 whole macro, logic as kit cells in transistors; supply power over o
 .csparam vddv   = {vdd}
 .csparam vrefv  = {vref}
 
-*---- supplies and reference, ramped from 0 -------------------------------------------------------
+*---- SUPPLIES AND REFERENCE, RAMPED FROM 0 --------------------------------------------------------
 Vvdd  vdd  0 PWL(0 0 {tramp} {vdd})
 Vvss  vss  0 0
 Vref  vref_s 0 PWL(0 0 {tramp} {vref})
 Rref  vref_s vref 10
 Vload vddl 0 PWL(0 0 {tramp} {vdd})    $ the bench's drivers and loads, not counted
 
-*---- input through 1 kohm with 2 pF at each pin ---------------------------------------------------
+*---- INPUT ----------------------------------------------------------------------------------------
+* through 1 kohm with 2 pF at each pin
 Vip vip_s 0 PWL(0 0 {tramp} {vcm + lcal*lsb/2}
 + {(nrun + 0.25)*tclk} {vcm + lcal*lsb/2} {(nrun + 0.25)*tclk + tedge} {vcm + lrun*lsb/2})
 Vin vin_s 0 PWL(0 0 {tramp} {vcm - lcal*lsb/2}
@@ -45,7 +45,8 @@ Cip vip 0 2p
 Rin vin_s vin 1k
 Cin vin 0 2p
 
-*---- clock and reset: kit buffers on the bench's supply drive the pins, as a clock tree would ------
+*---- CLOCK AND RESET ------------------------------------------------------------------------------
+* kit buffers on the bench's supply drive the pins, as a clock tree would
 * An ideal source through a resistor straight onto a kit cell's gate stopped every attempt with a
 * NaN at that gate (doc/notes/sar10-power-convergence.md).
 Vclk  clk_s  0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
@@ -53,10 +54,11 @@ Vrst  rstn_s 0 PWL(0 0 {trst} 0 {trst + tedge} {vdd})
 Xdclk clk  clk_s  vddl vss sg13g2_buf_2
 Xdrst rstn rstn_s vddl vss sg13g2_buf_2
 
-*---- the macro -------------------------------------------------------------------------------------
+*---- THE MACRO ------------------------------------------------------------------------------------
 Xadc vdd vss vref vip vin clk rstn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 eoc sar10
 
-*---- loads on the outputs: a kit inverter each, on the bench's own supply -----------------------
+*---- LOADS ON THE OUTPUTS -------------------------------------------------------------------------
+* a kit inverter each, on the bench's own supply
 Xl0 l0 d0 vddl vss sg13g2_inv_1
 Xl1 l1 d1 vddl vss sg13g2_inv_1
 Xl2 l2 d2 vddl vss sg13g2_inv_1
@@ -69,7 +71,8 @@ Xl8 l8 d8 vddl vss sg13g2_inv_1
 Xl9 l9 d9 vddl vss sg13g2_inv_1
 Xle le eoc vddl vss sg13g2_inv_1
 
-*---- run, power, and the logic's outputs against the decisions of this run -----------------------
+*---- RUN ------------------------------------------------------------------------------------------
+* power, and the logic's outputs against the decisions of this run
 .control
 save i(vvdd) i(vref) xadc.clk_i xadc.xlogic.rst_sync xadc.cmpp xadc.cmpn
 + xadc.trk xadc.xafe.eq_i xadc.cmpclk xadc.eocq
@@ -81,7 +84,8 @@ let tend = time[length(time) - 1]
 if tend < tstop - 1n
   echo "power: the transient stopped early, no figure"
 else
-* ---- power over the window, both supplies: VDD (logic, clock, comparator, samplers, buffers)
+*---- POWER OVER THE WINDOW, BOTH SUPPLIES ---------------------------------------------------------
+* VDD (logic, clock, comparator, samplers, buffers)
 * and VREF (drivers and DAC charge)
 meas tran ivdd avg i(vvdd) from=$&tw1 to=$&tw2
 meas tran iref avg i(vref) from=$&tw1 to=$&tw2
@@ -91,7 +95,8 @@ let total_uw = vdd_uw + vref_uw
 echo "vdd_uw = $&vdd_uw"
 echo "vref_uw = $&vref_uw"
 echo "total_uw = $&total_uw"
-* ---- timing of reset and sampling (DR7, DR11), on the logic's own nets
+*---- TIMING OF RESET AND SAMPLING (DR7, DR11) -----------------------------------------------------
+* on the logic's own nets
 meas tran t_sync when v(xadc.xlogic.rst_sync)=vth rise=1
 meas tran t_trk_rise when v(xadc.trk)=vth rise=1
 meas tran t_trk_fall when v(xadc.trk)=vth fall=1
@@ -104,7 +109,8 @@ let cmp_ns = (t_cmp_rise - t_trk_fall)*1e9
 echo "trk_wait_cycles = $&wait_cycles"
 echo "trk_fall_ns = $&fall_ns"
 echo "cmp_first_ns = $&cmp_ns"
-* ---- edges: every threshold crossing of the controls in the checked span, on the simulator's
+*---- EDGES ----------------------------------------------------------------------------------------
+* every threshold crossing of the controls in the checked span, on the simulator's
 * own time points, so that a glitch between two checks is counted too
 let tcheck0 = (nfirst + 0.5)*tper
 let tcheck1 = (nlast + 1.45)*tper
@@ -194,7 +200,8 @@ let wd = (v(xadc.dq0) gt vth) + 2*(v(xadc.dq1) gt vth) + 4*(v(xadc.dq2) gt vth)
 + + 8*(v(xadc.dq3) gt vth) + 16*(v(xadc.dq4) gt vth) + 32*(v(xadc.dq5) gt vth)
 + + 64*(v(xadc.dq6) gt vth) + 128*(v(xadc.dq7) gt vth) + 256*(v(xadc.dq8) gt vth)
 + + 512*(v(xadc.dq9) gt vth)
-* ---- the decisions of this run: decision j of conversion m, as the latch holds it in the low
+*---- THE DECISIONS OF THIS RUN --------------------------------------------------------------------
+* decision j of conversion m, as the latch holds it in the low
 * half of c(j+2) (a tie reads as 1, as in the logic); conversions CAL_A, CAL_B, RUN
 let code = vector(3)
 let m = 0
@@ -240,7 +247,8 @@ echo "code_cal_a = $&code_cal_a"
 echo "code_cal_b = $&code_cal_b"
 echo "ofs_lsb = $&ofs"
 echo "code_run = $&code_run"
-* ---- every output bit, 0.4 and 0.9 of a period after each rising clk edge, from the second edge
+*---- OUTPUT BITS ----------------------------------------------------------------------------------
+* every output bit, 0.4 and 0.9 of a period after each rising clk edge, from the second edge
 * after the ramp to the measured conversion's c12; each intended rising edge counted as well
 let matches = 0
 let checks = 0

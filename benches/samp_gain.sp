@@ -1,10 +1,9 @@
 samp_gain: the sampler's two gain terms at +-447.5 LSB, on sar10_afe (DR9, R3-2)
-* Three samples (+447.5, 0, -447.5 LSB); after each end sample the DAC takes its ideal code's pattern.
 
-*---- includes -----------------------------------------------------------------------------------
+*---- INCLUDES -------------------------------------------------------------------------------------
 .include $ROOT/spice/sar10_afe.spice
 
-*---- parameters ---------------------------------------------------------------------------------
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param tclk = 769n          $ clock period, 1.3 MHz
 .param tconv = {13*tclk}    $ one conversion, 13 cycles
 .param tstart = {3*tclk}    $ first track edge: supplies up at 1 us, bootstrap caps charged (DR7)
@@ -24,13 +23,14 @@ samp_gain: the sampler's two gain terms at +-447.5 LSB, on sar10_afe (DR9, R3-2)
 .csparam lsb = {lsb}
 .csparam vx = {vx}
 
-*---- supplies and reference, ramped from 0 -------------------------------------------------------
+*---- SUPPLIES AND REFERENCE, RAMPED FROM 0 --------------------------------------------------------
 VVSS vss 0 0
 VVDD vdd 0 PWL(0 0 1u {vdd})
 VREF vref0 0 PWL(0 0 1u {vref})
 RREF vref0 vref 10
 
-*---- inputs: +X, 0, -X at 0.5 V common mode; source, 1 kohm, 2 pF at the pin ---------------------
+*---- INPUTS ---------------------------------------------------------------------------------------
+* +X, 0, -X at 0.5 V common mode; source, 1 kohm, 2 pF at the pin
 VIP ip0 0 PWL(0 0 1u {vcm+vx/2}
 + {tstart+tin} {vcm+vx/2} {tstart+tin+10n} {vcm}
 + {tstart+tconv+tin} {vcm} {tstart+tconv+tin+10n} {vcm-vx/2})
@@ -42,7 +42,8 @@ CIP ip 0 2p
 RIN in0 in 1k
 CIN in 0 2p
 
-*---- the logic's drives: bench sources, 1 kohm into the macro's kit buffers ----------------------
+*---- THE LOGIC'S DRIVES ---------------------------------------------------------------------------
+* bench sources, 1 kohm into the macro's kit buffers
 VTRK trk0 0 PULSE(0 {vdd} {tstart} {tedge} {tedge} {ttrk-tedge} {tconv})
 RTRK trk0 trk 1k
 * The DAC pattern of the ideal code, set at the falling edge of c2 and held to the next track edge.
@@ -75,7 +76,8 @@ VLO lo0 0 0
 REQ lo0 eq 1k
 RCK lo0 cmpclk 1k
 
-*---- the analog front end, transistors: every load on the top plates in place --------------------
+*---- THE ANALOG FRONT END, TRANSISTORS ------------------------------------------------------------
+* every load on the top plates in place
 XAFE vdd vss vref ip in trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
@@ -83,7 +85,7 @@ XAFE vdd vss vref ip in trk eq cmpclk
 XLP cmpp_b cmpp vdd vss sg13g2_inv_1
 XLN cmpn_b cmpn vdd vss sg13g2_inv_1
 
-*---- run and measures ----------------------------------------------------------------------------
+*---- RUN AND MEASURES -----------------------------------------------------------------------------
 .control
 save xafe.topp xafe.topn xafe.bp8 xafe.bn8
 tran 0.5n 33u 0 2n

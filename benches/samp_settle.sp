@@ -1,7 +1,6 @@
 samp_settle: sampler settling at the end of tracking, a 0 V to full-scale step
-* Settling of a 0 V to full-scale step, HD3 of a near-Nyquist tone, the samplers' power.
 
-* ---- parameters ------------------------------------------------------------------------------
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param tclk = 769n          $ clock period, 1.3 MHz
 .param tconv = {13*tclk}    $ one conversion, 13 cycles
 .param tstart = {3*tclk}    $ first track edge: supplies up at 1 us, bootstrap caps charged (DR7)
@@ -23,7 +22,7 @@ samp_settle: sampler settling at the end of tracking, a 0 V to full-scale step
 .csparam vfs = {vfs}
 .csparam lsb = {lsb}
 
-* ---- supplies, reference ------------------------------------------------------------------------
+*---- SUPPLIES, REFERENCE --------------------------------------------------------------------------
 VVSS vss 0 0
 VVDD vdd 0 PWL(0 0 1u {vdd})
 * the samplers' own supply, for their power
@@ -31,12 +30,14 @@ VVDS vdds 0 PWL(0 0 1u {vdd})
 VREF vref0 0 PWL(0 0 1u {vref})
 RREF vref0 vref 10
 
-* ---- TRK: bench pulse, 1 kohm into a kit buffer, as the logic's output would be -------------------
+*---- TRK ------------------------------------------------------------------------------------------
+* bench pulse, 1 kohm into a kit buffer, as the logic's output would be
 VTRK trk0 0 PULSE(0 {vdd} {tstart} {tedge} {tedge} {ttrk-tedge} {tconv})
 RTRK trk0 trk1 1k
 XBTRK trk trk1 vdd vss sg13g2_buf_1
 
-* ---- inputs: source, 1 kohm, 2 pF at the pin; 10 ns steps ----------------------------------------
+*---- INPUTS ---------------------------------------------------------------------------------------
+* source, 1 kohm, 2 pF at the pin; 10 ns steps
 * the step, then 0.5 V common mode; the tone source in series starts at trec (0 before)
 VIP ip1 0 PWL(0 0 {tstart+tstep} 0 {tstart+tstep+10n} {vfs} {trec} {vfs} {trec+10n} 0.5)
 VIN in1 0 PWL(0 0 1u {vfs} {tstart+tstep} {vfs} {tstart+tstep+10n} 0 {trec} 0 {trec+10n} 0.5)
@@ -47,7 +48,7 @@ CIP ip 0 2p
 RIN in0 in 1k
 CIN in 0 2p
 
-* ---- the circuit ---------------------------------------------------------------------------------
+*---- THE CIRCUIT ----------------------------------------------------------------------------------
 XSP vdds vss trk ip in topp sample_boot
 XSN vdds vss trk in ip topn sample_boot
 XDACP topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vref cdac9
@@ -60,20 +61,7 @@ XCMP vdd vss topp topn vss outp outn cmp_core
 XLP op_b outp vdd vss sg13g2_inv_1
 XLN on_b outn vdd vss sg13g2_inv_1
 
-* ---- run and measures ----------------------------------------------------------------------------
-* Both samplers on their cdac9 top plates (bottom plates held at VREF by bp_drv), sources through
-* 1 kohm with 2 pF at the pins. The first track phase samples VIP = 0 V (VIN = 1.0 V); during the
-* hold the sources step to VIP = 1.0 V (VIN = 0 V), the single-ended full-scale ends, so the second
-* track phase starts from the far old sample, as in a conversion where the drivers return the top
-* plates to the previous sample when TRK rises. The error is the top plate against its source at
-* the moment TRK (the buffer's output) falls through VDD/2, in LSB (2.0 V / 1024); settle_lsb is
-* the larger of the two sides.
-* HD3: from the third conversion on, the sources carry a coherent tone, fin = 15/32 fs (46.9 kHz,
-* near 50 kHz) at -0.5 dBFS (0.944 V differential amplitude) on 0.5 V common mode; the held Vdiff
-* of 32 conversions, 300 ns after TRK falls, gives a 32-point DFT; hd3_dbc is its third harmonic
-* (folded to bin 13) against the tone (bin 15). The drivers stay idle: this is the sampler alone.
-* Power: the two samplers have their own VDD source; samp_uw is its mean power over the 32
-* conversions of the tone record (100 kS/s), the bootstrap charge and the clock inverters.
+*---- RUN AND MEASURES -----------------------------------------------------------------------------
 .control
 save vdd trk topp topn ip in vvds#branch
 let tstop = tstart + (nrec + 2)*tconv

@@ -1,7 +1,6 @@
 samp_stress: largest voltage between any two terminals of any lv device of sample_boot (DR6)
-* Over-range input (1.1 V and 0 V) across three track/hold cycles, every terminal pair.
 
-* ---- parameters ------------------------------------------------------------------------------
+*---- PARAMETERS -----------------------------------------------------------------------------------
 .param tclk = 769n          $ clock period, 1.3 MHz
 .param tconv = {13*tclk}    $ one conversion, 13 cycles
 .param tstart = {3*tclk}    $ first track edge: supplies up at 1 us, bootstrap caps charged (DR7)
@@ -14,18 +13,20 @@ samp_stress: largest voltage between any two terminals of any lv device of sampl
 .csparam tconv = {tconv}
 .csparam ttrk = {ttrk}
 
-* ---- supplies, reference ------------------------------------------------------------------------
+*---- SUPPLIES, REFERENCE --------------------------------------------------------------------------
 VVSS vss 0 0
 VVDD vdd 0 PWL(0 0 1u {vdd})
 VREF vref0 0 PWL(0 0 1u {vref})
 RREF vref0 vref 10
 
-* ---- TRK: bench pulse, 1 kohm into a kit buffer, as the logic's output would be -------------------
+*---- TRK ------------------------------------------------------------------------------------------
+* bench pulse, 1 kohm into a kit buffer, as the logic's output would be
 VTRK trk0 0 PULSE(0 {vdd} {tstart} {tedge} {tedge} {ttrk-tedge} {tconv})
 RTRK trk0 trk1 1k
 XBTRK trk trk1 vdd vss sg13g2_buf_1
 
-* ---- inputs: source, 1 kohm, 2 pF at the pin -----------------------------------------------------
+*---- INPUTS ---------------------------------------------------------------------------------------
+* source, 1 kohm, 2 pF at the pin
 VIP ip0 0 PWL(0 0 1u {vhi}
 + {tstart+tjump} {vhi} {tstart+tjump+10n} {vlo}
 + {tstart+tconv+tjump} {vlo} {tstart+tconv+tjump+10n} {vhi})
@@ -37,7 +38,7 @@ CIP ip 0 2p
 RIN in0 in 1k
 CIN in 0 2p
 
-* ---- the circuit ---------------------------------------------------------------------------------
+*---- THE CIRCUIT ----------------------------------------------------------------------------------
 XSP vdd vss trk ip in topp sample_boot
 XSN vdd vss trk in ip topn sample_boot
 XDACP topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vref cdac9
@@ -50,16 +51,7 @@ XCMP vdd vss topp topn vss outp outn cmp_core
 XLP op_b outp vdd vss sg13g2_inv_1
 XLN on_b outn vdd vss sg13g2_inv_1
 
-* ---- run and measures ----------------------------------------------------------------------------
-* Both samplers (P: IN = VIP, INX = VIN; N: IN = VIN, INX = VIP) on their cdac9 top plates, the
-* bottom plates held at VREF by bp_drv, cmp_core in reset on the plates, through three track/hold
-* cycles with an over-range input: each input is sampled at 1.1 V (0.1 V beyond the 0 to 1.0 V
-* single-ended full scale, above VDD at slow_cold) or at 0 V (VSS: a source on the macro's supplies
-* goes no lower), and jumps to the other extreme during the hold, so the open switch also holds
-* 1.1 V across it and the next track phase starts from the far old sample.
-* Each row of st[] is one terminal pair of one MOS device of the cell, all four terminals, bulk
-* included (the isolbox diodes and the cap_cmim are not lv MOS and are left out); vmax_v is the
-* largest over the run, and the pairs within 0.1 V of it are listed by index.
+*---- RUN AND MEASURES -----------------------------------------------------------------------------
 .control
 save in ip topn topp trk vdd vss xsn.cbb xsn.cbt xsn.dmid xsn.g xsn.hold xsn.holdb xsn.mid xsn.n1 xsn.nx xsn.pg xsn.trkb xsp.cbb xsp.cbt xsp.dmid xsp.g xsp.hold xsp.holdb xsp.mid xsp.n1 xsp.nx xsp.pg xsp.trkb
 tran 0.5n 32u 0 2n

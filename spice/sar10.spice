@@ -1,18 +1,16 @@
-* sar10: the whole macro, sar10_afe with sar_logic synthesised onto the kit's standard cells
-* (build/logic/sar_logic.spice, written by `make logic`), and the glue at its pins.
-* Ports: supplies, reference, differential input, clock and reset in, code and end of conversion out.
-* A deck includes this file, spice/sar10_afe.spice and build/logic/sar_logic.spice.
+* sar10: the whole macro, sar10_afe with sar_logic synthesised onto the kit's standard cells.
 
 .subckt sar10 VDD VSS VREF VIP VIN CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 EOC
 
-* --- clock and reset input buffers ---------------------------------------------------------------
+*---- CLOCK AND RESET INPUT BUFFERS ----------------------------------------------------------------
 * The clock net reaches about 40 flops (about 2 fF of clock pin each) and 200 um of wire: buf_4
 * keeps its edges near 100 ps, so no flop sees a slow clock.
 XBCK clk_i CLK VDD VSS sg13g2_buf_4
 * RST_N is asynchronous and synchronised inside the logic; one buffer isolates the pin.
 XBRS rst_i RST_N VDD VSS sg13g2_buf_1
 
-* --- the SAR logic (synthesised) and the analog front end -----------------------------------------
+*---- LOGIC AND ANALOG FRONT END -------------------------------------------------------------------
+* the logic synthesised
 XLOGIC VDD VSS clk_i rst_i cmpp cmpn trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
@@ -22,7 +20,8 @@ XAFE VDD VSS VREF VIP VIN trk eq cmpclk
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + cmpp cmpn sar10_afe
 
-* --- output buffers: the code and EOC leave the macro through buf_2 (a few 10 fF of routing) ------
+*---- OUTPUT BUFFERS -------------------------------------------------------------------------------
+* the code and EOC leave the macro through buf_2 (a few 10 fF of routing)
 * The logic's side is dq0..dq9 and eocq: SPICE names ignore case, so d0 would be the pin D0.
 XBO0 D0 dq0 VDD VSS sg13g2_buf_2
 XBO1 D1 dq1 VDD VSS sg13g2_buf_2
@@ -36,7 +35,8 @@ XBO8 D8 dq8 VDD VSS sg13g2_buf_2
 XBO9 D9 dq9 VDD VSS sg13g2_buf_2
 XBOE EOC eocq VDD VSS sg13g2_buf_2
 
-* --- estimated wire loads (kit cparasitic) ---------------------------------------------------------
+*---- ESTIMATED WIRE LOADS -------------------------------------------------------------------------
+* kit cparasitic
 * Clock tree: 200 um of Metal2 over the logic, 0.1 fF/um.
 XWCK clk_i VSS cparasitic C=20f
 * Logic to front end: the controls run 100 um, the decision comes back 100 um (0.1 fF/um).

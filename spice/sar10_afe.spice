@@ -7,7 +7,7 @@
 * DP[k] = 1: the P side's bit-k bottom plate from VREF to VSS. CMPP = 1: TOPP > TOPN at the last
 * decision. MOS junction areas from the kit's sg13_lv wrapper (w, ng); the kit cells carry their own.
 
-* --- buffers on the logic's outputs ------------------------------------------------------------
+*---- BUFFERS ON THE LOGIC'S OUTPUTS ---------------------------------------------------------------
 * TRK drives the two samplers' clock inverters (a few fF each) over about 300 um: buf_2.
 XBTRK  trk_i TRK VDD VSS sg13g2_buf_2
 * CMPCLK drives the comparator's clocked tails and its inner inverter, 150 um away: buf_2, so
@@ -36,11 +36,13 @@ XBN6 dni6 DN6 VDD VSS sg13g2_buf_1
 XBN7 dni7 DN7 VDD VSS sg13g2_buf_1
 XBN8 dni8 DN8 VDD VSS sg13g2_buf_1
 
-* --- samplers: top-plate bootstrapped switches; INX = the other input, for the cross dummy -----
+*---- SAMPLERS -------------------------------------------------------------------------------------
+* top-plate bootstrapped switches; INX = the other input, for the cross dummy
 XSP VDD VSS trk_i VIP VIN TOPP sample_boot
 XSN VDD VSS trk_i VIN VIP TOPN sample_boot
 
-* --- top-plate equaliser: closed by EQ in the c12 of the calibration's first conversion --------
+*---- TOP-PLATE EQUALISER --------------------------------------------------------------------------
+* closed by EQ in the c12 of the calibration's first conversion
 * Closed, both plates sit within a few mV of 0 V: 12.5 kohm at slow_cold, tau 90 ns on 7 pF.
 * Open, up to VREF across it early in a full-scale conversion: 0.21 nA at 1 V, fast_hot, against
 * 1.75 nA for one device. Minimum L leaks least (reverse short-channel effect); 0.3 um of width
@@ -50,17 +52,18 @@ XMEQ2 eq1 eq_i eq2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   $ each inner node 
 XMEQ3 eq2 eq_i eq3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   $ negative VGS on the device above
 XMEQ4 eq3 eq_i TOPN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ mirror of XMEQ1 on TOPN
 
-* --- DAC: one cdac9 a side; its reduced dummy's plate sits on VREF (dummy plus Cp = one unit) --------------------------------
+*---- DAC ------------------------------------------------------------------------------------------
+* one cdac9 a side; its reduced dummy's plate sits on VREF (dummy plus Cp = one unit)
 XDACP TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 VREF cdac9
 XDACN TOPN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 VREF cdac9
 
-* --- bottom-plate drivers on VREF ---------------------------------------------------------------
+*---- BOTTOM-PLATE DRIVERS ON VREF -----------------------------------------------------------------
 XDRVP VREF VSS dpi0 dpi1 dpi2 dpi3 dpi4 dpi5 dpi6 dpi7 dpi8
 + BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 bp_drv
 XDRVN VREF VSS dni0 dni1 dni2 dni3 dni4 dni5 dni6 dni7 dni8
 + BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 bp_drv
 
-* --- reference decoupling ---------------------------------------------------------------------------
+*---- REFERENCE DECOUPLING -------------------------------------------------------------------------
 * VREF arrives through about 10 ohm of package and routing. Each set-down step pulls the held
 * plates of its side through their PMOS for a few ns (mA peaks); 2.4 pF of cap_cmim beside the
 * drivers (four 20 x 20 um units, 0.6 pF each, about a third of the MSB's 7 pF) supplies that
@@ -70,7 +73,7 @@ XCRF2 VREF VSS cap_cmim w=20e-6 l=20e-6 m=1
 XCRF3 VREF VSS cap_cmim w=20e-6 l=20e-6 m=1
 XCRF4 VREF VSS cap_cmim w=20e-6 l=20e-6 m=1
 
-* --- comparator and its SR latch -----------------------------------------------------------------
+*---- COMPARATOR AND ITS SR LATCH ------------------------------------------------------------------
 * cmp_core's outputs are both high in reset; the losing side falls. The NAND latch holds the
 * decision while the comparator resets, so the logic can take it at CMPCLK's falling edge.
 XCMP VDD VSS TOPP TOPN clk_i OUTP OUTN cmp_core
@@ -80,7 +83,8 @@ XSR2 srn OUTP srp VDD VSS sg13g2_nand2_1
 XBOP CMPP srp VDD VSS sg13g2_buf_1
 XBON CMPN srn VDD VSS sg13g2_buf_1
 
-* --- estimated wire loads (kit cparasitic, to the substrate) -------------------------------------
+*---- ESTIMATED WIRE LOADS -------------------------------------------------------------------------
+* kit cparasitic, to the substrate
 * Floorplan: two DAC arrays of 135 x 125 um side by side, samplers at their outer edges,
 * comparator and latch between them, drivers along the arrays' lower edge, logic below.
 * Top plates between sampler, DAC edge and comparator, beyond cdac9's own trunk: 40 um of Metal3

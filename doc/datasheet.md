@@ -257,6 +257,27 @@ The two largest are adc_cal (15 runs: the calibration at three corners, five sam
 cmp_offset (the locked offset_shift row's 30 samples). power stops at its clock edge in 15
 minutes of its 75; a run that ends would take about 70.
 
+## Benches
+
+Each is a plain ngspice deck in benches/; signoff supplies the models, corner, {vdd}, {vref} and
+the cells. Sources reach the circuit through 1 kohm with 2 pF at each pin, supplies ramp from 0,
+and the reference comes through 10 ohm.
+
+| bench | what it runs | what it prints |
+|---|---|---|
+| adc_dc | sar10_afe on transistors, sar_logic in d_cosim; reset, the calibration, then eight DC levels | code_first, code0..code7, code_err_lsb; trk_to_cmpclk_ns (DR11); afe_vdd_uw, afe_vref_uw (front end with its glue; the logic in d_cosim draws nothing) |
+| adc_cal | as adc_dc, with +447.5 LSB live from power-up through the calibration, then +447.5, -447.5 and +0.5 LSB | the codes, code_err_lsb, ofs_err_lsb (code error at +0.5 LSB); eq_start_lsb, eq_res_lsb, eq_inj_lsb: the plates' difference when the equaliser closes, just before it opens, and 200 ns after it opens |
+| power | sar10 whole, the logic as kit cells; clock and reset from kit buffers; one conversion after CAL_A and CAL_B | total_uw, vdd_uw, vref_uw over that conversion; every logic output 0.4 and 0.9 of a period after each rising edge against the run's own decisions, and every control edge counted (logic_errors); trk_wait_cycles, trk_fall_ns, cmp_first_ns. Figures only from a run that ends |
+| cosim_check | sar_logic in d_cosim with fixed decisions, two reset sequences with their calibration | every output bit 0.4 and 0.9 of a period after each rising edge against the expected sequence (cosim_errors; DR1, R3-1) |
+| samp_stress | both samplers on their cdac9, cmp_core in reset on the plates; three track/hold cycles with each input at 1.1 V or 0 V, jumping to the other end in hold | vmax_v: the largest voltage between any two of the four terminals of any lv MOS of sample_boot over the run |
+| samp_gain | sar10_afe; samples +447.5, 0, -447.5 LSB, and after each end sample the DAC takes its ideal code's whole pattern | cp_gain_pct = 1 - 512 dVdiff / (447 dVb), signed, the side of larger magnitude; inj_lsb, the input-dependent error of the held sample |
+| samp_settle | both samplers; a 0 V to full-scale step between two track phases; then 32 conversions of a coherent tone at 15/32 fs, -0.5 dBFS | settle_lsb (top plate against its source as TRK falls); hd3_dbc from a 32-point DFT of the held samples (third harmonic folded to bin 13 against bin 15); samp_uw, the samplers' own supply over the tone record |
+| hold_droop | sar10_afe, the equaliser open; the bench plays the logic, one bit a cycle, through the input's own code | droop_mv over one conversion at {vid}; settle_lsb of each driver step |
+| cmp_kickback | top plates sampled through kit transmission gates, then floating on two cdac9 with their drivers; a first decision while tracking, the measured one 385 ns after sampling, 0.5 V common mode, 1 mV in | kick_mv: the peak of the top plates' differential excursion over the evaluation half-cycle, against its value 5 ns before CMPCLK |
+| cmp_offset | as cmp_kickback; a 12-step search by alterparam and reset at 0.5 V and 0.05 V common mode, the last step repeated (DR2) | offset_mv at each, shift_mv, repeat_mv |
+| cmp_margin | as cmp_kickback; one decision on 0.25 LSB at 0.5 V, then at 0 V common mode | decision_*_ns (CMPCLK to the losing output at VDD/2; a wrong decision prints no figure); tail_vds_*_mv (VDD - V(SRC)); pair_margin_*_mv, \|Vds\| - \|Vdsat\| of the input pair at mid-integration, read on monitor copies of the devices whose terminals follow the core's nodes through controlled sources (the extracted core's devices have no stable names); energy_fj a decision from the cell's VDD pin |
+| cmp_noise | an estimate (R2-2): a transient at {vcm} gives t_int (CMPCLK to the hand-over at 0.9 VDD on stage 2's nodes), A1 and the drains' operating points; .noise of stage 1 at mid-integration, sinc^2 over t_int; .noise of stage 2 at the hand-over, sinc^2 over its own window, divided by A1; the drains' sampled reset noise 2kT/C_D, divided by A1 | noise_mv, the root sum of squares, input-referred |
+
 ## What is not done
 
 The real-number model and what hangs on it (SNDR, DNL, the model's agreement, the fault that must
