@@ -119,7 +119,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - CI time: the model's characterisation as drafted is about 800 CPU minutes
      - serious
      - a CPU budget for each bench (signoff's minutes a run) against 240 minutes in all; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation is not built, and its budget comes with it
-     - ``make check`` on a clean clone: 303 CPU minutes, 41 minutes of wall time on 8 cores (doc/datasheet.md, verification: each bench's runs and minutes). Over the 240-minute aim before the model is added: open, as the verification table shows
+     - ``make check`` on a clean clone: 315 CPU minutes, 42 minutes of wall time on 8 cores (doc/datasheet.md, verification: each bench's runs and minutes). Over the 240-minute aim before the model is added: open, as the verification table shows
    * - R3-5
      - the power bench cannot end in 30 minutes at a minute of CPU a cycle, and a calibration adds to it
      - serious

@@ -55,6 +55,7 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `spice/` | sar10_afe (the analog front end with its kit-cell glue) and sar10 (afe + synthesised logic) |
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
 | `benches/` | plain ngspice decks, one a bench |
+| `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md) |
 | `signoff/` | sar10.toml (the sign-off configuration), cmp_core.toml (the drawn comparator core alone: DRC, LVS, its noise row), the copies of the locked limits, pending |
 | `doc/` | datasheet, design review table (design_review.rst), design notes (doc/notes/), plots |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy, each starting with the words "deliberate test bug" |

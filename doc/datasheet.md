@@ -87,9 +87,9 @@ adc_dc, nominal devices, in the same run: the first conversion after reset and c
 
 | corner | code_first | code0..code7 | code_err_lsb | CPU |
 |---|---|---|---|---|
-| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.2 min |
-| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.2 min |
-| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.6 min |
+| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 15.4 min |
+| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 15.4 min |
+| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 16.0 min |
 
 Every code reads one high, the ends no more than the middle: the gain error is gone, and what is
 left is the floor's residual offset, which the nominal comparator (a hair below zero) puts just
@@ -119,7 +119,7 @@ is live through it (R3-1).
 
 eq_start_lsb is the plates' difference when the equaliser closes (CAL_A's residue), eq_res_lsb
 what is left when it opens, eq_inj_lsb the step that its opening leaves 200 ns later. Fixed seeds
-1 to 5 at each corner. A run took 7.0 to 7.3 minutes with the machine's eight cores busy; its
+1 to 5 at each corner. A run took 6.8 to 7.6 minutes with the machine's eight cores busy; its
 budget is 12.
 
 ## cmp_core as drawn
@@ -234,24 +234,24 @@ run above (each ngspice run is one thread), and each bench's budget a run (signo
 
 | configuration | part | bench | runs | CPU, min | longest run, min | budget a run, min |
 |---|---|---|---|---|---|---|
-| sar10 | spec | adc_cal | 15 | 107.0 | 7.3 | 12 |
-| sar10 | spec | cmp_offset | 30 | 87.3 | 3.7 | 6 |
-| sar10 | spec | adc_dc | 3 | 43.0 | 14.6 | 60 |
-| sar10 | spec | samp_settle | 3 | 16.7 | 5.7 | 30 |
-| sar10 | spec | power | 1 | 14.6 | 14.6 | 75 |
-| sar10 | spec | samp_gain | 3 | 7.6 | 2.6 | 30 |
-| sar10 | spec | hold_droop | 5 | 7.2 | 1.5 | 30 |
-| sar10 | spec | cmp_margin | 2 | 7.1 | 3.6 | 30 |
-| sar10 | spec | cmp_noise | 9 | 3.0 | 0.4 | 30 |
-| sar10 | spec | samp_stress | 2 | 2.9 | 1.5 | 30 |
-| sar10 | faults | bp_drv_msb_default_width | 3 | 2.3 | 0.8 | 30 |
+| sar10 | spec | adc_cal | 15 | 108.6 | 7.6 | 12 |
+| sar10 | spec | cmp_offset | 30 | 92.4 | 4.5 | 6 |
+| sar10 | spec | adc_dc | 3 | 46.8 | 16.0 | 60 |
+| sar10 | spec | samp_settle | 3 | 18.0 | 6.1 | 30 |
+| sar10 | spec | power | 1 | 14.9 | 14.9 | 75 |
+| sar10 | spec | samp_gain | 3 | 7.3 | 2.6 | 30 |
+| sar10 | spec | hold_droop | 5 | 7.1 | 1.6 | 30 |
+| sar10 | spec | cmp_margin | 2 | 7.0 | 3.5 | 30 |
+| sar10 | faults | bp_drv_msb_default_width | 3 | 3.2 | 1.1 | 30 |
+| sar10 | spec | cmp_noise | 9 | 2.9 | 0.3 | 30 |
+| sar10 | spec | samp_stress | 2 | 2.7 | 1.3 | 30 |
 | sar10 | spec | cosim_check | 1 | 2.0 | 2.0 | 3 |
-| cmp_core | spec | cmp_noise | 6 | 1.3 | 0.3 | 30 |
-| sar10 | spec | cmp_kickback | 3 | 0.8 | 0.3 | 30 |
-| all | | | | 303 | | |
+| cmp_core | spec | cmp_noise | 6 | 1.4 | 0.3 | 30 |
+| sar10 | spec | cmp_kickback | 3 | 0.7 | 0.2 | 30 |
+| all | | | | 315 | | |
 
-In all 303 CPU minutes by the run folders (297 user minutes for the whole of `.ci/run` by
-/usr/bin/time, build included) and 40.6 minutes of wall time on the machine's 8 cores: over the
+In all 315 CPU minutes by the run folders (311 user minutes for the whole of `.ci/run` by
+/usr/bin/time, build included) and 42.1 minutes of wall time on the machine's 8 cores: over the
 aim of 240 CPU minutes and 30 minutes, before the model's characterisation is added (R3-4, open).
 The two largest are adc_cal (15 runs: the calibration at three corners, five samples each) and
 cmp_offset (the locked offset_shift row's 30 samples). power stops at its clock edge in 15
