@@ -94,7 +94,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the comparator's random offset was in no budget or row: 2.38 mV sigma (1.2 LSB) at typ; with the gain error at one end, a third of samples could miss 2 LSB
      - serious
      - an offset correction; the trim first planned was replaced by a calibration in the code domain after each reset (R3-2, R3-3), and the budget carries the offset left after it (1 LSB)
-     - adc_cal, 5 samples at each corner (rows cal_codes, cal_residual): codes within 1 LSB at +447.5, -447.5 and +0.5 LSB in all 15; cmp_offset: offset -3.5 to +6.6 mV over 30 samples of the extracted core. Shown
+     - adc_cal, 5 samples at each corner (rows cal_codes, cal_residual): codes within 1 LSB at +447.5, -447.5 and +0.5 LSB in all 15; cmp_offset: offset -3.9 to +4.9 mV at 0.5 V over 30 samples of the extracted core (make check). Shown
    * - R2-2
      - cmp_noise left out the second stage and the first stage's sampled reset noise, so the noise and SNDR rows could pass on a comparator that fails
      - serious
