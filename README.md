@@ -57,7 +57,7 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `benches/` | plain ngspice decks, one a bench |
 | `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md) |
 | `signoff/` | sar10.toml (the sign-off configuration), cmp_core.toml (the drawn comparator core alone: DRC, LVS, its noise row), the copies of the locked limits, pending |
-| `doc/` | datasheet, design review table (design_review.rst), design notes (doc/notes/), plots |
+| `doc/` | datasheet, design review table (design_review.rst), design notes (doc/notes/), plots; plots.py draws the spectrum, DNL/INL and comparator plots from the files that the runs leave |
 | `meas/` | the measurement package (numpy, scipy): codes files, coherent SNDR, code-density DNL and INL, small fits, model-to-transistor agreement, ngspice figures |
 | `tests/` | pytest on synthetic signals with known answers (`python -m pytest -q tests`); `tests/cases/` the inputs that the project writes, made by `tests/cases/make_cases.py` |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy, each starting with the words "deliberate test bug" |
