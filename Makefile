@@ -8,8 +8,20 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout layout-png convert crossings check clean
-all: netlists cosim logic layout
+.PHONY: all netlists layout layout-png convert crossings venv test model-long check clean
+all: netlists cosim logic layout venv
+
+# --- Python for the measurement package, the model's benches and the plots: pinned, from PyPI ----
+PY := $(BUILD)/venv/bin/python
+venv: $(BUILD)/venv/.done
+$(BUILD)/venv/.done: requirements.txt
+	python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# --- tests of the measurement code on synthetic signals ---------------------------------------
+test: venv
+	$(PY) -m pytest -q tests
 
 # --- logic: d_cosim library (make cosim) and synthesis onto the kit's cells (make logic) ----------
 include rtl/logic.mk
@@ -49,7 +61,7 @@ crossings: all
 # --- the test command: everything from source, then the sign-off of each configuration -----------
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0) means
 # that all that failed stands in signoff/pending, which is printed after it.
-check: all
+check: all test
 	signoff run signoff/sar10.toml
 	signoff run signoff/cmp_core.toml
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -1,0 +1,184 @@
+"""characterise: the real-number model's parameters from this run's corner and mismatch sample.
+
+Runs model/char_afe.sp (front end: DAC steps, settling residue, sampler, droop, equaliser) and
+model/char_cmp.sp (comparator at five common modes) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
+$SIGNOFF_DIR, and writes the parameter file that model/sar10_model.sv reads.
+
+    python model/characterise.py [OUT.par]
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.fit import odd_poly  # noqa: E402
+from meas.spice import read_figures, require  # noqa: E402
+
+LSB = 2.0 / 1024          # V, 2.0 Vpp differential full scale
+VA = 447.5 * LSB          # char_afe's conversions A (+) and B (-)
+VC = 149.5 * LSB          # char_afe's samples C (+) and D (-)
+VCM = 0.5                 # char_afe's input common mode
+CODE_A = 959              # the code of +447.5 LSB; B's (64) has every bit the other way
+KB = 1.380649e-23
+CAREA = 1.5e-3            # F/m2, cap_cmim's area term (the kit's cap_carea at typ)
+CPERIM = 40e-12           # F/m, its perimeter term (CJSW of cmim_core)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def _env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run under signoff (command bench)")
+    return value
+
+
+def run_deck(template, run_dir, name):
+    """Write TEMPLATE with the run's header and netlist into RUN_DIR, run ngspice, return its log."""
+    text = Path(template).read_text()
+    text = text.replace(".include HEADER", ".include " + _env("SIGNOFF_HEADER"))
+    text = text.replace(".include NETLIST", ".include " + _env("SIGNOFF_NETLIST"))
+    text = text.replace("$ROOT", str(ROOT))
+    deck = Path(run_dir) / f"{name}.sp"
+    log = Path(run_dir) / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out,
+                            stderr=subprocess.STDOUT).returncode
+    body = log.read_text(errors="replace")
+    bad = [ln for ln in body.splitlines()
+           if re.match(r"\s*(error|Error|ERROR)\b", ln) or "timestep too small" in ln]
+    if rc != 0 or bad:
+        raise SimulationError(f"{deck}: ngspice exit {rc}; " + "; ".join(bad[:3]))
+    return body
+
+
+# the figures that the characterisation decks echo; ngspice's own meas lines are not read
+FIGURE_LINE = re.compile(r"\s*(hold_|samp_|step_|lag_|droop_|eq_|cmp_)\w* = ")
+
+
+def figures(log):
+    """The decks' echoed figures of a log."""
+    return read_figures("\n".join(ln for ln in log.splitlines() if FIGURE_LINE.match(ln)) + "\n")
+
+
+def top_plate_capacitance(netlist):
+    """Capacitance of one cdac9 (its top plate to all bottom plates and the dummy), F."""
+    text = Path(netlist).read_text()
+    m = re.search(r"^\.subckt cdac9 .*?^\.ends", text, re.S | re.M | re.I)
+    if not m:
+        raise SimulationError(f"{netlist}: no cdac9")
+    c = 0.0
+    for w, l in re.findall(r"cap_cmim\s+w=([0-9.eE+-]+)\s+l=([0-9.eE+-]+)", m.group(0)):
+        w, l = float(w), float(l)
+        c += CAREA * w * l + CPERIM * 2 * (w + l)
+    if c <= 0:
+        raise SimulationError(f"{netlist}: no cap_cmim in cdac9")
+    return c
+
+
+def afe_params(fig):
+    """Sampler, DAC steps and residue, droop and equaliser from char_afe's figures."""
+    names = ["hold_a", "hold_b", "hold_c", "hold_d", "samp_cm_v", "eq_v",
+             "droop_rate_0", "droop_rate_1"]
+    for k in range(9):
+        for q in (0, 1):
+            names += [f"step_p_{k}{q}", f"step_n_{k}{q}", f"lag_p_{k}{q}", f"lag_n_{k}{q}"]
+    require(fig, names)
+    p = {}
+    off, g1, g3 = odd_poly([VA, -VA, VC, -VC],
+                           [fig["hold_a"], fig["hold_b"], fig["hold_c"], fig["hold_d"]])
+    p["samp_off"], p["samp_g1"], p["samp_g3"] = off, g1, g3
+    p["samp_cm"] = fig["samp_cm_v"] - VCM
+    # bit k is set down after decision 8 - k, whose outcome is bit k + 1 of the code: P in A
+    # where that bit of 959 is 1, else in B; N the other way
+    for k in range(9):
+        qp = 0 if (CODE_A >> (k + 1)) & 1 else 1
+        qn = 1 - qp
+        p[f"wp{k}"] = fig[f"step_p_{k}{qp}"]
+        p[f"wn{k}"] = fig[f"step_n_{k}{qn}"]
+        p[f"wres{k}"] = (fig[f"lag_p_{k}{qp}"] + fig[f"lag_n_{k}{qn}"]) / 2
+    # drift of the plates' difference over the conversion, against the held input: A held +VA, B -VA
+    ra, rb = fig["droop_rate_0"], fig["droop_rate_1"]
+    p["droop_r0"] = (ra + rb) / 2
+    p["droop_r1"] = (ra - rb) / (2 * VA)
+    p["eq_inj"] = fig["eq_v"]
+    return p
+
+
+def cmp_params(fig):
+    """Comparator table: trip point (offset), noise and decision time at five common modes."""
+    p = {"cmp_n": 5}
+    tdec = 0.0
+    for q in range(5):
+        require(fig, [f"cmp_vcm_{q}", f"cmp_trip_{q}", f"cmp_sig_{q}", f"cmp_tdec_{q}",
+                      f"cmp_a1_{q}"])
+        if not fig[f"cmp_sig_{q}"] > 0 or not fig[f"cmp_tdec_{q}"] > 0:
+            raise SimulationError(f"char_cmp: noise or decision time not positive at q = {q}")
+        p[f"cmp_vcm{q}"] = fig[f"cmp_vcm_{q}"]
+        p[f"cmp_ofs{q}"] = fig[f"cmp_trip_{q}"]
+        p[f"cmp_sig{q}"] = fig[f"cmp_sig_{q}"]
+        tdec = max(tdec, fig[f"cmp_tdec_{q}"])
+    p["cmp_tdec"] = tdec
+    return p
+
+
+def characterise(run_dir):
+    """All of the model's parameters for this run's corner and sample; returns a dict."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    temp = float(_env("SIGNOFF_TEMP"))
+    p = {"vref": vref}
+    p.update(afe_params(figures(run_deck(ROOT / "model/char_afe.sp", run_dir, "char_afe"))))
+    p.update(cmp_params(figures(run_deck(ROOT / "model/char_cmp.sp", run_dir, "char_cmp"))))
+    # kT/C of the sampled charge, both plates: 2 kT / C differential
+    c_top = top_plate_capacitance(_env("SIGNOFF_NETLIST"))
+    p["ktc_sigma"] = math.sqrt(2 * KB * (temp + 273.15) / c_top)
+    return p
+
+
+KEYS = (["vref", "samp_g1", "samp_g3", "samp_off", "samp_cm", "ktc_sigma"]
+        + [f"wp{k}" for k in range(9)] + [f"wn{k}" for k in range(9)]
+        + [f"wres{k}" for k in range(9)] + ["droop_r0", "droop_r1", "cmp_n"]
+        + [f"cmp_{x}{q}" for x in ("vcm", "ofs", "sig") for q in range(5)]
+        + ["cmp_tdec", "eq_inj"])
+
+
+def write_params(p, path, note=""):
+    """The parameter file: one `name value` a line, SI units."""
+    missing = [k for k in KEYS if k not in p]
+    if missing:
+        raise SimulationError("parameters missing: " + ", ".join(missing))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    lines = [f"# sar10_model parameters, written by model/characterise.py: corner {corner}, "
+             f"mismatch sample {seed}{note}"]
+    lines += [f"{k} {p[k]:.9g}" for k in KEYS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    run_dir = Path(_env("SIGNOFF_DIR"))
+    out = Path(argv[1]) if len(argv) > 1 else run_dir / "sar10_model.par"
+    p = characterise(run_dir)
+    write_params(p, out)
+    for k in KEYS:
+        print(f"{k} = {p[k]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (SimulationError, ValueError) as e:
+        print(f"characterise: {e}", file=sys.stderr)
+        sys.exit(1)
