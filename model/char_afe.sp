@@ -14,14 +14,14 @@ char_afe: the model's front-end figures: DAC steps on the top plates, settling r
 .param lsb   = {2.0/1024}       $ 2.0 Vpp differential full scale
 .param va    = {447.5*lsb}      $ conversions A and B: +-447.5 LSB, codes 959 and 64, complementary bits
 .param vc    = {149.5*lsb}      $ samples C and D: +-149.5 LSB, for the sampler's odd fit
-* phases, each from TRK's rise: A and B whole conversions (13 cycles), C and D a sample (2.5 cycles),
-* then the equaliser closed for half a cycle
+* phases, each from TRK's rise: A and B whole conversions (13 cycles), the equaliser closed for the cycle
+* after B (as in the calibration's c12, B's bottom plates still set down), C and D a sample (2.5 cycles)
 .param ta = {3*tclk}            $ supplies up at 1 us, bootstrap caps charged (DR7)
 .param tb = {ta + 13*tclk}
-.param tc = {tb + 13*tclk}
+.param tc = {tb + 14.5*tclk}   $ after B's c12 and the equaliser's cycle
 .param td = {tc + 2.5*tclk}
-.param teq = {td + 2.1*tclk}    $ EQ rises, after D's sample is read
-.param tend = {teq + 0.5*tclk + 300n}
+.param teq = {tb + 13*tclk}     $ EQ high for a cycle after B, the plates near 0 V as in the calibration
+.param tend = {td + 2.5*tclk}
 * TRK falls 1.5 cycles after it rises; decision j at the next rising edge plus j cycles; the driver step
 * after decision j (bit 8 - j) at the falling edge after it
 .func tf(t0) {t0 + 1.5*tclk}
@@ -67,7 +67,7 @@ VTRK trk_s 0 PWL(0 0
 + {tc} 0 {tc+tedge} {vdd} {tf(tc)} {vdd} {tf(tc)+tedge} 0
 + {td} 0 {td+tedge} {vdd} {tf(td)} {vdd} {tf(td)+tedge} 0)
 RTRK trk_s trk 1k
-VEQ eq_s 0 PWL(0 0 {teq} 0 {teq+tedge} {vdd} {teq+0.5*tclk} {vdd} {teq+0.5*tclk+tedge} 0)
+VEQ eq_s 0 PWL(0 0 {teq} 0 {teq+tedge} {vdd} {teq+tclk} {vdd} {teq+tclk+tedge} 0)
 REQ eq_s eq 1k
 * the comparator stays in reset (its input capacitance as in reset)
 VCK ck_s 0 0
@@ -194,8 +194,8 @@ while q < 2
   echo "droop_v_$&q = $&vmid"
   let q = q + 1
 end
-* equaliser: the plates' difference 300 ns after EQ falls (its residue and its injection together)
-let t1 = teq + 0.5*tclk + 300n - 1n
+* equaliser: the plates' difference 200 ns after EQ falls (its residue and its injection together)
+let t1 = teq + tclk + 200n - 1n
 meas tran eqv find vd at=$&t1
 echo "eq_v = $&eqv"
 .endc

@@ -45,7 +45,7 @@ module sar10_model (
   real ktc_sigma;                  // V rms, of the held difference
   real wp[9], wn[9];               // V, top-plate step of bit k, P and N
   real wres[9];                    // V, of a step still missing at the next decision
-  real droop_r0, droop_r1;         // V/s and 1/s: d(vtp - vtn)/dt = r0 + r1 (vtp - vtn)
+  real droop_r0, droop_r1;         // V/s and 1/s: d(vtp - vtn)/dt = r0 + r1 held
   int  ncmp;                       // comparator table length
   real cmp_vcm[NTAB], cmp_ofs[NTAB], cmp_sig[NTAB]; // V: common mode, offset, noise sigma
   real cmp_tdec;                   // s, edge to decision, within cmp_clk's high half
@@ -145,12 +145,13 @@ module sar10_model (
   real vtp, vtn;      // V
   real t_last;        // ns, of the last droop update
   real res_p, res_n;  // V, steps' residue still to come at the next decision
+  real held;          // V, the held difference: the plates' leakage follows the sampled input
 
   // held difference drifts while the samplers are open and the equaliser is too
   task automatic droop();
     real dv;
     if (trk === 1'b0 && eq !== 1'b1) begin
-      dv = (droop_r0 + droop_r1 * (vtp - vtn)) * ($realtime - t_last) * 1.0e-9;
+      dv = (droop_r0 + droop_r1 * held) * ($realtime - t_last) * 1.0e-9;
       vtp += dv / 2;
       vtn -= dv / 2;
     end
@@ -178,6 +179,7 @@ module sar10_model (
   task automatic track();
     vtp = (vip + vin) / 2 + samp_cm + vs_diff(vip - vin) / 2;
     vtn = (vip + vin) / 2 + samp_cm - vs_diff(vip - vin) / 2;
+    held = vtp - vtn;
     res_p = 0.0; res_n = 0.0;
     t_last = $realtime;
   endtask
@@ -197,6 +199,7 @@ module sar10_model (
       d   = vs_diff(vip - vin) + (noise ? ktc_sigma * gauss() : 0.0);
       vtp = (vip + vin) / 2 + samp_cm + d / 2;
       vtn = (vip + vin) / 2 + samp_cm - d / 2;
+      held = d;
       res_p = 0.0; res_n = 0.0;
       t_last = $realtime;
     end
