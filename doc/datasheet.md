@@ -1,23 +1,65 @@
-# sar10 datasheet
+# sar10: 10-bit, 100 kS/s SAR ADC macro, IHP SG13G2
 
-10-bit, 100 kS/s SAR ADC macro, IHP SG13G2, sg13_lv devices. First circuit: every block as
-transistors, the logic synthesised onto the kit's cells. cmp_core is drawn (layout/cmp_core.tcl)
-and every bench simulates its extraction; the other blocks are schematics with estimated wire
-loads. The model is not built yet, so no figure here is from the model. Each figure names its run.
-"Schematic" means the xschem leaves netlisted by `make`, with the kit's models at the named corner,
-simulated by ngspice under signoff; "extracted" means Magic's extraction of the drawn cell with its
-wiring capacitance, checked against the schematic by LVS.
+Fully differential 10-bit successive-approximation ADC, 100 kS/s from a 1.3 MHz clock, sg13_lv
+devices only, 1.2 V. Targets: 56 dB SNDR (model, worst corner) from under 10 uW (transistors, typ,
+logic and reference charge included). Top-plate bootstrapped sampling onto a binary cap_cmim DAC
+with monotonic set-down switching; inverter bottom-plate drivers on the 1.0 V reference; a
+PMOS-input double-tail dynamic comparator, whose first-stage drains move together so that what
+kicks back onto the floating top plates is mostly common mode; a code-domain offset calibration
+after each reset. Every figure below says whether it is from the model, the schematic or an
+extracted layout, and names its run.
 
-## Operating conditions
+Terms. "Schematic": the xschem leaves netlisted by `make`, with the kit's models at the named
+corner and estimated wire loads, simulated by ngspice under signoff. "Extracted": Magic's
+extraction of a drawn layout with its wiring capacitance: cmp_core (held to its schematic by LVS
+under signoff/cmp_core.toml) and the kit's standard cells, in every bench of `signoff run`.
+"Model": the real-number SystemVerilog model in Icarus, with parameters from block simulations at
+the same corner (section The model).
 
-| quantity | value |
+## Features
+
+| feature | value |
 |---|---|
-| VDD | 1.2 V (1.08 to 1.32 V) |
-| VREF | 1.0 V from outside through about 10 ohm; on-chip 2.4 pF of cap_cmim beside the drivers |
-| temperature | -40 to 125 C |
-| CLK | 1.3 MHz, 13 cycles a conversion: 100 kS/s |
-| input | VIP, VIN 0 to 1.0 V each, 0.5 V common mode, 2.0 Vpp differential full scale; keep both at or above VSS |
-| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration; a comparator that has not decided reads as 1 |
+| resolution, rate | 10 bit, 100 kS/s, 13 clock cycles a conversion at 1.3 MHz |
+| input | fully differential, 2.0 Vpp full scale, 0.5 V common mode, sampled on the DAC's top plates |
+| sampler | bootstrapped NMOS switch in an isolated p-well, cross-coupled dummy from the other input |
+| DAC | binary, 511 identical cap_cmim units of 27.1 fF a side, monotonic set-down switching, reduced dummy that cancels the top-plate gain error |
+| drivers | inverters supplied from VREF, sized with their bit |
+| comparator | PMOS-input double-tail, dynamic; tail shut-off once decided; works from 0.5 V common mode down to a few mV |
+| calibration | comparator offset measured after each reset (two conversions, 26 cycles), subtracted in the code domain; range -16 to +15 LSB |
+| logic | sar_logic.sv, synthesised onto the kit's cells: 45 flops, 287 cells |
+| bias | no static bias current: dynamic comparator, clocked bootstrap, external reference |
+| supply, temperature | 1.2 V (1.08 to 1.32 V), -40 to 125 C |
+
+## Block diagram
+
+```
+ VIP ------[sample_boot]--TOPP--+--[cdac9 P]--BP[8:0]--[bp_drv P]--+
+                                |                                  |    VREF (1.0 V)
+                                +--INP                             DP[8:0]
+                         [EQ]   |  [cmp_core]--OUTP,OUTN--[SR]--CMPP,CMPN--+
+                                +--INN        (double-tail)                |
+                                |                                  DN[8:0] |
+ VIN ------[sample_boot]--TOPN--+--[cdac9 N]--BN[8:0]--[bp_drv N]--+       |
+                                                                           v
+                      CLK, RST_N --> [sar_logic: SAR, calibration] --> TRK, EQ, CMPCLK, DP, DN
+                                                                   --> D[9:0], EOC
+```
+
+DP[k] = 1 moves the P side's bit-k bottom plate from VREF to VSS. EQ: the calibration's equaliser
+between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
+
+### Blocks
+
+| block | form | what sets it |
+|---|---|---|
+| sample_boot | xschem | bootstrapped NMOS switch, two 0.6/0.13 um devices in series in an isolated p-well that follows the input in track (no body effect), cross-coupled dummy stack from the other input; at fast_hot the off-current of a minimum-length stack is less than that of a long device (doc/notes/sample_boot-switch-length.md) |
+| cdac9 | xschem | 511 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, and a dummy of 2.265 x 2.265 um (8.06 fF) on VREF: dummy plus the top plate's parasitics make one unit, so the DAC's steps are not attenuated against the sample (doc/notes/cdac9-gain-dummy.md) |
+| bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
+| cmp_core | xschem; drawn in Magic (layout/cmp_core.tcl, doc/cmp_core_layout.png), 498 um2 (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided. Layout: the pair as a 2 x 2 cross with a dummy at each row end, the second stage mirrored about the pair's axis |
+| sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator, 2.4 pF of cap_cmim on VREF beside the drivers, and the top-plate equaliser for the calibration: four lv NMOS of 0.3/0.13 um in series, closed only at the end of the calibration's first conversion, when both plates are near 0 V (doc/notes/sar10_afe-equaliser-leak.md) |
+| sar_logic | SystemVerilog | 45 flops (sg13g2_dfrbpq_1), 20 of them behind three of the kit's clock gates (sg13g2_lgcp_1); 287 sg13g2 cells, 4518 um2 of cell area, by `make logic` (Yosys, typ library); each control to the front end comes from one flop through one gate (doc/notes/sar_logic-dn-glitch.md) |
+| sar10 | SPICE | sar10_afe and sar_logic with kit buffers on CLK and RST_N and sg13g2_buf_2 on each output; the logic's side of the output buffers is dq0..dq9 and eocq (doc/notes/sar10-output-buffers-shorted.md) |
 
 ## Pins
 
@@ -31,57 +73,110 @@ wiring capacitance, checked against the schematic by LVS.
 | D0..D9 | out | code of the last conversion, valid from EOC's rise to the next |
 | EOC | out | high for one cycle (c12) when D0..D9 take a new code |
 
-## Timing (cycles c0..c12)
+## Operating conditions
 
-TRK rises at c0 and falls at the falling clock edge of c1 (1.15 us of tracking). CMPCLK is high in
-the high half of c2..c11; the logic takes each decision at the falling edge and sets that bit's
-bottom plate down on the higher side, so the DAC settles in the low half. D and EOC are registered
-at c12; the drivers return to VREF when TRK rises.
+| quantity | value |
+|---|---|
+| VDD | 1.2 V (1.08 to 1.32 V) |
+| VREF | 1.0 V from outside through about 10 ohm; on-chip 2.4 pF of cap_cmim beside the drivers |
+| temperature | -40 to 125 C |
+| CLK | 1.3 MHz, 13 cycles a conversion: 100 kS/s |
+| input | VIP, VIN 0 to 1.0 V each, 0.5 V common mode, 2.0 Vpp differential full scale; keep both at or above VSS |
+| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration; a comparator that has not decided reads as 1 |
 
-## Blocks
+## Results
 
-| block | form | what sets it |
-|---|---|---|
-| sample_boot | xschem | bootstrapped NMOS switch, two 0.6/0.13 um devices in series in an isolated p-well that follows the input in track (no body effect), cross-coupled dummy stack from the other input; at fast_hot the off-current of a minimum-length stack is less than that of a long device (doc/notes/sample_boot-switch-length.md) |
-| cdac9 | xschem | 511 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, and a dummy of 2.265 x 2.265 um (8.06 fF) on VREF: dummy plus the top plate's parasitics make one unit, so the DAC's steps are not attenuated against the sample (doc/notes/cdac9-gain-dummy.md) |
-| bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
-| cmp_core | xschem; drawn in Magic (layout/cmp_core.tcl, doc/cmp_core_layout.png), 498 um2 (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided. Layout: the pair as a 2 x 2 cross with a dummy at each row end, the second stage mirrored about the pair's axis |
-| sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator, 2.4 pF of cap_cmim on VREF beside the drivers, and the top-plate equaliser for the calibration: four lv NMOS of 0.3/0.13 um in series, closed only at the end of the calibration's first conversion, when both plates are near 0 V (doc/notes/sar10_afe-equaliser-leak.md) |
-| sar_logic | SystemVerilog | 45 flops (sg13g2_dfrbpq_1), 20 of them behind three of the kit's clock gates (sg13g2_lgcp_1); 287 sg13g2 cells, 4518 um2 of cell area, by `make logic` (Yosys, typ library); each control to the front end comes from one flop through one gate (doc/notes/sar_logic-dn-glitch.md) |
-| sar10 | SPICE | sar10_afe and sar_logic with kit buffers on CLK and RST_N and sg13g2_buf_2 on each output; the logic's side of the output buffers is dq0..dq9 and eocq (doc/notes/sar10-output-buffers-shorted.md) |
+First circuit: every block as transistors, the logic synthesised onto the kit's cells. Run:
+`make check` (`signoff run` on signoff/sar10.toml and on signoff/cmp_core.toml) on a clean
+clone, 2026-12-21. Netlists: cmp_core extracted (Magic, with its wiring capacitance) in every
+bench; the kit's cells extracted; sample_boot, cdac9 and bp_drv schematic, with estimated wire
+loads. The noise figures are estimates from .noise. No figure is from the model, which was not
+built in this run. The table is generated by doc/results.py from the run's values.csv; run it
+again on a newer run's values.csv to replace it (`python doc/results.py VALUES.csv
+signoff/sar10.toml RUN --write doc/datasheet.md`).
 
-## Offset calibration
+<!-- results: generated by doc/results.py from build/signoff/sar10/spec/values.csv and signoff/sar10.toml; run: make check on a clean clone, 2026-12-21 -->
 
-After each reset the logic converts twice before its first EOC. CAL_A converts the live input
-and, in its c12, the equaliser joins the two top plates, which the converged SAR has left near
-0 V. CAL_B keeps the samplers open; its bottom plates return to VREF, which puts back on the
-plates the difference that CAL_A's DAC pattern stands for, and it converts that. The comparator
-adds its offset in both, so CAL_B's code less CAL_A's code with its LSB set is floor(offset /
-LSB); the logic holds it (-16..15) and subtracts it from every later code. What is left is 0 to
-1 LSB, by the floor. No zero input is needed.
+| row | limit | min | typ | max | worst at | mismatch spread | unit | source | met | run | figure |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| codes_typ | <= 2 | 1 | 1 | 1 | typ | - | LSB | schematic | met | adc_dc, make check on a clean clone, 2026-12-21 | Largest code error on the eight DC levels, transistors, typical corner |
+| codes | <= 2 | 1 | 1 | 1 | typ | - | LSB | schematic | met | adc_dc, make check on a clean clone, 2026-12-21 | Largest code error on the eight DC levels, transistors, every corner |
+| kickback | <= 0.5 | 0.007239 | 0.009551 | 0.01045 | fast_hot | - | mV | schematic, cmp_core extracted | met | cmp_kickback, make check on a clean clone, 2026-12-21 | Differential kickback peak on the DAC top plate during a decision at 0.5 V common mode, extracted comparator core |
+| cmp_noise | <= 0.7 | 0.228 | 0.2944 (vcm=0.5) | 0.3837 | fast_hot vcm=0.5 | - | mV rms | extracted | met | cmp_noise, make check on a clean clone, 2026-12-21 | Comparator input-referred noise at 0.5 V and 0.05 V common mode, an estimate from .noise |
+| offset_shift | <= 1 | 0.000866 | 0.04211 | 0.09915 | slow_cold sample 6 | 0.000866..0.09915 (30 samples) | mV | schematic, cmp_core extracted | met | cmp_offset, make check on a clean clone, 2026-12-21 | Comparator offset shift between 0.5 V and 0.05 V common mode, no trim, every mismatch sample, extracted comparator core |
+| hold_droop | <= 1 | 0.5607 | - | 0.6593 | fast_hot vid=-0.998 | - | mV | schematic | met | hold_droop, make check on a clean clone, 2026-12-21 | Differential hold droop over one conversion, at mid-scale and both full-scale inputs |
+| power | <= 10 | - | - | - | - | - | uW | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Total supply power at 100 kS/s, with the logic and the charge drawn from the reference |
+| power_stretch | <= 6 (stretch) | - | - | - | - | - | uW | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Total supply power at 100 kS/s, stretch goal |
+| sndr | >= 56 | - | - | - | - | - | dB | model | not measured | model_sndr: no figure in make check on a clean clone, 2026-12-21 | SNDR for a near-Nyquist input at -0.5 dBFS, model, worst corner and mismatch sample |
+| dnl_stretch | <= 0.5 (stretch) | - | - | - | - | - | LSB | model | not measured | model_sndr: no figure in make check on a clean clone, 2026-12-21 | Largest \|DNL\| from the model, worst corner and mismatch sample, stretch goal |
+| model_agreement | <= 1 | - | - | - | - | - | LSB | model | not measured | model_agree: no figure in make check on a clean clone, 2026-12-21 | Largest code difference between model and transistors on the eight DC levels |
+| logic_bench | <= 0 | - | - | - | - | - | - | RTL (Icarus) | not measured | logic_tb: no figure in make check on a clean clone, 2026-12-21 | Failed checks of the self-checking logic bench |
+| logic_reset | <= 0 | - | - | - | - | - | - | RTL (Icarus) | not measured | logic_reset: no figure in make check on a clean clone, 2026-12-21 | Outputs unknown after reset in Icarus |
+| logic_route | <= 0 | - | - | - | - | - | - | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Violations left after detailed routing |
+| logic_setup_slow | >= 0 | - | - | - | - | - | ns | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Worst setup slack at the slow library, 5% derate |
+| logic_hold_slow | >= 0 | - | - | - | - | - | ns | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Worst hold slack at the slow library, 5% derate |
+| logic_setup_fast | >= 0 | - | - | - | - | - | ns | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Worst setup slack at the fast library, 5% derate |
+| logic_hold_fast | >= 0 | - | - | - | - | - | ns | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Worst hold slack at the fast library, 5% derate |
+| sampler_stress | <= 1.32 | 1.308 | - | 1.342 | fast_hot | - | V | schematic | missed at fast_hot | samp_stress, make check on a clean clone, 2026-12-21 | Largest voltage between any two terminals of any lv device of sample_boot, inputs 0 to 1.1 V |
+| sampler_gain_cp | -0.045 to 0.045 | -0.008834 | -0.002852 | 0.006859 | slow_cold | - | % | schematic | met | samp_gain, make check on a clean clone, 2026-12-21 | Gain error of the DAC's steps against the sample, from the top-plate parasitics (switch, dummy switch, equaliser, comparator, wiring) less cdac9's reduced dummy, along the +-447.5 LSB codes' own path, signed (R3-2: 0.2 LSB at 447.5 LSB) |
+| sampler_injection | <= 0.2 | 0.01768 | 0.01768 | 0.02993 | slow_cold | - | LSB | schematic | met | samp_gain, make check on a clean clone, 2026-12-21 | Input-dependent error of the held sample at +-447.5 LSB against mid-scale (DR9) |
+| sampler_settle | <= 0.1 | 0.000512 | 0.000512 | 0.01075 | fast_hot | - | LSB | schematic | met | samp_settle, make check on a clean clone, 2026-12-21 | Top plate against its source at the end of tracking after a 0 V to full-scale step |
+| sampler_hd3 | <= -70 | -95.98 | -95.98 | -74.33 | fast_hot | - | dBc | schematic | met | samp_settle, make check on a clean clone, 2026-12-21 | Third harmonic of the held samples of a 46.9 kHz tone at -0.5 dBFS, 32-point DFT |
+| sampler_power | <= 0.3 | 0.01617 | 0.01617 | 0.01617 | typ | - | uW | schematic | met | samp_settle, make check on a clean clone, 2026-12-21 | Power of the two samplers at 100 kS/s |
+| drv_settle | <= 0.1 | 0.0004608 | 0.0004608 | 0.05386 | fast_hot vid=0.998 | - | LSB | schematic | met | hold_droop, make check on a clean clone, 2026-12-21 | Worst top-plate settling error 100 ns after each of the nine bottom-plate driver steps of a full-scale conversion |
+| first_decision_delay | >= 350 | 384.7 | 384.7 | 384.8 | slow_cold | - | ns | schematic | met | adc_dc, make check on a clean clone, 2026-12-21 | From the end of sampling (TRK's fall) to the first comparator clock, at the front end's buffered nets: the first decision never rides the sampling edge (DR11; half a cycle is 385 ns) |
+| cal_codes | <= 2 | 0 | 1 | 1 | typ sample 1 | 0..1 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Largest code error at +447.5, -447.5 and +0.5 LSB after the calibration, each mismatch sample (R3-1, R3-2) |
+| cal_residual | <= 1 | 0 | 1 | 1 | typ sample 1 | 0..1 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Code error at +0.5 LSB (mid-code of 512) after the calibration: the comparator offset left, which the floor of the correction puts at 0 to 1 LSB, each mismatch sample |
+| eq_residual | <= 0.05 | 3.787e-06 | 9.732e-06 | 0.001747 | fast_hot sample 3 | 3.787e-06..0.001747 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Top plates' difference left when the equaliser opens at the end of the calibration's first conversion |
+| eq_injection | <= 0.05 | 0.0005859 | 0.002881 | 0.008219 | typ sample 2 | 0.0005859..0.008219 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Differential step on the top plates as the equaliser opens, 200 ns later: it adds to the offset that the calibration measures |
+| cmp_noise_low | <= 0.7 | 0.2326 | 0.2935 | 0.3838 | fast_hot vcm=0.003 | - | mV rms | extracted | met | cmp_noise, make check on a clean clone, 2026-12-21 | Comparator input-referred noise at 3 mV common mode, the last decisions of a conversion (DR8), an estimate from .noise |
+| offset_repeat | <= 0.007812 | 0 | 0 | 0 | typ sample 1 | 0..0 (30 samples) | mV | schematic, cmp_core extracted | met | cmp_offset, make check on a clean clone, 2026-12-21 | Trip estimate of the offset search's repeated last step less the original: the mismatch sample is held across alterparam and reset (DR2); max = the search's resolution, 32 mV / 2^12 |
+| cmp_decision_high | <= 100 | 63.48 | - | 63.48 | slow_cold | - | ns | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Comparator decision time for 0.25 LSB at 0.5 V common mode |
+| cmp_decision_low | <= 100 | 36.55 | - | 36.55 | slow_cold | - | ns | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Comparator decision time for 0.25 LSB at 0 V common mode |
+| cmp_pair_margin_high | >= 0 | 637.6 | - | 637.6 | slow_cold | - | mV | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Input pair \|Vds\| - \|Vdsat\| at mid-integration, 0.5 V common mode: the pair stays saturated while it integrates |
+| cmp_pair_margin_low | >= 0 | 172.1 | - | 172.1 | slow_cold | - | mV | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Input pair \|Vds\| - \|Vdsat\| at mid-integration, 0 V common mode: the pair stays saturated while it integrates |
+| cmp_tail_vds_high | >= 100 | 135.1 | - | 135.1 | slow_cold | - | mV | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Voltage left across the first-stage tail at mid-integration, 0.5 V common mode; the tail is a resistor in triode there by design, and must keep about 5 UT to pass its current |
+| cmp_tail_vds_low | >= 100 | 545.6 | - | 545.6 | slow_cold | - | mV | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Voltage left across the first-stage tail at mid-integration, 0 V common mode |
+| cmp_energy | <= 400 | 238.8 | 238.8 | 238.8 | typ | - | fJ | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Comparator energy a decision from its VDD pin, one clock period, 0.25 LSB input |
+| cosim_vectors | <= 0 | 0 | 0 | 0 | typ | - | - | extracted | met | cosim_check, make check on a clean clone, 2026-12-21 | Output bits of sar_cosim in d_cosim that differ from the conversion timing: two reset sequences with their calibration, the corrected code for a known offset and both clips, bridges in the vector order (DR1) |
+| logic_tran | <= 0 | - | - | - | - | - | - | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Output bits of the synthesised logic, kit cells as transistors, that differ from the conversion timing and the run's own decisions, and control edges more or fewer than intended (DR13) |
+| trk_after_reset | >= 1 | - | - | - | - | - | cycles | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Clock periods with trk low between the synchronised reset release and the first trk rise (DR7) |
+| trk_fall_edge | 0 to 5 | - | - | - | - | - | ns | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | First trk fall after the falling clk edge of c1 at the logic's clock input: sampling ends at that edge (DR11) |
+| cmp_clk_first | 375 to 395 | - | - | - | - | - | ns | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | First cmp_clk rise after the first trk fall: half a clock period, 384.6 ns (DR11) |
 
-Use: each release of RST_N calibrates; the first EOC comes 26 cycles after the usual first
-conversion. Temperature alone needs no new calibration: over -40 to 125 C the offset of five
-samples of the extracted core moved by at most 0.49 mV, 0.25 LSB (cmp_offset at typ, `--at
-temp=-40,125`; doc/notes/sar_logic-offset-calibration.md). How it moves with VDD was not run: after
-a change of supply, pulse RST_N. The correction covers -16 to +15 LSB of offset (-31 to +29 mV);
-the extracted core's 30 samples span -3.9 to +4.9 mV at 0.5 V common mode (cmp_offset in the
-run of the Results section).
+min and max are over every corner, sample and point of the row; typ is the typ corner's nominal figure, the median of its samples where the row has samples, or the worst of its points (named). met compares each figure with the limit; signoff's report is the verdict.
+"schematic, CELL extracted": signoff's netlist column says schematic (leaves around the cell are schematics) for a row whose cell the configuration draws and extracts (cmp_core).
 
-## Code-accuracy budget at +-447.5 LSB (the codes row: 2 LSB; levels are mid-code, so 2.5 LSB of analog error)
+At each corner: least..greatest over the mismatch samples; the points of the row's at, in the order named:
 
-Measured in the run of the Results section (`make check`): cmp_core extracted, the other leaves
-schematic.
+| row | typ | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| cmp_noise (vcm=0.5 / 0.05) | 0.2944 / 0.2907 | 0.228 / 0.2307 | 0.3837 / 0.3775 | mV rms |
+| offset_shift | 0.006137..0.06062 | 0.000866..0.09915 | 0.001264..0.06909 | mV |
+| hold_droop (vid=-0.998 / 0 / 0.998) | - | - | 0.6593 / 0.5607 / 0.6586 | mV |
+| drv_settle (vid=0.998) | 0.0004608 | 0.001331 | 0.05386 | LSB |
+| cal_codes | 0..1 | 0..1 | 0..1 | LSB |
+| cal_residual | 0..1 | 0..1 | 0..1 | LSB |
+| eq_residual | 3.787e-06..3.345e-05 | 0.0001805..0.0007817 | 0.0002775..0.001747 | LSB |
+| eq_injection | 0.001065..0.008219 | 0.0005859..0.005505 | 0.002182..0.006561 | LSB |
+| cmp_noise_low (vcm=0.003) | 0.2935 | 0.2326 | 0.3838 | mV rms |
+| offset_repeat | 0..0 | 0..0 | 0..0 | mV |
 
-| term | budget | measured (bench) |
-|---|---|---|
-| gain error left after the dummy, over corners | 0.2 LSB (0.045 %) | -0.0029 / -0.0088 / +0.0069 % at typ / slow_cold / fast_hot, 0.04 LSB at most (samp_gain) |
-| input-dependent channel charge | 0.2 LSB | 0.018 / 0.030 / 0.027 LSB (samp_gain) |
-| comparator offset left after the calibration | 1.0 LSB | 0 to 1 LSB by the floor; code at +0.5 LSB 512 or 513 in every sample (adc_cal, below) |
-| equaliser: difference left, and its opening step | part of the above | at most 0.0018 and 0.0082 LSB over three corners and five samples (adc_cal, below) |
-| systematic offset, DAC settling, droop | 0.7 LSB | driver settling 0.054 LSB and droop 0.56 to 0.66 mV over a whole conversion at fast_hot (hold_droop) |
+Not measured in this run (no figure in build/signoff/sar10/spec/values.csv): power, power_stretch, sndr, dnl_stretch, model_agreement, logic_bench, logic_reset, logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_tran, trk_after_reset, trk_fall_edge, cmp_clk_first. signoff/pending gives each reason.
 
-## Codes after the calibration
+<!-- end results -->
+
+codes is from adc_dc (nominal devices), cal_codes from adc_cal (five mismatch samples a corner);
+offset_shift's max is the worst of 10 mismatch samples a corner; hold_droop is at mid-scale and
+both full-scale inputs. signoff's status words for this configuration say "on the schematic" of
+the configuration as a whole, since only cmp_core has a layout.
+
+Open, each with its reason in signoff/pending: sampler_stress (1.342 V at fast_hot against
+1.32 V, five recorded attempts in doc/notes/sample_boot-stress.md), power and the four rows of the
+logic on transistors (tool: the bench stops in ngspice), and the rows of the parts not built in
+this run (the model: sndr, model_agreement; the logic's bench, reset test and flow).
+
+### Codes after the calibration
 
 adc_dc, nominal devices, in the same run: the first conversion after reset and calibration
 (+447.5 LSB, ideal 959), then the eight levels (ideal 64 192 320 448 575 703 831 959):
@@ -123,7 +218,20 @@ what is left when it opens, eq_inj_lsb the step that its opening leaves 200 ns l
 1 to 5 at each corner. A run took 6.8 to 7.6 minutes with the machine's eight cores busy; its
 budget is 12.
 
-## cmp_core as drawn
+### Code-accuracy budget at +-447.5 LSB (the codes row: 2 LSB; levels are mid-code, so 2.5 LSB of analog error)
+
+Measured in the run of the Results section (`make check`): cmp_core extracted, the other leaves
+schematic.
+
+| term | budget | measured (bench) |
+|---|---|---|
+| gain error left after the dummy, over corners | 0.2 LSB (0.045 %) | -0.0029 / -0.0088 / +0.0069 % at typ / slow_cold / fast_hot, 0.04 LSB at most (samp_gain) |
+| input-dependent channel charge | 0.2 LSB | 0.018 / 0.030 / 0.027 LSB (samp_gain) |
+| comparator offset left after the calibration | 1.0 LSB | 0 to 1 LSB by the floor; code at +0.5 LSB 512 or 513 in every sample (adc_cal, below) |
+| equaliser: difference left, and its opening step | part of the above | at most 0.0018 and 0.0082 LSB over three corners and five samples (adc_cal, below) |
+| systematic offset, DAC settling, droop | 0.7 LSB | driver settling 0.054 LSB and droop 0.56 to 0.66 mV over a whole conversion at fast_hot (hold_droop) |
+
+### cmp_core as drawn
 
 The comparator's benches at typ, 1.2 V, 27 C, on the extracted core and on the schematic (the
 latter before the layout, with its estimated wire loads). Runs: `signoff sim signoff/sar10.toml
@@ -147,6 +255,76 @@ than the schematic's estimates (2 and 3 fF): the decision is 4 to 6 ns slower an
 energy. The extracted netlist's devices are not the schematic's (each pair finger is a device of
 its own), so its two mismatch samples are other samples than the schematic's.
 
+## Timing of a conversion (cycles c0..c12)
+
+From rtl/sar_logic.sv; one character is a quarter of a clock period (192 ns), each cycle starting
+at CLK's rising edge. `^` high, `_` low; on a bus, `=` holds, `X` changes.
+
+```
+        c0  c1  c2  c3  c4  c5  c6  c7  c8  c9  c10 c11 c12 c0
+CLK     ^^__^^__^^__^^__^^__^^__^^__^^__^^__^^__^^__^^__^^__^^__
+TRK     ^^^^^^______________________________________________^^^^
+CMPCLK  ________^^__^^__^^__^^__^^__^^__^^__^^__^^__^^__________
+DP, DN  0000000000X===X===X===X===X===X===X===X===X=========X000
+bit               8   7   6   5   4   3   2   1   0
+EOC     ________________________________________________^^^^____
+D[9:0]  ================================================X=======
+```
+
+TRK rises at c0 and falls at the falling clock edge of c1 (1.15 us of tracking). CMPCLK is high in
+the high half of c2..c11, first rising half a period (385 ns) after TRK falls; the logic takes each
+decision at the falling edge and, for the first nine, sets that bit's bottom plate down on the
+higher side (DP[k] or DN[k], k = 8 at c2 down to 0 at c10), so the DAC settles in the low half.
+c11's decision is the code's LSB. D and EOC are registered at the rising edge of c12; EOC is high
+for c12 alone. The drivers return to VREF when TRK rises (DP and DN are held at 0 while TRK is
+high). In the calibration, EQ is high for c12 of CAL_A, and CAL_B has no tracking (TRK stays low
+through its c0 and c1); neither raises EOC.
+
+## Offset calibration
+
+After each reset the logic converts twice before its first EOC. CAL_A converts the live input
+and, in its c12, the equaliser joins the two top plates, which the converged SAR has left near
+0 V. CAL_B keeps the samplers open; its bottom plates return to VREF, which puts back on the
+plates the difference that CAL_A's DAC pattern stands for, and it converts that. The comparator
+adds its offset in both, so CAL_B's code less CAL_A's code with its LSB set is floor(offset /
+LSB); the logic holds it (-16..15) and subtracts it from every later code. What is left is 0 to
+1 LSB, by the floor. No zero input is needed.
+
+Use: each release of RST_N calibrates; the first EOC comes 26 cycles after the usual first
+conversion. Temperature alone needs no new calibration: over -40 to 125 C the offset of five
+samples of the extracted core moved by at most 0.49 mV, 0.25 LSB (cmp_offset at typ, `--at
+temp=-40,125`; doc/notes/sar_logic-offset-calibration.md). How it moves with VDD was not run: after
+a change of supply, pulse RST_N. The correction covers -16 to +15 LSB of offset (-31 to +29 mV);
+the extracted core's 30 samples span -3.9 to +4.9 mV at 0.5 V common mode (cmp_offset in the
+run of the Results section).
+
+## Area
+
+Only cmp_core is drawn; the rest has no layout, and its figures are estimates from device and cell
+sizes, not drawn areas.
+
+| block | um2 | source |
+|---|---|---|
+| cmp_core | 498 | as drawn (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) |
+| cdac9, two | about 18 040 | estimate: plates alone, 2 x (511 x 4.2 x 4.2 um + 2.265 x 2.265 um), no spacing or wiring |
+| VREF decoupling, 2.4 pF cap_cmim | about 1 600 | estimate: plate at the kit's 1.5 fF/um2 area term, no spacing |
+| sar_logic | 4 518 | estimate: cell area from `make logic` (Yosys, typ library), before placement |
+| sample_boot, bp_drv, glue, SR latch | - | not estimated |
+| macro | about 25 000 | estimate: the sum of the lines above, before spacing, placement and wiring |
+
+## Plots
+
+| file | what | source and run | status |
+|---|---|---|---|
+| doc/cmp_core_layout.png | cmp_core as drawn | layout/cmp_core.tcl, `make layout-png` | present |
+| doc/fft_model.png | the model's spectrum at the worst corner and sample, -0.5 dBFS near Nyquist, 4096 points | model; model_sndr in `make check` (doc/plots.py spectrum) | to be drawn from make check |
+| doc/dnl_inl_model.png | DNL and INL from the model's code-density ramp | model; model_sndr in `make check` (doc/plots.py linearity) | to be drawn from make check |
+| doc/cmp_vs_cm.png | comparator noise and offset against common mode, three corners | extracted cmp_core; the characterisation's comparator runs in `make check` (doc/plots.py comparator) | to be drawn from make check |
+
+![cmp_core as drawn](cmp_core_layout.png)
+
+Each plot's footnote names its source and run (doc/plots.py).
+
 ## Power
 
 Row power (10 uW, stretch 6 uW, typ, with the logic and the reference's charge) has no figure
@@ -169,63 +347,30 @@ About 2.8 uW in all at 100 kS/s, against 10 uW and the 6 uW stretch; an estimate
 the committed macro as transistors has ended. The logic's clock and flops take most of VDD's
 share, the DAC's charge most of VREF's.
 
-## Results
+## The model
 
-Run: `make check` (`signoff run` on signoff/sar10.toml and on signoff/cmp_core.toml) on a clean
-clone, 2026-12-21. Netlists: cmp_core extracted (Magic, with its wiring capacitance) in every bench;
-the kit's cells extracted; sample_boot, cdac9 and bp_drv schematic, with estimated wire loads. The
-noise figures are estimates from .noise. No figure is from the model, which is not built. The
-status words are signoff's: it says "on the schematic" of this configuration as a whole, since
-only cmp_core has a layout; the comparator's rows are on its extracted netlist.
+What it holds: sar10_model.sv, real-number SystemVerilog around the synthesisable sar_logic.sv,
+run in Icarus with seeded $dist_normal noise. Sampler: gain, cubic term and kT/C noise. DAC: each
+bit's step as measured on the top plates, which already holds the attenuation by the top plate's
+parasitics, with no second factor; the settling residue. Hold droop and the equaliser's residue.
+Comparator: offset and noise sigma, piecewise linear in common mode over 0.5, 0.25, 0.1, 0.03 and
+0.003 V.
 
-The specification's rows, one line a run (a dash where the row is not stated at that corner):
+Where its parameters come from: model/characterise.py runs model/char_afe.sp (front end: DAC
+steps, settling residue, sampler, droop, equaliser) and model/char_cmp.sp (comparator at the five
+common modes) at the run's own corner and mismatch sample, through signoff's netlists of that run
+(cmp_core and the kit cells extracted, the other leaves schematic), and writes the parameter file
+that the model reads.
 
-| run | codes, LSB | kickback, mV | noise at 0.5 / 0.05 V, mV rms, estimate | offset shift, mV | hold droop, mV | power, uW | SNDR, dB |
-|---|---|---|---|---|---|---|---|
-| spec | <= 2 | <= 0.5 | <= 0.7 | <= 1 | <= 1 | <= 10 (stretch 6) | >= 56 |
-| typ | 1 | 0.010 | 0.294 / 0.291 | 0.061 | - | not measured (tool; about 2.8, estimate: Power) | not built |
-| slow_cold | 1 | 0.007 | 0.228 / 0.231 | 0.099 | - | - | not built |
-| fast_hot | 1 | 0.010 | 0.384 / 0.378 | 0.069 | 0.56 / 0.66 | - | not built |
-| mismatch | 1 (cal_codes, 5 samples a corner) | - | - | 0.099 (10 samples a corner) | - | - | - |
+What agrees with the transistors: row model_agreement, the largest code difference between the
+model (noise off) and adc_dc's transistor run at the same corner on the eight DC levels, at most
+1 LSB (bench model_agree).
 
-Codes are from adc_dc (nominal devices) and, on the mismatch line, from adc_cal; offset shift is
-the worst mismatch sample at each corner. Hold droop at mid-scale / the worse full scale.
-
-The project's own rows (the worst over the runs named in signoff/sar10.toml):
-
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| sampler_stress | at most 1.32 | 1.342 | V | fast_hot | missed on the schematic |
-| sampler_gain_cp | at least -0.045, at most 0.045 | -0.008834 | % | slow_cold | met on the schematic |
-| sampler_injection | at most 0.2 | 0.02993 | LSB | slow_cold | met on the schematic |
-| sampler_settle | at most 0.1 | 0.01075 | LSB | fast_hot | met on the schematic |
-| sampler_hd3 | at most -70 | -74.33 | dBc | fast_hot | met on the schematic |
-| sampler_power | at most 0.3 | 0.01617 | uW | typ | met on the schematic |
-| drv_settle | at most 0.1 | 0.05386 | LSB | fast_hot vid=0.998 | met on the schematic |
-| first_decision_delay | at least 350 | 384.7 | ns | slow_cold | met on the schematic |
-| cal_codes | at most 2 | 1 | LSB | typ sample 1 | met on the schematic |
-| cal_residual | at most 1 | 1 | LSB | typ sample 1 | met on the schematic |
-| eq_residual | at most 0.05 | 0.001747 | LSB | fast_hot sample 3 | met on the schematic |
-| eq_injection | at most 0.05 | 0.008219 | LSB | typ sample 2 | met on the schematic |
-| cmp_noise_low | at most 0.7 | 0.3838 | mV rms | fast_hot vcm=0.003 | met |
-| offset_repeat | at most 0.0078125 | 0 | mV | typ sample 1 | met on the schematic |
-| cmp_decision_high | at most 100 | 63.48 | ns | slow_cold | met on the schematic |
-| cmp_decision_low | at most 100 | 36.55 | ns | slow_cold | met on the schematic |
-| cmp_pair_margin_high | at least 0 | 637.6 | mV | slow_cold | met on the schematic |
-| cmp_pair_margin_low | at least 0 | 172.2 | mV | slow_cold | met on the schematic |
-| cmp_tail_vds_high | at least 100 | 135.1 | mV | slow_cold | met on the schematic |
-| cmp_tail_vds_low | at least 100 | 545.6 | mV | slow_cold | met on the schematic |
-| cmp_energy | at most 400 | 238.8 | fJ | typ | met on the schematic |
-| cosim_vectors | at most 0 | 0 |  | typ | met |
-| logic_tran | at most 0 |  |  |  | not measured |
-| trk_after_reset | at least 1 |  | cycles |  | not measured |
-| trk_fall_edge | at least 0, at most 5 |  | ns |  | not measured |
-| cmp_clk_first | at least 375, at most 395 |  | ns |  | not measured |
-
-Open, each with its reason in signoff/pending: sampler_stress (1.342 V at fast_hot against
-1.32 V, five recorded attempts in doc/notes/sample_boot-stress.md), power and the four rows of the
-logic on transistors (tool: the bench stops in ngspice), and the rows of the parts not built (the
-model: sndr, model_agreement; the logic's bench, reset test and flow).
+| figure | typ | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| SNDR, dB (model_sndr, nominal and 5 samples a corner) | to be filled from make check | to be filled from make check | to be filled from make check | model_sndr, `make check` |
+| largest \|DNL\|, LSB (model_sndr) | to be filled from make check | to be filled from make check | to be filled from make check | model_sndr, `make check` |
+| model against transistors, LSB (model_agree) | to be filled from make check | to be filled from make check | to be filled from make check | model_agree, `make check` |
 
 ## Verification
 
@@ -249,16 +394,24 @@ run above (each ngspice run is one thread), and each bench's budget a run (signo
 | sar10 | spec | cosim_check | 1 | 2.0 | 2.0 | 3 |
 | cmp_core | spec | cmp_noise | 6 | 1.4 | 0.3 | 30 |
 | sar10 | spec | cmp_kickback | 3 | 0.7 | 0.2 | 30 |
-| all | | | | 315 | | |
+| all of the run above | | | | 315 | | |
+| sar10 | spec | model_sndr | 16 by the configuration (rows sndr and dnl_stretch: 5 samples at 3 corners; sndr_typ: typ, nominal) | to be filled from make check | to be filled from make check | 15 |
+| sar10 | spec | model_agree | 3 | to be filled from make check | to be filled from make check | 40 |
+| sar10 | spec | logic_tb | 1 | to be filled from make check | to be filled from make check | 5 |
+| sar10 | spec | logic_reset | 1 | to be filled from make check | to be filled from make check | 5 |
+| sar10 | spec | logic_flow | 1 | to be filled from make check | to be filled from make check | 30 |
+| sar10 | faults | sar10_afe_dac_bits_swapped (reruns sndr_typ) | 1 | to be filled from make check | to be filled from make check | 15 |
+| all, with the benches above | | | | to be filled from make check, against 240 | | |
 
 In all 315 CPU minutes by the run folders (311 user minutes for the whole of `.ci/run` by
 /usr/bin/time, build included) and 42.1 minutes of wall time on the machine's 8 cores: over the
 aim of 240 CPU minutes and 30 minutes, before the model's characterisation is added (R3-4, open).
 The two largest are adc_cal (15 runs: the calibration at three corners, five samples each) and
 cmp_offset (the locked offset_shift row's 30 samples). power stops at its clock edge in 15
-minutes of its 75; a run that ends would take about 70.
+minutes of its 75; a run that ends would take about 70. The rows below "all of the run above"
+are the benches that the configuration adds since; the run above did not run them.
 
-## Benches
+### Benches
 
 Each is a plain ngspice deck in benches/; signoff supplies the models, corner, {vdd}, {vref} and
 the cells. Sources reach the circuit through 1 kohm with 2 pF at each pin, supplies ramp from 0,
@@ -278,10 +431,19 @@ and the reference comes through 10 ohm.
 | cmp_offset | as cmp_kickback; a 12-step search by alterparam and reset at 0.5 V and 0.05 V common mode, the last step repeated (DR2) | offset_mv at each, shift_mv, repeat_mv |
 | cmp_margin | as cmp_kickback; one decision on 0.25 LSB at 0.5 V, then at 0 V common mode | decision_*_ns (CMPCLK to the losing output at VDD/2; a wrong decision prints no figure); tail_vds_*_mv (VDD - V(SRC)); pair_margin_*_mv, \|Vds\| - \|Vdsat\| of the input pair at mid-integration, read on monitor copies of the devices whose terminals follow the core's nodes through controlled sources (the extracted core's devices have no stable names); energy_fj a decision from the cell's VDD pin |
 | cmp_noise | an estimate (R2-2): a transient at {vcm} gives t_int (CMPCLK to the hand-over at 0.9 VDD on stage 2's nodes), A1 and the drains' operating points; .noise of stage 1 at mid-integration, sinc^2 over t_int; .noise of stage 2 at the hand-over, sinc^2 over its own window, divided by A1; the drains' sampled reset noise 2kT/C_D, divided by A1 | noise_mv, the root sum of squares, input-referred |
+| model_sndr | command: model/characterise.py at the run's corner and sample, then the model in Icarus on a coherent sine in bin 2039 of 4096 at -0.5 dBFS and on a slow ramp over full scale (not in the run above) | sndr_db, enob, dnl_lsb, inl_lsb |
+| model_agree | command: adc_dc on transistors and the model characterised at the same corner, noise off, on the same inputs (not in the run above) | agree_lsb |
+| logic_tb | command: the self-checking bench of sar_logic around the model, Icarus (not in the run above) | failures, checks |
+| logic_reset | command: the reset test in Icarus, fails on any unknown output, checks TRK low in reset (not in the run above) | unknown_outputs |
+| logic_flow | command: the kit's stock OpenROAD flow on sar_logic, slow and fast libraries, 5 % derate (not in the run above) | route_violations, setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns |
 
 ## What is not done
 
-The real-number model and what hangs on it (SNDR, DNL, the model's agreement, the fault that must
-move a model figure), the logic's Icarus bench and reset test, its OpenROAD flow and slack rows, the
-planted fault in the logic, and layout of every block but cmp_core. signoff/pending lists each, with
-the rows not met.
+In the run of the Results section: the real-number model and what hangs on it (SNDR, DNL, the
+model's agreement, the fault that must move a model figure), the logic's Icarus bench and reset
+test, its OpenROAD flow and slack rows, and the planted fault in the logic were not built; the
+power bench stops in ngspice (tool), so power and the four rows of the logic on transistors have
+no figure; sampler_stress is missed at fast_hot. Layout exists for cmp_core alone. The plots of
+the model and of the comparator against common mode are not drawn yet. CI's CPU time (315
+minutes) is over the aim of 240 before the model's benches are added. signoff/pending lists each,
+with the rows not met.
