@@ -58,6 +58,10 @@ crossings: all
 	signoff sim sweeps/crossings.toml hold_droop --at vid=-0.998,0.998 -j 4 --out $(BUILD)/signoff/crossings_droop
 	signoff sim sweeps/crossings.toml cmp_noise --at vcm=0.5,0.05,0.003 -j 4 --out $(BUILD)/signoff/crossings_noise
 
+# --- the model's long records, outside CI (doc/notes/model-long.md) ---------------------------------
+model-long: all
+	signoff sim sweeps/model_long.toml model_long -j 3 --out $(BUILD)/signoff/model_long
+
 # --- the test command: everything from source, then the sign-off of each configuration -----------
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0) means
 # that all that failed stands in signoff/pending, which is printed after it.

@@ -122,7 +122,9 @@ XLN cmpn_b cmpn vdd vss sg13g2_inv_1
 *---- RUN AND MEASURES -----------------------------------------------------------------------------
 .control
 save xafe.topp xafe.topn
-tran 0.5n $&tend 0 2n
+* at most 10 ns a step between events (the edges set their own): against 2 ns, the steps moved by
+* 1e-8 V and the run took a third of the CPU (typ)
+tran 0.5n $&tend 0 10n
 let vp = v(xafe.topp)
 let vn = v(xafe.topn)
 let vd = vp - vn

@@ -13,7 +13,7 @@ char_cmp: the model's comparator figures at five common modes: linearised trip e
 .param tper = 769n        $ clock period (1.3 MHz)
 .param tedge = 1n         $ edges of the bench pulses (the kit cells shape them further)
 .param flo = 10           $ lowest noise frequency, Hz: about one 4096-point record at 100 kS/s
-.param fhi = 20g          $ highest noise frequency, Hz
+.param fhi = 20g          $ highest noise frequency, Hz (10 points a decade: within 0.5 % of 20)
 
 *---- SOURCES --------------------------------------------------------------------------------------
 * supply ramped from 0 (DC value for the .noise operating points)
@@ -54,6 +54,8 @@ VXB vxb 0 dc 0
 * (DN - DP when (XP + XN)/2 falls to 0.9 VDD) is linear in the input: its zero is the trip estimate
 * (trip_q, V) and its slope A1. Then cmp_noise's three terms at the +2 mV transient's operating points:
 * stage 1 by .noise with sinc^2 over t_int, stage 2 over A1, the drains' sampled reset noise over A1.
+* Transients at most 0.4 ns a step: against 0.1 ns (cmp_noise's), the trip moved 0.2 uV and the noise 0.3 %
+* at typ, for a quarter of the CPU.
 .control
 let kb = 1.380649e-23
 let x9 = 0.9 * vddv
@@ -105,7 +107,7 @@ while q < 5
     alter vips acmag = 1
     alter vbp acmag = 0
     save v(clk) v(xcmp.dp) v(xcmp.dn) v(xcmp.xp) v(xcmp.xn) v(outp) v(outn)
-    tran 0.1n 1.3u
+    tran 0.1n 1.3u 0 0.4n
     let xs = (v(xcmp.xp) + v(xcmp.xn)) / 2
     let dcm = (v(xcmp.dp) + v(xcmp.dn)) / 2
     meas tran t0 when v(clk)=vh rise=2
@@ -136,11 +138,11 @@ while q < 5
   alter rfn = 1k
   alter vbp dc = $&dmid
   alter vbn dc = $&dmid
-  noise v(xcmp.dp, xcmp.dn) vips dec 20 $&flo $&fhi
+  noise v(xcmp.dp, xcmp.dn) vips dec 10 $&flo $&fhi
   setplot previous
   let sin1 = inoise_spectrum
   let fr = frequency
-  ac dec 20 $&flo $&fhi
+  ac dec 10 $&flo $&fhi
   let hin = mag(v(vip))
   alter vips acmag = 0
   alter vbp acmag = 1
@@ -163,7 +165,7 @@ while q < 5
   alter rxp = 1k
   alter rxn = 1k
   alter vxb dc = $&x9
-  noise v(xcmp.xn, xcmp.xp) vbp dec 20 $&flo $&fhi
+  noise v(xcmp.xn, xcmp.xp) vbp dec 10 $&flo $&fhi
   setplot previous
   let sin2 = inoise_spectrum
   let f = frequency
