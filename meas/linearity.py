@@ -1,7 +1,9 @@
 """Code-density (histogram) test: DNL and INL in LSB of the inner codes 1..2^nbits-2.
 
 ramp: uniform input over more than full scale; each inner code's width is its hits over the
-mean hits of the inner codes.
+mean hits of the inner codes. Its ends are the lowest and highest codes reached, each of which
+must collect more hits than an inner code's mean (the ramp overdrives that end): a converter whose
+offset correction clips gives up a few end codes (code_lo, code_hi), a range loss, not DNL.
 sine: arcsine density. Transition levels from the cumulative histogram,
 T[k] = C - A cos(pi CH[k-1] / S), with the amplitude A and offset C estimated from the counts
 of the two end codes, so that T[1] and T[2^nbits-1] fall on their ideal places (IEEE Std
@@ -10,7 +12,8 @@ the section on code transition levels by the histogram method with a sine-wave i
 
 Both give end-point figures: DNL[k] = W[k] - 1; INL[k] = the error of the upper transition of
 code k, T[k+1], against the line through T[1] and T[2^nbits-1], which is the sum of DNL[1..k].
-The end codes (0 and 2^nbits-1) hold NaN in both arrays. Every inner code needs min_hits hits.
+The end codes hold NaN in both arrays, as do codes beyond them. The record needs min_hits hits
+a code on average over the inner codes; an inner code with no hits is missing (DNL -1).
 """
 
 import numpy as np
@@ -54,30 +57,42 @@ def code_density(codes, kind, nbits=10, min_hits=32):
         raise ValueError(f"kind {kind!r}: must be 'ramp' or 'sine'")
     h = _histogram(codes, nbits)
     m = len(h)
-    for end, name in ((0, "lowest"), (m - 1, "highest")):
-        if h[end] == 0:
-            raise ValueError(f"no hits on the {name} code {end}: the {kind} does not overdrive "
-                             "full scale")
-    inner = h[1:-1]
-    low = int(np.argmin(inner))
-    if inner[low] < min_hits:
-        short = 1 + np.flatnonzero(inner < min_hits)
-        raise ValueError(f"code {low + 1} has {inner[low]} hits, fewer than {min_hits} "
-                         f"(missing code or short record; {len(short)} codes short: "
-                         f"{', '.join(str(c) for c in short[:8])}{' ...' if len(short) > 8 else ''})")
-    out = {"kind": kind}
     if kind == "ramp":
-        w = _widths_ramp(h)
+        hit = np.flatnonzero(h)
+        lo, hi = int(hit[0]), int(hit[-1])
+        if hi - lo < 2:
+            raise ValueError(f"codes {lo}..{hi} only: no inner code")
+    else:
+        lo, hi = 0, m - 1
+        for end, name in ((lo, "lowest"), (hi, "highest")):
+            if h[end] == 0:
+                raise ValueError(f"no hits on the {name} code {end}: the sine does not "
+                                 "overdrive full scale")
+    inner = h[lo + 1:hi]
+    mean = inner.mean()
+    if mean < min_hits:
+        raise ValueError(f"{mean:.1f} hits a code on average over codes {lo + 1}..{hi - 1}, "
+                         f"fewer than {min_hits}: short record")
+    if kind == "ramp":
+        for end, name in ((lo, "lowest"), (hi, "highest")):
+            if h[end] <= mean:
+                raise ValueError(f"the {name} code reached, {end}, has {h[end]} hits, no more than "
+                                 f"an inner code's mean ({mean:.1f}): the ramp does not overdrive "
+                                 "that end")
+    low = int(np.argmin(inner))
+    out = {"kind": kind, "code_lo": lo, "code_hi": hi}
+    if kind == "ramp":
+        w = _widths_ramp(h[lo:hi + 1])
     else:
         w, amp, off = _widths_sine(h, nbits)
         out["amplitude_lsb"] = float(amp)
         out["offset_lsb"] = float(off)
     dnl = np.full(m, np.nan)
     inl = np.full(m, np.nan)
-    dnl[1:-1] = w - 1
-    inl[1:-1] = np.cumsum(w - 1)
-    kd = 1 + int(np.argmax(np.abs(dnl[1:-1])))
-    ki = 1 + int(np.argmax(np.abs(inl[1:-1])))
+    dnl[lo + 1:hi] = w - 1
+    inl[lo + 1:hi] = np.cumsum(w - 1)
+    kd = lo + 1 + int(np.argmax(np.abs(dnl[lo + 1:hi])))
+    ki = lo + 1 + int(np.argmax(np.abs(inl[lo + 1:hi])))
     out.update({
         "dnl": dnl,
         "inl": inl,
@@ -88,7 +103,7 @@ def code_density(codes, kind, nbits=10, min_hits=32):
         "dnl_worst": float(dnl[kd]),
         "inl_worst": float(inl[ki]),
         "hits_min": int(inner[low]),
-        "hits_min_code": low + 1,
+        "hits_min_code": lo + 1 + low,
         "samples": int(h.sum()),
     })
     return out

@@ -71,11 +71,22 @@ def test_ramp_swapped_sign_caught():
 
 
 def test_ramp_twice_wide_neighbour_missing():
-    t = transitions([(C + 1, 1.0)])           # C two LSB wide, C+1 empty
-    with pytest.raises(ValueError, match=rf"code {C + 1} has 0 hits, fewer than 32"):
-        code_density(ramp(t), "ramp")
-    r = code_density(ramp(t), "ramp", min_hits=0)
+    t = transitions([(C + 1, 1.0)])           # C two LSB wide, C+1 empty: a missing code
+    r = code_density(ramp(t), "ramp")
     assert found_at(r, C, 1.0, 1e-9)
+    assert r["dnl"][C + 1] == -1 and r["hits_min"] == 0 and r["hits_min_code"] == C + 1
+
+
+def test_ramp_range_loss_at_the_ends_is_not_dnl():
+    """Offset correction clips: the lowest three and highest two codes are never reached."""
+    h = np.full(M, 100)
+    h[:3] = 0
+    h[3] = 700
+    h[-2:] = 0
+    h[-3] = 600
+    r = code_density(from_hits(h), "ramp")
+    assert (r["code_lo"], r["code_hi"]) == (3, M - 3)
+    assert r["dnl_lsb"] == pytest.approx(0) and np.isnan(r["dnl"][3]) and np.isnan(r["dnl"][2])
 
 
 # --- sine ---------------------------------------------------------------------------------------
@@ -134,18 +145,31 @@ def test_worst_pick(d1, d2, dnl_code, dnl_worst, inl_code, inl_worst):
 
 # --- short, missing or garbled --------------------------------------------------------------------
 
-def test_short_record_names_the_code():
-    h = np.full(M, 40)
-    h[613] = 31
-    with pytest.raises(ValueError, match="code 613 has 31 hits, fewer than 32"):
+def test_short_record_fails():
+    h = np.full(M, 31)
+    h[0] = h[-1] = 500
+    with pytest.raises(ValueError, match="31.0 hits a code on average .* fewer than 32"):
         code_density(from_hits(h), "ramp")
-    assert code_density(from_hits(h), "ramp", min_hits=31)["hits_min_code"] == 613
+    assert code_density(from_hits(h), "ramp", min_hits=31)["dnl_lsb"] == pytest.approx(0)
 
 
-def test_end_code_not_hit_fails():
+def test_narrow_code_in_a_long_record_is_dnl_not_short():
+    h = np.full(M, 40)
+    h[0] = h[-1] = 500
+    h[613] = 31
+    h[614] = 49
+    r = code_density(from_hits(h), "ramp")
+    assert r["hits_min_code"] == 613 and r["dnl"][613] == pytest.approx(-9 / 40)
+
+
+def test_end_not_overdriven_fails():
     h = np.full(M, 40)
     h[0] = 0
-    with pytest.raises(ValueError, match="lowest code 0"):
+    with pytest.raises(ValueError, match="lowest code reached, 1, .* does not overdrive"):
+        code_density(from_hits(h), "ramp")
+    h = np.full(M, 40)
+    h[0] = 500
+    with pytest.raises(ValueError, match="highest code reached, 1023, .* does not overdrive"):
         code_density(from_hits(h), "ramp")
 
 

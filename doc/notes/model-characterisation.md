@@ -1,0 +1,55 @@
+# Model characterisation: what it measures, and three first cuts that were wrong
+
+model/characterise.py runs two decks through the run's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
+writes the parameter file of model/sar10_model.sv.
+
+- model/char_afe.sp: sar10_afe with bench drives, the comparator held in reset. Conversion A samples
+  +447.5 LSB and sets the bits of 959 down one a cycle, conversion B -447.5 LSB with the bits of 64
+  (the other side of each): every bit's step on each plate, read 2 ns before the next step, and
+  the part still missing at the next decision. The equaliser closes for the cycle after B, as in
+  the calibration's c12. Samples C and D (+-149.5 LSB) give the sampler's odd fit with A and B.
+  Droop: the drift from 300 ns after the last step to the end of c12 in A and B.
+- model/char_cmp.sp: cmp_core with its SR latch at 0.5, 0.25, 0.1, 0.03 and 0.003 V common mode:
+  two transients at +-2 mV, whose first-stage drain difference at the handover is linear in the
+  input; its zero is the trip estimate and its slope A1. Noise by cmp_noise's method (stage 1 by
+  .noise with sinc^2 over t_int, stage 2 over A1, the drains' sampled reset noise over A1) at the
+  +2 mV transient's operating points: an estimate, as cmp_noise's is.
+- kT/C: 2kT over cdac9's capacitance, summed from its cap_cmim instances in the run's netlist with
+  the kit's typical area and perimeter terms (13.9 pF; 24 uV rms at 27 C).
+
+## The trip estimate leaves out the second stage
+
+Seen (probe run, typ, mismatch sample 1 of char_cmp's own netlist; the draws differ from
+cmp_offset's, whose netlist differs): estimate 0.399 mV at 0.5 V common mode; four more
+transients decided N at +0.1 mV above it and at -0.1 and -0.3 mV, P at +0.3 mV. The trip lies 0.1 to
+0.3 mV above the estimate (0.05 to 0.15 LSB).
+Cause: the first stage's drain difference at the handover carries the pair's offset, not the
+second stage's, which reaches the input divided by A1 (4.7).
+Left as it is: the calibration takes the offset out down to its floor in both the model and the
+circuit; the estimate's error moves where the floor's 0 to 1 LSB falls by as much, which
+model_agree measures. A third transient cannot give the second stage's share (a decision is one
+bit), and a search is what the plan rules out for CPU.
+
+## The equaliser first closed on plates at mid-supply
+
+Seen: eq_inj = -118 mV at typ, first cut.
+Cause: the first cut closed the equaliser after sample D, with the plates near 0.35 and 0.65 V
+and the bottom plates on VREF; its four NMOS in series with 1.2 V on their gates barely conduct
+there, and half a cycle left the plates apart. In the calibration they close with the plates near
+0 V, after a whole conversion.
+Fix: the equaliser closes for the cycle after conversion B, whose plates the SAR has brought near
+0 V, and is read 200 ns after it opens, as adc_cal reads it: 17 nV at typ.
+
+## Droop against the plates' own difference was ill-posed
+
+Seen: the model's first cut drifted at r0 + r1 (vtp - vtn); at the end of a conversion that
+difference is within an LSB of 0 in both A and B, so r1 could not be fitted.
+Cause: the plates' leakage follows their voltages, which the sampled input sets.
+Fix: r1 multiplies the held difference (the sample), fitted from A (+447.5 LSB) and B (-447.5 LSB).
+
+## CPU
+
+First cut: char_afe 133 s, char_cmp 175 s (typ). The largest time step, 2 ns in char_afe and
+0.1 ns in char_cmp, set it: 10 ns and 0.4 ns gave the same steps within 1e-8 V and the same trip
+within 0.2 uV and noise within 0.3 %, in 42 s and about 50 s. The noise integrals use 10 points a
+decade (20 in cmp_noise): within 0.5 %.
