@@ -54,6 +54,7 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `layout/` | cmp_core.tcl, the comparator core drawn by Magic with the kit's device generators; cmp_core_png.py, its plot |
 | `spice/` | sar10_afe (the analog front end with its kit-cell glue) and sar10 (afe + synthesised logic) |
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
+| `flow/` | sar_logic through the kit's stock OpenROAD flow (`$FLOW_HOME`): config.mk, sar_logic.sdc, the tracks, routing and post-tree Tcl, sta.tcl, and run.sh, the logic_flow bench |
 | `benches/` | plain ngspice decks, one a bench |
 | `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md) |
 | `signoff/` | sar10.toml (the sign-off configuration), cmp_core.toml (the drawn comparator core alone: DRC, LVS, its noise row), the copies of the locked limits, pending |
@@ -64,7 +65,8 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 
 The project needs, on PATH: `signoff` (the project's sign-off command; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE and its `vlnggen` script,
-Verilator, xschem, Yosys, Icarus Verilog, Magic, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`
+Verilator, xschem, Yosys, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`)
+and KLayout, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`
 (default /opt/pdk). `.ci/run` installs what a clean machine lacks.
 
 ## Build and test
