@@ -8,7 +8,7 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout layout-png convert crossings venv test model-long check clean
+.PHONY: all netlists layout layout-png convert crossings venv test model-long flow plots check clean
 all: netlists cosim logic layout venv
 
 # --- Python for the measurement package, the model's benches and the plots: pinned, from PyPI ----
@@ -44,6 +44,10 @@ $(BUILD)/layout/cmp_core.gds: layout/cmp_core.tcl
 	CMP_CORE_GDS=$@ $(MAGIC) $< </dev/null > $(BUILD)/layout/cmp_core.log 2>&1 || { cat $(BUILD)/layout/cmp_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; cat $(BUILD)/layout/cmp_core.log; exit 1; }
 
+# the datasheet's model and comparator plots, from the last `make check` (build/signoff/sar10/spec)
+plots: venv
+	$(PY) doc/make_plots.py $(BUILD)/signoff/sar10/spec doc
+
 # the committed plot of the layout (KLayout's Python module, as $$PYTHON_EXE has it)
 layout-png: $(BUILD)/layout/cmp_core.gds
 	$(PYTHON_EXE) layout/cmp_core_png.py $< doc/cmp_core_layout.png
@@ -57,6 +61,11 @@ crossings: all
 	signoff sim sweeps/crossings.toml samp_stress samp_gain cmp_kickback cmp_margin -j 4 --out $(BUILD)/signoff/crossings
 	signoff sim sweeps/crossings.toml hold_droop --at vid=-0.998,0.998 -j 4 --out $(BUILD)/signoff/crossings_droop
 	signoff sim sweeps/crossings.toml cmp_noise --at vcm=0.5,0.05,0.003 -j 4 --out $(BUILD)/signoff/crossings_noise
+
+# --- sar_logic through the kit's stock OpenROAD flow, timed at slow and fast (build/flow/); the
+# logic_flow bench runs the same script inside signoff
+flow:
+	bash flow/run.sh
 
 # --- the model's long records, outside CI (doc/notes/model-long.md) ---------------------------------
 model-long: all

@@ -117,7 +117,9 @@ while q < 5
     let dd[r] = dpn - dpp
     if r eq 0
       meas tran tx5 when xs=x5 fall=1 from=tclk
-      meas tran tdec when v(outn)=vh fall=1 from=tclk
+      * the losing output falls: either one, as the sample's offset may outweigh the input
+      let omin = (v(outp) + v(outn) - abs(v(outp) - v(outn))) / 2
+      meas tran tdec when omin=vh fall=1 from=tclk
       let tint = th - t0
       let tm = t0 + tint / 2
       meas tran dm find dcm at=tm
