@@ -9,7 +9,6 @@ Exits non-zero when a simulation fails.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from meas.agree import largest_difference  # noqa: E402
 from meas.codes import read_codes  # noqa: E402
 from meas.spice import read_figures, require  # noqa: E402
-from model.characterise import SimulationError, characterise, write_params  # noqa: E402
+from model.characterise import SimulationError, characterise, run_deck, write_params  # noqa: E402
 from model.icarus import ModelError, compile_model, run_model  # noqa: E402
 
 LSB = 2.0 / 1024
@@ -29,21 +28,7 @@ LEVELS = [-447.5, -319.5, -191.5, -63.5, 63.5, 191.5, 319.5, 447.5]   # LSB, adc
 
 def transistor_codes(run):
     """benches/adc_dc.sp with the run's header and netlist: code0..code7."""
-    deck = (ROOT / "benches/adc_dc.sp").read_text().splitlines()
-    head = [deck[0], ".include " + os.environ["SIGNOFF_HEADER"],
-            ".include " + os.environ["SIGNOFF_NETLIST"]]
-    text = "\n".join(head + deck[1:]).replace("$ROOT", str(ROOT)) + "\n"
-    sp = run / "adc_dc.sp"
-    sp.write_text(text)
-    log = run / "adc_dc.log"
-    with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", sp.name], cwd=run, stdout=out,
-                            stderr=subprocess.STDOUT).returncode
-    body = log.read_text(errors="replace")
-    bad = [ln for ln in body.splitlines()
-           if re.match(r"\s*(error|Error|ERROR)\b", ln) or "timestep too small" in ln]
-    if rc != 0 or bad:
-        raise SimulationError(f"{sp}: ngspice exit {rc}; " + "; ".join(bad[:3]))
+    body = run_deck(ROOT / "benches/adc_dc.sp", run, "adc_dc")
     fig = read_figures("\n".join(ln for ln in body.splitlines()
                                   if re.match(r"\s*code\w* = ", ln)) + "\n")
     names = [f"code{m}" for m in range(8)]

@@ -42,14 +42,22 @@ def _env(name):
 
 
 def run_deck(template, run_dir, name):
-    """Write TEMPLATE with the run's header and netlist into RUN_DIR, run ngspice, return its log."""
-    text = Path(template).read_text()
-    text = text.replace(".include HEADER", ".include " + _env("SIGNOFF_HEADER"))
-    text = text.replace(".include NETLIST", ".include " + _env("SIGNOFF_NETLIST"))
-    text = text.replace("$ROOT", str(ROOT))
+    """Write TEMPLATE with the run's header and netlist into RUN_DIR, run ngspice, return its log.
+
+    The header and netlist replace `.include HEADER` and `.include NETLIST`; a deck without them
+    (a bench of benches/) gets them after its title line.
+    """
+    lines = Path(template).read_text().splitlines()
+    head = ".include " + _env("SIGNOFF_HEADER")
+    cells = ".include " + _env("SIGNOFF_NETLIST")
+    if ".include HEADER" in lines:
+        lines = [head if ln == ".include HEADER" else cells if ln == ".include NETLIST" else ln
+                 for ln in lines]
+    else:
+        lines = lines[:1] + [head, cells] + lines[1:]
     deck = Path(run_dir) / f"{name}.sp"
     log = Path(run_dir) / f"{name}.log"
-    deck.write_text(text)
+    deck.write_text("\n".join(lines).replace("$ROOT", str(ROOT)) + "\n")
     with open(log, "w") as out:
         rc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out,
                             stderr=subprocess.STDOUT).returncode

@@ -55,8 +55,9 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `spice/` | sar10_afe (the analog front end with its kit-cell glue) and sar10 (afe + synthesised logic) |
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
 | `flow/` | sar_logic through the kit's stock OpenROAD flow (`$FLOW_HOME`): config.mk, sar_logic.sdc, the tracks, routing and post-tree Tcl, sta.tcl, and run.sh, the logic_flow bench |
-| `benches/` | plain ngspice decks, one a bench |
-| `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md) |
+| `model/` | sar10_model.sv (the converter in real numbers around sar_logic), tb_model.sv (its harness), characterise.py with char_afe.sp and char_cmp.sp (its parameters from the run's corner and mismatch sample), icarus.py |
+| `benches/` | plain ngspice decks, one a bench; the command benches model_sndr.py, model_agree.py (the model), logic_tb and logic_reset (the logic in Icarus) |
+| `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md); model_long.toml: `make model-long`, the model's 16384-point spectra and 256-hit code density (doc/notes/model-long.md) |
 | `signoff/` | sar10.toml (the sign-off configuration), cmp_core.toml (the drawn comparator core alone: DRC, LVS, its noise row), the copies of the locked limits, pending |
 | `doc/` | datasheet, design review table (design_review.rst), design notes (doc/notes/), plots; plots.py draws the spectrum, DNL/INL and comparator plots from the files that the runs leave |
 | `meas/` | the measurement package (numpy, scipy): codes files, coherent SNDR, code-density DNL and INL, small fits, model-to-transistor agreement, ngspice figures |
@@ -68,16 +69,22 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 The project needs, on PATH: `signoff` (the project's sign-off command; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE and its `vlnggen` script,
 Verilator, xschem, Yosys, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`)
-and KLayout, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk). `.ci/run` installs what a clean machine lacks.
+and KLayout, GNU make, python3 with venv and pip (numpy, scipy, pytest and matplotlib come pinned from
+PyPI by requirements.txt into build/venv), and the IHP SG13G2 kit under `$PDK_ROOT` (default
+/opt/pdk). `.ci/run` installs what a clean machine lacks.
 
 ## Build and test
 
     make            # netlists the leaves, builds the d_cosim library, synthesises the logic,
-                    # draws cmp_core (build/layout/cmp_core.gds)
-    make check      # the test command: project tests, then `signoff run` on signoff/sar10.toml
+                    # draws cmp_core (build/layout/cmp_core.gds), makes build/venv
+    make check      # the test command: pytest on tests/, then `signoff run` on signoff/sar10.toml
                     # and on signoff/cmp_core.toml
+    make test       # pytest alone
+    make plots      # redraws the model's and the comparator's plots in doc/ from the last make check
     make layout-png # redraws doc/cmp_core_layout.png from the GDS
+    make flow       # sar_logic through the stock OpenROAD flow alone (build/flow/)
+    make model-long # the model's long records at the three corners, outside CI
+    make crossings  # the transistor benches at the crossings of the ranges, outside CI
 
 `make check` ends with signoff's verdict and prints signoff/pending. While designing, run one bench
 at one corner:
