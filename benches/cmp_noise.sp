@@ -54,6 +54,7 @@ let t2 = 0
 let tdecv = 0
 let dmid = 0
 let dhand = 0
+let xmid = 0
 let x9 = 0.9 * vddv
 let x5 = 0.5 * vddv
 let vh = vddv / 2
@@ -80,10 +81,12 @@ meas tran tdec when v(outn)=vh fall=1 from=tclk
 let tint = th - t0
 let tm = t0 + tint / 2
 meas tran dm find dcm at=tm
+meas tran xm find xs at=tm
 meas tran dh find dcm at=th
 meas tran dpn find v(xcmp.dn) at=th
 meas tran dpp find v(xcmp.dp) at=th
 let dmid = dm
+let xmid = xm
 let dhand = dh
 let a1 = (dpn - dpp) / vidv
 let t2 = tx5 - th
@@ -96,6 +99,11 @@ alter rfp = 1k
 alter rfn = 1k
 alter vbp dc = $&dmid
 alter vbn dc = $&dmid
+* stage 2's nodes held where they are at mid-integration: left free, the operating point can settle
+* in the latch's decided state, whose tail shut-off turns stage 1 off (doc/notes/cmp_noise-stage2-op.md)
+alter rxp = 1k
+alter rxn = 1k
+alter vxb dc = $&xmid
 noise v(xcmp.dp, xcmp.dn) vips dec 20 $&flo $&fhi
 setplot previous
 let sin1 = inoise_spectrum

@@ -36,7 +36,7 @@ drc=$reports/5_route_drc.rpt
 
 for f in 6_final.odb 6_final.spef; do [ -s "$results/$f" ] || fail "no $results/$f"; done
 
-# one OpenSTA session for each library
+# one OpenSTA run for each library
 sta_at() {  # corner liberty
     SAR_STA_RESULTS=$results SAR_STA_LIB=$2 SAR_LOGIC_SDC=$root/flow/sar_logic.sdc \
         openroad -exit -no_init -no_splash -threads 2 "$root/flow/sta.tcl" > "$out/sta_$1.log" 2>&1 \

@@ -75,6 +75,7 @@ let tint = 0
 let t2 = 0
 let dmid = 0
 let dhand = 0
+let xmid = 0
 let tdecv = 0
 let a1 = 0
 let cdrain = 0
@@ -123,8 +124,10 @@ while q < 5
       let tint = th - t0
       let tm = t0 + tint / 2
       meas tran dm find dcm at=tm
+      meas tran xm find xs at=tm
       meas tran dh find dcm at=th
       let dmid = dm
+      let xmid = xm
       let dhand = dh
       let t2 = tx5 - th
       let tdecv = tdec - t0
@@ -140,6 +143,11 @@ while q < 5
   alter rfn = 1k
   alter vbp dc = $&dmid
   alter vbn dc = $&dmid
+  * stage 2's nodes held where they are at mid-integration: left free, the operating point can
+  * settle in the latch's decided state, whose tail shut-off turns stage 1 off (doc/notes/cmp_noise-stage2-op.md)
+  alter rxp = 1k
+  alter rxn = 1k
+  alter vxb dc = $&xmid
   noise v(xcmp.dp, xcmp.dn) vips dec 10 $&flo $&fhi
   setplot previous
   let sin1 = inoise_spectrum

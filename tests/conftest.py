@@ -1,4 +1,4 @@
-"""Shared helpers: the repository root on sys.path, the cases folder."""
+"""Shared fixtures: the repository root on sys.path, the cases folder."""
 
 import pathlib
 import sys
