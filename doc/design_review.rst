@@ -54,12 +54,12 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the first conversion after power-up samples with empty bootstrap capacitors and lands near mid-scale
      - serious
      - TRK low through reset and a whole cycle after, RST_N synchronised; the calibration's two conversions follow before the first EOC
-     - adc_dc: the first code after reset and calibration, +447.5 LSB: 960 (ideal 959) at every corner; cosim_check checks TRK low through reset. Shown; the Icarus reset test is not built, and trk_after_reset on the logic as transistors is open ('tool:', the power bench stops first)
+     - adc_dc: the first code after reset and calibration, +447.5 LSB: 960 (ideal 959) at every corner; cosim_check checks TRK low through reset; logic_reset (the RTL in Icarus from unknown state, reset asserted twice): unknown_outputs = 0, trk_high = 0 (rows logic_reset, reset_trk). Shown; trk_after_reset on the logic as transistors is open ('tool:', the power bench stops first)
    * - DR8
      - offset and noise known only at 0.5 and 0.05 V, while decisions 5 to 10 run at 31 mV to 1 mV
      - serious
      - characterise at 0.5, 0.25, 0.1, 0.03 and 0.003 V; the noise row held down to 3 mV
-     - cmp_noise at 0.003 V (row cmp_noise_low): 0.293 / 0.233 / 0.384 mV rms at typ / slow_cold / fast_hot, an estimate from .noise. Shown for the row; the model's five-point file is not built
+     - cmp_noise at 0.003 V (row cmp_noise_low): @NOISELOW@, an estimate from .noise. The model's characterisation (model/char_cmp.sp) takes the trip and the noise at 0.5, 0.25, 0.1, 0.03 and 0.003 V in every model_sndr and model_agree run, and the model interpolates between them (doc/cmp_vs_cm.png). Shown
    * - DR9
      - the gain budget was sized at nominal capacitance, and the input-dependent channel charge was missing
      - serious
@@ -79,7 +79,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the DNL stretch ignored the offset step between the 0.5 V and 0 V decisions (1.11 x the shift enters the 511/512 transition)
      - minor
      - the DNL budget carries it; shift target 0.6 mV
-     - model_sndr's dnl_lsb. Not built (the model); the shift itself is at most 0.078 mV (cmp_offset)
+     - model_sndr's dnl_lsb (row dnl_stretch, 0.5 LSB, stretch): @DNL@; the shift itself is at most 0.099 mV (cmp_offset, 30 samples). Shown
    * - DR13
      - the power bench's logic was to be hand-written
      - minor
@@ -89,7 +89,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the model could count the top-plate attenuation twice
      - minor
      - the DAC's weights are the measured top-plate steps, with no separate factor
-     - model_agree at every corner. Not built (the model)
+     - model_agree at every corner (row model_agreement, 1 LSB): agree_lsb = 0 at typ, slow_cold and fast_hot; the model's codes equal the transistors' on all eight levels, the calibration's +1 included. Shown
    * - R2-1
      - the comparator's random offset was in no budget or row: 2.38 mV sigma (1.2 LSB) at typ; with the gain error at one end, a third of samples could miss 2 LSB
      - serious
@@ -99,7 +99,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - cmp_noise left out the second stage and the first stage's sampled reset noise, so the noise and SNDR rows could pass on a comparator that fails
      - serious
      - noise_mv is the root sum of squares of stage 1 (.noise, sinc^2 over t_int), stage 2 and the drains' reset noise, each referred through A1 from a transient at the same corner and common mode
-     - cmp_noise (row cmp_noise, 0.7 mV): 0.294 / 0.231 / 0.384 mV rms at 0.5 V, typ / slow_cold / fast_hot, an estimate; signoff/cmp_core.toml holds the same row on the core alone. Fixed in the bench; the model will take its sigma from it
+     - cmp_noise (row cmp_noise, 0.7 mV): 0.294 / 0.231 / 0.384 mV rms at 0.5 V, typ / slow_cold / fast_hot, an estimate; signoff/cmp_core.toml holds the same row on the core alone. Fixed in the bench; the model's characterisation takes its sigma by the same three terms at five common modes, stage 2's nodes held at their mid-integration value during stage 1's .noise (doc/notes/cmp_noise-stage2-op.md)
    * - R3-1
      - a calibration after reset has no zero input: with +447.5 LSB live, a search cancels input plus offset and every later code is off by up to 4 LSB
      - serious
@@ -118,8 +118,8 @@ signoff/pending with its figure), not built (listed there under a key with no co
    * - R3-4
      - CI time: the model's characterisation as drafted is about 800 CPU minutes
      - serious
-     - a CPU budget for each bench (signoff's minutes a run) against 240 minutes in all; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation is not built, and its budget comes with it
-     - ``make check`` on a clean clone: 315 CPU minutes, 42 minutes of wall time on 8 cores (doc/datasheet.md, verification: each bench's runs and minutes). Over the 240-minute aim before the model is added: open, as the verification table shows
+     - a CPU budget for each bench (signoff's minutes a run) against 240 minutes in all; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation takes the offset from two transients a common mode (linearised trip estimate) and the front end from one transient, about 2 CPU minutes a run (doc/notes/model-characterisation.md)
+     - ``make check`` on a clean clone: @CPU@ (doc/datasheet.md, verification: each bench's runs and minutes). Over the 240-minute aim: model_agree runs adc_dc's transistor conversion again at each corner (benches share no results) and model_sndr characterises 16 runs; open, as the verification table shows
    * - R3-5
      - the power bench cannot end in 30 minutes at a minute of CPU a cycle, and a calibration adds to it
      - serious

@@ -149,51 +149,62 @@ let samp_cm = (cm_a + cmn_a + cm_b + cmn_b)/4
 echo "samp_cm_v = $&samp_cm"
 * steps: plate j of each side just before driver step j and j+1 (settled over a cycle), and at the
 * decision half a cycle after step j (the residue the comparator sees); step 9 is the end of c12
-* the two conversions are phases q = 0 (A) and 1 (B); figures are named by bit k then q
-let ts = vector(10)
+* The two conversions are phases q = 0 (A) and 1 (B); figures are named by bit k, then q.
+* Step j (bit 8 - j) at te: each plate from 2 ns before it to 1 ns before the next decision (te +
+* 364 ns), as the comparator sees it; the lag, its change over the next 100 ns less the change over
+* the 100 ns after that (the plates' drift cancels, what the driver still settles does not).
+* Drift of the plates' difference: from 200 ns after each decision to 2 ns before the next step (the
+* end of c12 after the last), and from 50 ns after TRK falls to the first step; each scaled to its
+* whole interval and summed: the conversion's net droop, with no step in it.
 let tq = vector(2)
 let tq[0] = ta
 let tq[1] = tb
 let q = 0
 while q < 2
   let t00 = tq[q]
-  let j = 0
-  while j < 10
-    let ts[j] = t00 + (2.5 + j)*tclk + tlog - 2n
-    let j = j + 1
-  end
-  let ts[9] = t00 + 13*tclk - 2n
+  let tfq = t00 + 1.5*tclk
+  let te0 = t00 + 2.5*tclk + tlog
+  let t1 = tfq + 50n
+  let t2 = te0 - 2n
+  meas tran d1 find vd at=$&t1
+  meas tran d2 find vd at=$&t2
+  let drift = (d2 - d1)*(te0 - tfq)/(t2 - t1)
   let j = 0
   while j < 9
-    let t1 = ts[j]
-    let t2 = ts[j+1]
-    let t3 = t00 + (3 + j)*tclk - 1n
+    let te = t00 + (2.5 + j)*tclk + tlog
+    let tn = te + tclk
+    if j eq 8
+      let tn = t00 + 13*tclk
+    end
+    let tdec = t00 + (3 + j)*tclk
+    let t1 = te - 2n
+    let t2 = tdec - 1n
+    let t3 = t2 + 100n
+    let t4 = t2 + 200n
     meas tran p1 find vp at=$&t1
     meas tran p2 find vp at=$&t2
     meas tran p3 find vp at=$&t3
+    meas tran p4 find vp at=$&t4
     meas tran n1 find vn at=$&t1
     meas tran n2 find vn at=$&t2
     meas tran n3 find vn at=$&t3
+    meas tran n4 find vn at=$&t4
     let k = 8 - j
     let sp = p1 - p2
     let sn = n1 - n2
-    let rp = p3 - p2
-    let rn = n3 - n2
+    let rp = (p2 - p3) - (p3 - p4)
+    let rn = (n2 - n3) - (n3 - n4)
     echo "step_p_$&k$&q = $&sp"
     echo "step_n_$&k$&q = $&sn"
     echo "lag_p_$&k$&q = $&rp"
     echo "lag_n_$&k$&q = $&rn"
+    let t5 = tn - 2n
+    meas tran d1 find vd at=$&t4
+    meas tran d2 find vd at=$&t5
+    let drift = drift + (d2 - d1)*(tn - te)/(t5 - t4)
     let j = j + 1
   end
-  * droop: from 300 ns after the last step to the end of c12
-  let t1 = t00 + 10.5*tclk + tlog + 300n
-  let t2 = t00 + 13*tclk - 2n
-  meas tran d1 find vd at=$&t1
-  meas tran d2 find vd at=$&t2
-  let rate = (d2 - d1)/(t2 - t1)
-  let vmid = (d1 + d2)/2
-  echo "droop_rate_$&q = $&rate"
-  echo "droop_v_$&q = $&vmid"
+  echo "droop_$&q = $&drift"
   let q = q + 1
 end
 * equaliser: the plates' difference 200 ns after EQ falls (its residue and its injection together)

@@ -25,6 +25,7 @@ VA = 447.5 * LSB          # char_afe's conversions A (+) and B (-)
 VC = 149.5 * LSB          # char_afe's samples C (+) and D (-)
 VCM = 0.5                 # char_afe's input common mode
 CODE_A = 959              # the code of +447.5 LSB; B's (64) has every bit the other way
+T_HOLD = 11.5 / 1.3e6     # s, from TRK's fall to the end of c12
 KB = 1.380649e-23
 CAREA = 1.5e-3            # F/m2, cap_cmim's area term (the kit's cap_carea at typ)
 CPERIM = 40e-12           # F/m, its perimeter term (CJSW of cmim_core)
@@ -95,8 +96,7 @@ def top_plate_capacitance(netlist):
 
 def afe_params(fig):
     """Sampler, DAC steps and residue, droop and equaliser from char_afe's figures."""
-    names = ["hold_a", "hold_b", "hold_c", "hold_d", "samp_cm_v", "eq_v",
-             "droop_rate_0", "droop_rate_1"]
+    names = ["hold_a", "hold_b", "hold_c", "hold_d", "samp_cm_v", "eq_v", "droop_0", "droop_1"]
     for k in range(9):
         for q in (0, 1):
             names += [f"step_p_{k}{q}", f"step_n_{k}{q}", f"lag_p_{k}{q}", f"lag_n_{k}{q}"]
@@ -111,11 +111,13 @@ def afe_params(fig):
     for k in range(9):
         qp = 0 if (CODE_A >> (k + 1)) & 1 else 1
         qn = 1 - qp
-        p[f"wp{k}"] = fig[f"step_p_{k}{qp}"]
-        p[f"wn{k}"] = fig[f"step_n_{k}{qn}"]
+        # the step as the next decision sees it, plus what the driver still settles after it
+        p[f"wp{k}"] = fig[f"step_p_{k}{qp}"] + fig[f"lag_p_{k}{qp}"]
+        p[f"wn{k}"] = fig[f"step_n_{k}{qn}"] + fig[f"lag_n_{k}{qn}"]
         p[f"wres{k}"] = (fig[f"lag_p_{k}{qp}"] + fig[f"lag_n_{k}{qn}"]) / 2
-    # drift of the plates' difference over the conversion, against the held input: A held +VA, B -VA
-    ra, rb = fig["droop_rate_0"], fig["droop_rate_1"]
+    # the plates' net drift over a conversion's hold (11.5 cycles), against the held input:
+    # A held +VA, B -VA
+    ra, rb = fig["droop_0"] / T_HOLD, fig["droop_1"] / T_HOLD
     p["droop_r0"] = (ra + rb) / 2
     p["droop_r1"] = (ra - rb) / (2 * VA)
     p["eq_inj"] = fig["eq_v"]
@@ -167,7 +169,7 @@ def write_params(p, path, note=""):
     if missing:
         raise SimulationError("parameters missing: " + ", ".join(missing))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    seed = os.environ.get("SIGNOFF_SEED", "none")
+    seed = os.environ.get("SIGNOFF_SEED", "").strip() or "none (nominal devices)"
     lines = [f"# sar10_model parameters, written by model/characterise.py: corner {corner}, "
              f"mismatch sample {seed}{note}"]
     lines += [f"{k} {p[k]:.9g}" for k in KEYS]

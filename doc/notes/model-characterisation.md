@@ -5,10 +5,11 @@ writes the parameter file of model/sar10_model.sv.
 
 - model/char_afe.sp: sar10_afe with bench drives, the comparator held in reset. Conversion A samples
   +447.5 LSB and sets the bits of 959 down one a cycle, conversion B -447.5 LSB with the bits of 64
-  (the other side of each): every bit's step on each plate, read 2 ns before the next step, and
-  the part still missing at the next decision. The equaliser closes for the cycle after B, as in
-  the calibration's c12. Samples C and D (+-149.5 LSB) give the sampler's odd fit with A and B.
-  Droop: the drift from 300 ns after the last step to the end of c12 in A and B.
+  (the other side of each): every bit's step on each plate from 2 ns before it to the next
+  decision, and what the driver still settles after that. The equaliser closes for the cycle after
+  B, as in the calibration's c12. Samples C and D (+-149.5 LSB) give the sampler's odd fit with A
+  and B. Droop: the plates' net drift over the hold of A and of B, summed over the intervals
+  between steps, with no step in it.
 - model/char_cmp.sp: cmp_core with its SR latch at 0.5, 0.25, 0.1, 0.03 and 0.003 V common mode:
   two transients at +-2 mV, whose first-stage drain difference at the handover is linear in the
   input; its zero is the trip estimate and its slope A1. Noise by cmp_noise's method (stage 1 by
@@ -46,6 +47,20 @@ Seen: the model's first cut drifted at r0 + r1 (vtp - vtn); at the end of a conv
 difference is within an LSB of 0 in both A and B, so r1 could not be fitted.
 Cause: the plates' leakage follows their voltages, which the sampled input sets.
 Fix: r1 multiplies the held difference (the sample), fitted from A (+447.5 LSB) and B (-447.5 LSB).
+
+## Steps read over a whole cycle carried the droop
+
+Seen (`make check`, fast_hot, nominal): bit 0's step 1.759 and 1.732 mV (0.90 and 0.89 LSB), the
+settling residue up to 0.086 LSB, and the droop of a conversion 0.026 mV, against 0.56 to 0.66 mV
+in hold_droop.
+Cause: each step was read from 2 ns before it to 2 ns before the next step, a cycle later (bit 0:
+to the end of c12, 2.5 cycles), so the plates' drift at 125 C went into the steps; the residue
+was read over the same span; the droop only after the last step, when both plates sit near 0 V.
+Fix: a step is read to the next decision (364 ns); the residue is its change over the next 100 ns
+less that over the 100 ns after (the drift cancels); the droop is the drift summed over the
+intervals between steps, 200 ns after each decision to the next step. Then (standalone run of
+char_afe on that corner's netlist): bit 0 0.981 and 0.978 LSB, residues below 0.0002 LSB, net droop
+-0.294 mV at +447.5 LSB and +0.298 mV at -447.5 LSB over a conversion.
 
 ## CPU
 
