@@ -49,7 +49,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the bootstrap's gate pull-down cascode sees 1.5 to 1.65 V with a floating source
      - serious
      - the cascode's source held at VDD in track; turn-off in two steps (doc/notes/sample_boot-stress.md)
-     - samp_stress (row sampler_stress, 1.32 V): 1.308 V at slow_cold, 1.342 V at fast_hot; crossing ss, 1.32 V, -40 C: 1.369 V. Open: the boosted nodes stay inside the limit, kit-cell and inner logic nodes overshoot their rails at the 1.32 V supply (five attempts recorded)
+     - samp_stress (row sampler_stress, 1.32 V): 1.308 V at slow_cold, 1.342 V at fast_hot; crossing ss, 1.32 V, -40 C: 1.369 V. Open: the boosted nodes stay inside the limit, kit-cell and inner logic nodes overshoot their rails at the 1.32 V supply (five attempts recorded in doc/notes/sample_boot-stress.md; the row carries three of them as out_of_reach: at fast_hot the limit equals VDD, so any edge that overshoots its rail misses it)
    * - DR7
      - the first conversion after power-up samples with empty bootstrap capacitors and lands near mid-scale
      - serious
@@ -59,7 +59,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - offset and noise known only at 0.5 and 0.05 V, while decisions 5 to 10 run at 31 mV to 1 mV
      - serious
      - characterise at 0.5, 0.25, 0.1, 0.03 and 0.003 V; the noise row held down to 3 mV
-     - cmp_noise at 0.003 V (row cmp_noise_low): @NOISELOW@, an estimate from .noise. The model's characterisation (model/char_cmp.sp) takes the trip and the noise at 0.5, 0.25, 0.1, 0.03 and 0.003 V in every model_sndr and model_agree run, and the model interpolates between them (doc/cmp_vs_cm.png). Shown
+     - cmp_noise at 0.003 V (row cmp_noise_low): 0.295 / 0.235 / 0.385 mV rms at typ / slow_cold / fast_hot, an estimate from .noise. The model's characterisation (model/char_cmp.sp) takes the trip and the noise at 0.5, 0.25, 0.1, 0.03 and 0.003 V in every model_sndr and model_agree run, and the model interpolates between them (doc/cmp_vs_cm.png). Shown
    * - DR9
      - the gain budget was sized at nominal capacitance, and the input-dependent channel charge was missing
      - serious
@@ -79,7 +79,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the DNL stretch ignored the offset step between the 0.5 V and 0 V decisions (1.11 x the shift enters the 511/512 transition)
      - minor
      - the DNL budget carries it; shift target 0.6 mV
-     - model_sndr's dnl_lsb (row dnl_stretch, 0.5 LSB, stretch): @DNL@; the shift itself is at most 0.099 mV (cmp_offset, 30 samples). Shown
+     - model_sndr's dnl_lsb (row dnl_stretch, 0.5 LSB, stretch): 0.18 to 0.35 LSB over 15 samples at three corners, 40 conversions a code (make check); the shift itself is at most 0.099 mV (cmp_offset, 30 samples). Shown
    * - DR13
      - the power bench's logic was to be hand-written
      - minor
@@ -99,7 +99,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - cmp_noise left out the second stage and the first stage's sampled reset noise, so the noise and SNDR rows could pass on a comparator that fails
      - serious
      - noise_mv is the root sum of squares of stage 1 (.noise, sinc^2 over t_int), stage 2 and the drains' reset noise, each referred through A1 from a transient at the same corner and common mode
-     - cmp_noise (row cmp_noise, 0.7 mV): 0.294 / 0.231 / 0.384 mV rms at 0.5 V, typ / slow_cold / fast_hot, an estimate; signoff/cmp_core.toml holds the same row on the core alone. Fixed in the bench; the model's characterisation takes its sigma by the same three terms at five common modes, stage 2's nodes held at their mid-integration value during stage 1's .noise (doc/notes/cmp_noise-stage2-op.md)
+     - cmp_noise (row cmp_noise, 0.7 mV): 0.297 / 0.230 / 0.386 mV rms at 0.5 V, typ / slow_cold / fast_hot, an estimate; signoff/cmp_core.toml holds the same row on the core alone. Fixed in the bench; the model's characterisation takes its sigma by the same three terms at five common modes, stage 2's nodes held at their mid-integration value during stage 1's .noise (doc/notes/cmp_noise-stage2-op.md)
    * - R3-1
      - a calibration after reset has no zero input: with +447.5 LSB live, a search cancels input plus offset and every later code is off by up to 4 LSB
      - serious
@@ -119,7 +119,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - CI time: the model's characterisation as drafted is about 800 CPU minutes
      - serious
      - a CPU budget for each bench (signoff's minutes a run) against 240 minutes in all; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation takes the offset from two transients a common mode (linearised trip estimate) and the front end from one transient, about 2 CPU minutes a run (doc/notes/model-characterisation.md)
-     - ``make check`` on a clean clone: @CPU@ (doc/datasheet.md, verification: each bench's runs and minutes). Over the 240-minute aim: model_agree runs adc_dc's transistor conversion again at each corner (benches share no results) and model_sndr characterises 16 runs; open, as the verification table shows
+     - ``make check`` on a clean clone: 384 CPU minutes by the run folders, 382 user minutes for the whole of .ci/run, 55.4 minutes of wall time on 8 cores (doc/datasheet.md, verification: each bench's runs and minutes). Over the 240-minute aim: model_agree runs adc_dc's transistor conversion again at each corner (benches share no results) and model_sndr characterises 16 runs; open, as the verification table shows
    * - R3-5
      - the power bench cannot end in 30 minutes at a minute of CPU a cycle, and a calibration adds to it
      - serious

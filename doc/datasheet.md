@@ -104,21 +104,21 @@ signoff/sar10.toml RUN --write doc/datasheet.md`).
 | codes_typ | <= 2 | 1 | 1 | 1 | typ | - | LSB | schematic | met | adc_dc, make check on a clean clone, 2026-12-21 | Largest code error on the eight DC levels, transistors, typical corner |
 | codes | <= 2 | 1 | 1 | 1 | typ | - | LSB | schematic | met | adc_dc, make check on a clean clone, 2026-12-21 | Largest code error on the eight DC levels, transistors, every corner |
 | kickback | <= 0.5 | 0.007239 | 0.009551 | 0.01045 | fast_hot | - | mV | schematic, cmp_core extracted | met | cmp_kickback, make check on a clean clone, 2026-12-21 | Differential kickback peak on the DAC top plate during a decision at 0.5 V common mode, extracted comparator core |
-| cmp_noise | <= 0.7 | 0.228 | 0.2944 (vcm=0.5) | 0.3837 | fast_hot vcm=0.5 | - | mV rms | extracted | met | cmp_noise, make check on a clean clone, 2026-12-21 | Comparator input-referred noise at 0.5 V and 0.05 V common mode, an estimate from .noise |
+| cmp_noise | <= 0.7 | 0.2296 | 0.2968 (vcm=0.5) | 0.3859 | fast_hot vcm=0.5 | - | mV rms | extracted | met | cmp_noise, make check on a clean clone, 2026-12-21 | Comparator input-referred noise at 0.5 V and 0.05 V common mode, an estimate from .noise |
 | offset_shift | <= 1 | 0.000866 | 0.04211 | 0.09915 | slow_cold sample 6 | 0.000866..0.09915 (30 samples) | mV | schematic, cmp_core extracted | met | cmp_offset, make check on a clean clone, 2026-12-21 | Comparator offset shift between 0.5 V and 0.05 V common mode, no trim, every mismatch sample, extracted comparator core |
 | hold_droop | <= 1 | 0.5607 | - | 0.6593 | fast_hot vid=-0.998 | - | mV | schematic | met | hold_droop, make check on a clean clone, 2026-12-21 | Differential hold droop over one conversion, at mid-scale and both full-scale inputs |
 | power | <= 10 | - | - | - | - | - | uW | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Total supply power at 100 kS/s, with the logic and the charge drawn from the reference |
 | power_stretch | <= 6 (stretch) | - | - | - | - | - | uW | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Total supply power at 100 kS/s, stretch goal |
-| sndr | >= 56 | - | - | - | - | - | dB | model | not measured | model_sndr: no figure in make check on a clean clone, 2026-12-21 | SNDR for a near-Nyquist input at -0.5 dBFS, model, worst corner and mismatch sample |
-| dnl_stretch | <= 0.5 (stretch) | - | - | - | - | - | LSB | model | not measured | model_sndr: no figure in make check on a clean clone, 2026-12-21 | Largest \|DNL\| from the model, worst corner and mismatch sample, stretch goal |
-| model_agreement | <= 1 | - | - | - | - | - | LSB | model | not measured | model_agree: no figure in make check on a clean clone, 2026-12-21 | Largest code difference between model and transistors on the eight DC levels |
-| logic_bench | <= 0 | - | - | - | - | - | - | RTL (Icarus) | not measured | logic_tb: no figure in make check on a clean clone, 2026-12-21 | Failed checks of the self-checking logic bench |
-| logic_reset | <= 0 | - | - | - | - | - | - | RTL (Icarus) | not measured | logic_reset: no figure in make check on a clean clone, 2026-12-21 | Outputs unknown after reset in Icarus |
-| logic_route | <= 0 | - | - | - | - | - | - | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Violations left after detailed routing |
-| logic_setup_slow | >= 0 | - | - | - | - | - | ns | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Worst setup slack at the slow library, 5% derate |
-| logic_hold_slow | >= 0 | - | - | - | - | - | ns | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Worst hold slack at the slow library, 5% derate |
-| logic_setup_fast | >= 0 | - | - | - | - | - | ns | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Worst setup slack at the fast library, 5% derate |
-| logic_hold_fast | >= 0 | - | - | - | - | - | ns | flow (OpenROAD) | not measured | logic_flow: no figure in make check on a clean clone, 2026-12-21 | Worst hold slack at the fast library, 5% derate |
+| sndr | >= 56 | 59.64 | 60.4 | 60.81 | fast_hot sample 1 | 59.64..60.81 (15 samples) | dB | model | met | model_sndr, make check on a clean clone, 2026-12-21 | SNDR for a near-Nyquist input at -0.5 dBFS, model, worst corner and mismatch sample |
+| dnl_stretch | <= 0.5 (stretch) | 0.1751 | 0.2251 | 0.3497 | fast_hot sample 4 | 0.1751..0.3497 (15 samples) | LSB | model | met (stretch) | model_sndr, make check on a clean clone, 2026-12-21 | Largest \|DNL\| from the model, worst corner and mismatch sample, stretch goal |
+| model_agreement | <= 1 | 0 | 0 | 0 | typ | - | LSB | model | met | model_agree, make check on a clean clone, 2026-12-21 | Largest code difference between model and transistors on the eight DC levels |
+| logic_bench | <= 0 | 0 | 0 | 0 | typ | - | - | RTL (Icarus) | met | logic_tb, make check on a clean clone, 2026-12-21 | Failed checks of the self-checking logic bench |
+| logic_reset | <= 0 | 0 | 0 | 0 | typ | - | - | RTL (Icarus) | met | logic_reset, make check on a clean clone, 2026-12-21 | Outputs unknown after reset in Icarus |
+| logic_route | <= 0 | 0 | 0 | 0 | typ | - | - | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Violations left after detailed routing |
+| logic_setup_slow | >= 0 | 233.6 | 233.6 | 233.6 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst setup slack at the slow library, 5% derate |
+| logic_hold_slow | >= 0 | 0.4693 | 0.4693 | 0.4693 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst hold slack at the slow library, 5% derate |
+| logic_setup_fast | >= 0 | 234.2 | 234.2 | 234.2 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst setup slack at the fast library, 5% derate |
+| logic_hold_fast | >= 0 | 0.1975 | 0.1975 | 0.1975 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst hold slack at the fast library, 5% derate |
 | sampler_stress | <= 1.32 | 1.308 | - | 1.342 | fast_hot | - | V | schematic | missed at fast_hot | samp_stress, make check on a clean clone, 2026-12-21 | Largest voltage between any two terminals of any lv device of sample_boot, inputs 0 to 1.1 V |
 | sampler_gain_cp | -0.045 to 0.045 | -0.008834 | -0.002852 | 0.006859 | slow_cold | - | % | schematic | met | samp_gain, make check on a clean clone, 2026-12-21 | Gain error of the DAC's steps against the sample, from the top-plate parasitics (switch, dummy switch, equaliser, comparator, wiring) less cdac9's reduced dummy, along the +-447.5 LSB codes' own path, signed (R3-2: 0.2 LSB at 447.5 LSB) |
 | sampler_injection | <= 0.2 | 0.01768 | 0.01768 | 0.02993 | slow_cold | - | LSB | schematic | met | samp_gain, make check on a clean clone, 2026-12-21 | Input-dependent error of the held sample at +-447.5 LSB against mid-scale (DR9) |
@@ -131,7 +131,7 @@ signoff/sar10.toml RUN --write doc/datasheet.md`).
 | cal_residual | <= 1 | 0 | 1 | 1 | typ sample 1 | 0..1 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Code error at +0.5 LSB (mid-code of 512) after the calibration: the comparator offset left, which the floor of the correction puts at 0 to 1 LSB, each mismatch sample |
 | eq_residual | <= 0.05 | 3.787e-06 | 9.732e-06 | 0.001747 | fast_hot sample 3 | 3.787e-06..0.001747 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Top plates' difference left when the equaliser opens at the end of the calibration's first conversion |
 | eq_injection | <= 0.05 | 0.0005859 | 0.002881 | 0.008219 | typ sample 2 | 0.0005859..0.008219 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Differential step on the top plates as the equaliser opens, 200 ns later: it adds to the offset that the calibration measures |
-| cmp_noise_low | <= 0.7 | 0.2326 | 0.2935 | 0.3838 | fast_hot vcm=0.003 | - | mV rms | extracted | met | cmp_noise, make check on a clean clone, 2026-12-21 | Comparator input-referred noise at 3 mV common mode, the last decisions of a conversion (DR8), an estimate from .noise |
+| cmp_noise_low | <= 0.7 | 0.2346 | 0.295 | 0.3854 | fast_hot vcm=0.003 | - | mV rms | extracted | met | cmp_noise, make check on a clean clone, 2026-12-21 | Comparator input-referred noise at 3 mV common mode, the last decisions of a conversion (DR8), an estimate from .noise |
 | offset_repeat | <= 0.007812 | 0 | 0 | 0 | typ sample 1 | 0..0 (30 samples) | mV | schematic, cmp_core extracted | met | cmp_offset, make check on a clean clone, 2026-12-21 | Trip estimate of the offset search's repeated last step less the original: the mismatch sample is held across alterparam and reset (DR2); max = the search's resolution, 32 mV / 2^12 |
 | cmp_decision_high | <= 100 | 63.48 | - | 63.48 | slow_cold | - | ns | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Comparator decision time for 0.25 LSB at 0.5 V common mode |
 | cmp_decision_low | <= 100 | 36.55 | - | 36.55 | slow_cold | - | ns | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Comparator decision time for 0.25 LSB at 0 V common mode |
@@ -145,6 +145,8 @@ signoff/sar10.toml RUN --write doc/datasheet.md`).
 | trk_after_reset | >= 1 | - | - | - | - | - | cycles | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Clock periods with trk low between the synchronised reset release and the first trk rise (DR7) |
 | trk_fall_edge | 0 to 5 | - | - | - | - | - | ns | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | First trk fall after the falling clk edge of c1 at the logic's clock input: sampling ends at that edge (DR11) |
 | cmp_clk_first | 375 to 395 | - | - | - | - | - | ns | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | First cmp_clk rise after the first trk fall: half a clock period, 384.6 ns (DR11) |
+| sndr_typ | >= 56 | 60.49 | 60.49 | 60.49 | typ | - | dB | model | met | model_sndr, make check on a clean clone, 2026-12-21 | SNDR for a near-Nyquist input at -0.5 dBFS, model, typical corner, nominal devices |
+| reset_trk | <= 0 | 0 | 0 | 0 | typ | - | - | RTL (Icarus) | met | logic_reset, make check on a clean clone, 2026-12-21 | Clock edges and quarter periods at which TRK was high during reset or in the cycle after its release (DR7) |
 
 min and max are over every corner, sample and point of the row; typ is the typ corner's nominal figure, the median of its samples where the row has samples, or the worst of its points (named). met compares each figure with the limit; signoff's report is the verdict.
 "schematic, CELL extracted": signoff's netlist column says schematic (leaves around the cell are schematics) for a row whose cell the configuration draws and extracts (cmp_core).
@@ -153,18 +155,20 @@ At each corner: least..greatest over the mismatch samples; the points of the row
 
 | row | typ | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| cmp_noise (vcm=0.5 / 0.05) | 0.2944 / 0.2907 | 0.228 / 0.2307 | 0.3837 / 0.3775 | mV rms |
+| cmp_noise (vcm=0.5 / 0.05) | 0.2968 / 0.2921 | 0.2296 / 0.2326 | 0.3859 / 0.3791 | mV rms |
 | offset_shift | 0.006137..0.06062 | 0.000866..0.09915 | 0.001264..0.06909 | mV |
 | hold_droop (vid=-0.998 / 0 / 0.998) | - | - | 0.6593 / 0.5607 / 0.6586 | mV |
+| sndr | 60.35..60.44 | 60.69..60.81 | 59.64..59.85 | dB |
+| dnl_stretch | 0.2001..0.2251 | 0.1751..0.2002 | 0.2748..0.3497 | LSB |
 | drv_settle (vid=0.998) | 0.0004608 | 0.001331 | 0.05386 | LSB |
 | cal_codes | 0..1 | 0..1 | 0..1 | LSB |
 | cal_residual | 0..1 | 0..1 | 0..1 | LSB |
 | eq_residual | 3.787e-06..3.345e-05 | 0.0001805..0.0007817 | 0.0002775..0.001747 | LSB |
 | eq_injection | 0.001065..0.008219 | 0.0005859..0.005505 | 0.002182..0.006561 | LSB |
-| cmp_noise_low (vcm=0.003) | 0.2935 | 0.2326 | 0.3838 | mV rms |
+| cmp_noise_low (vcm=0.003) | 0.295 | 0.2346 | 0.3854 | mV rms |
 | offset_repeat | 0..0 | 0..0 | 0..0 | mV |
 
-Not measured in this run (no figure in build/signoff/sar10/spec/values.csv): power, power_stretch, sndr, dnl_stretch, model_agreement, logic_bench, logic_reset, logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_tran, trk_after_reset, trk_fall_edge, cmp_clk_first. signoff/pending gives each reason.
+Not measured in this run (no figure in build/signoff/sar10/spec/values.csv): power, power_stretch, logic_tran, trk_after_reset, trk_fall_edge, cmp_clk_first. signoff/pending gives each reason.
 
 <!-- end results -->
 
@@ -174,9 +178,8 @@ both full-scale inputs. signoff's status words for this configuration say "on th
 the configuration as a whole, since only cmp_core has a layout.
 
 Open, each with its reason in signoff/pending: sampler_stress (1.342 V at fast_hot against
-1.32 V, five recorded attempts in doc/notes/sample_boot-stress.md), power and the four rows of the
-logic on transistors (tool: the bench stops in ngspice), and the rows of the parts not built in
-this run (the model: sndr, model_agreement; the logic's bench, reset test and flow).
+1.32 V, five recorded attempts in doc/notes/sample_boot-stress.md, three of them in the row's out_of_reach), power and the four rows of the
+logic on transistors (tool: the bench stops in ngspice).
 
 ### Codes after the calibration
 
@@ -185,13 +188,14 @@ adc_dc, nominal devices, in the same run: the first conversion after reset and c
 
 | corner | code_first | code0..code7 | code_err_lsb | CPU |
 |---|---|---|---|---|
-| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 15.4 min |
-| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 15.4 min |
-| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 16.0 min |
+| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.5 min |
+| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.8 min |
+| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.5 min |
 
 Every code reads one high, the ends no more than the middle: the gain error is gone, and what is
-left is the floor's residual offset, which the nominal comparator (a hair below zero) puts just
-under 1 LSB.
+left is the floor's residual offset, which the nominal comparator puts just under 1 LSB (its
+offset is +0.06 mV at typ by the model's characterisation; the model reads the same eight codes at
+every corner, model_agree).
 
 adc_cal, in the same run: +447.5 LSB from power-up through the calibration, then +447.5, -447.5
 and +0.5 LSB (ideal 959, 64, 512). cal_a is the calibration's first code, uncorrected: the input
@@ -243,8 +247,8 @@ for the noise row at the three corners.
 | figure | extracted | schematic |
 |---|---|---|
 | kickback, 1 mV at 0.5 V (cmp_kickback) | 0.0118 mV | 0.0117 mV |
-| noise at 0.5 / 0.05 / 0.003 V, an estimate from .noise (cmp_noise) | 0.294 / 0.290 / 0.293 mV rms | 0.306 / 0.301 / 0.304 mV rms |
-| noise at 0.5 V, slow_cold / fast_hot (cmp_noise under cmp_core.toml) | 0.228 / 0.384 mV rms | - |
+| noise at 0.5 / 0.05 / 0.003 V, an estimate from .noise (cmp_noise; extracted: `make check` on a clean clone, 2026-12-21, stage 2 held in stage 1's .noise; schematic: before the layout, stage 2 free) | 0.297 / 0.292 / 0.295 mV rms | 0.306 / 0.301 / 0.304 mV rms |
+| noise at 0.5 V, slow_cold / fast_hot (cmp_noise under cmp_core.toml, `make check` on a clean clone, 2026-12-21) | 0.230 / 0.386 mV rms | - |
 | offset shift 0.5 V to 0.05 V, two samples (cmp_offset) | 0.014, 0.022 mV | 0.039, 0.115 mV |
 | decision, 0.25 LSB at 0.5 / 0 V (cmp_margin) | 41.6 / 31.9 ns | 35.9 / 27.7 ns |
 | pair margin at 0.5 / 0 V (cmp_margin) | 583 / 134 mV | 577 / 130 mV |
@@ -316,16 +320,30 @@ sizes, not drawn areas.
 
 ## Plots
 
-| file | what | source and run | status |
-|---|---|---|---|
-| doc/cmp_core_layout.png | cmp_core as drawn | layout/cmp_core.tcl, `make layout-png` | present |
-| doc/fft_model.png | the model's spectrum at the worst corner and sample, -0.5 dBFS near Nyquist, 4096 points | model; model_sndr in `make check` (doc/plots.py spectrum) | to be drawn from make check |
-| doc/dnl_inl_model.png | DNL and INL from the model's code-density ramp | model; model_sndr in `make check` (doc/plots.py linearity) | to be drawn from make check |
-| doc/cmp_vs_cm.png | comparator noise and offset against common mode, three corners | extracted cmp_core; the characterisation's comparator runs in `make check` (doc/plots.py comparator) | to be drawn from make check |
+Drawn by `make plots` (doc/make_plots.py, doc/plots.py) from the run folders of `make check` on a
+clean clone, 2026-12-21; each plot's footnote names its source and run.
+
+![The model's spectrum at the lowest-SNDR run: fast_hot, mismatch sample 1, 59.6 dB](fft_model.png)
+
+The model's spectrum at the run with the lowest SNDR (model_sndr, fast_hot, mismatch sample 1):
+4096 points, bin 2039, -0.5 dBFS, no window; model.
+
+![DNL and INL of the model at the run with the largest |DNL|](dnl_inl_model.png)
+
+DNL and INL by code density at the run with the largest |DNL| (model_sndr, fast_hot, mismatch
+sample 4), 40 conversions a code, comparator noise on; model. At 40 a code the record's own scatter
+is about 0.1 to 0.2 LSB of the figure; `make model-long` (256 a code) gives the converter's
+(doc/notes/model-long.md).
+
+![Comparator offset and noise against common mode](cmp_vs_cm.png)
+
+The comparator's trip point (linearised estimate) and input-referred noise (an estimate from
+.noise, R2-2) at the five common modes that the model interpolates, three corners, nominal
+devices: the characterisation in model_agree's runs; cmp_core extracted.
 
 ![cmp_core as drawn](cmp_core_layout.png)
 
-Each plot's footnote names its source and run (doc/plots.py).
+cmp_core as drawn (layout/cmp_core.tcl, `make layout-png`).
 
 ## Power
 
@@ -368,11 +386,38 @@ What agrees with the transistors: row model_agreement, the largest code differen
 model (noise off) and adc_dc's transistor run at the same corner on the eight DC levels, at most
 1 LSB (bench model_agree).
 
+How it runs: model_sndr characterises the run's corner and sample (about 2 CPU minutes), then
+runs the model on a coherent sine in bin 2039 of 4096 (49.78 kHz) at -0.5 dBFS, noise on (seed
+1000 + the sample's number), and on a ramp from -1.02 to +1.02 V differential with 40 conversions a
+code; SNDR from the FFT with no window, DNL and INL by code density over the codes that the
+calibrated converter reaches (meas/, tested in tests/). The long records, a 16384-point spectrum and
+256 conversions a code, are `make model-long` at the three corners with nominal devices, outside CI
+(doc/notes/model-long.md).
+
+Parameters at the three corners with nominal devices, as model_agree's characterisation wrote them
+in `make check` on a clean clone, 2026-12-21 (cmp_core and the kit cells extracted, the other
+leaves schematic; the noise an estimate from .noise):
+
+| parameter | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| MSB step, P / N (wp8, wn8), V | 0.500034 / 0.500039 | 0.500062 / 0.500066 | 0.499992 / 0.499995 |
+| LSB step, P / N (wp0, wn0), mV | 1.9531 / 1.9531 | 1.9534 / 1.9534 | 1.9155 / 1.9104 |
+| largest settling residue at the next decision (wres), LSB | 0.000 | 0.000 | 0.000 |
+| sampler gain (samp_g1) | 0.999956 | 0.999924 | 0.999950 |
+| sampler cubic term (samp_g3), 1/V^2 | 5.97e-06 | 2.44e-05 | -2.69e-05 |
+| held common-mode shift (samp_cm), mV | -0.093 | -0.065 | -0.124 |
+| kT/C, differential, uV rms | 24.4 | 21.5 | 28.2 |
+| net drift of the held difference over a conversion at +447.5 LSB, mV | +0.0068 | +0.0076 | -0.2942 |
+| comparator offset at 0.5 / 0.003 V (cmp_ofs), mV | 0.062 / 0.061 | 0.050 / 0.050 | 0.076 / 0.074 |
+| comparator noise at 0.5 / 0.003 V (cmp_sig), mV rms | 0.290 / 0.288 | 0.225 / 0.232 | 0.376 / 0.384 |
+| comparator decision time, ns | 40.5 | 61.9 | 36.7 |
+| equaliser's residue and injection (eq_inj), uV | 0.013 | -0.384 | 0.064 |
+
 | figure | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| SNDR, dB (model_sndr, nominal and 5 samples a corner) | to be filled from make check | to be filled from make check | to be filled from make check | model_sndr, `make check` |
-| largest \|DNL\|, LSB (model_sndr) | to be filled from make check | to be filled from make check | to be filled from make check | model_sndr, `make check` |
-| model against transistors, LSB (model_agree) | to be filled from make check | to be filled from make check | to be filled from make check | model_agree, `make check` |
+| SNDR, dB (model_sndr: nominal at typ; 5 mismatch samples a corner) | 60.49 nominal; 60.35 to 60.44 | 60.69 to 60.81 | 59.64 to 59.85 | model_sndr, `make check` on a clean clone, 2026-12-21 |
+| largest \|DNL\|, LSB (model_sndr, 40 conversions a code) | 0.20 to 0.23 | 0.18 to 0.20 | 0.27 to 0.35 | model_sndr, `make check` on a clean clone, 2026-12-21 |
+| model against transistors, LSB (model_agree, nominal) | 0 | 0 | 0 | model_agree, `make check` on a clean clone, 2026-12-21 |
 
 ## Verification
 
@@ -382,36 +427,41 @@ run above (each ngspice run is one thread), and each bench's budget a run (signo
 
 | configuration | part | bench | runs | CPU, min | longest run, min | budget a run, min |
 |---|---|---|---|---|---|---|
-| sar10 | spec | adc_cal | 15 | 108.6 | 7.6 | 12 |
-| sar10 | spec | cmp_offset | 30 | 92.4 | 4.5 | 6 |
-| sar10 | spec | adc_dc | 3 | 46.8 | 16.0 | 60 |
-| sar10 | spec | samp_settle | 3 | 18.0 | 6.1 | 30 |
-| sar10 | spec | power | 1 | 14.9 | 14.9 | 75 |
-| sar10 | spec | samp_gain | 3 | 7.3 | 2.6 | 30 |
-| sar10 | spec | hold_droop | 5 | 7.1 | 1.6 | 30 |
-| sar10 | spec | cmp_margin | 2 | 7.0 | 3.5 | 30 |
-| sar10 | faults | bp_drv_msb_default_width | 3 | 3.2 | 1.1 | 30 |
-| sar10 | spec | cmp_noise | 9 | 2.9 | 0.3 | 30 |
-| sar10 | spec | samp_stress | 2 | 2.7 | 1.3 | 30 |
-| sar10 | spec | cosim_check | 1 | 2.0 | 2.0 | 3 |
-| cmp_core | spec | cmp_noise | 6 | 1.4 | 0.3 | 30 |
-| sar10 | spec | cmp_kickback | 3 | 0.7 | 0.2 | 30 |
-| all of the run above | | | | 315 | | |
-| sar10 | spec | model_sndr | 16 by the configuration (rows sndr and dnl_stretch: 5 samples at 3 corners; sndr_typ: typ, nominal) | to be filled from make check | to be filled from make check | 15 |
-| sar10 | spec | model_agree | 3 | to be filled from make check | to be filled from make check | 40 |
-| sar10 | spec | logic_tb | 1 | to be filled from make check | to be filled from make check | 5 |
-| sar10 | spec | logic_reset | 1 | to be filled from make check | to be filled from make check | 5 |
-| sar10 | spec | logic_flow | 1 | to be filled from make check | to be filled from make check | 30 |
-| sar10 | faults | sar10_afe_dac_bits_swapped (reruns sndr_typ) | 1 | to be filled from make check | to be filled from make check | 15 |
-| all, with the benches above | | | | to be filled from make check, against 240 | | |
+| sar10 | spec | adc_cal | 15 | 101.9 | 7.8 | 12 |
+| sar10 | spec | cmp_offset | 30 | 89.4 | 4.1 | 6 |
+| sar10 | spec | model_agree | 3 | 45.1 | 15.1 | 40 |
+| sar10 | spec | adc_dc | 3 | 43.7 | 14.8 | 60 |
+| sar10 | spec | model_sndr | 16 | 40.4 | 3.0 | 15 |
+| sar10 | spec | samp_settle | 3 | 13.1 | 4.6 | 30 |
+| sar10 | spec | power | 1 | 12.0 | 12.0 | 75 |
+| sar10 | spec | cmp_margin | 2 | 7.3 | 3.7 | 30 |
+| sar10 | spec | hold_droop | 5 | 6.6 | 1.4 | 30 |
+| sar10 | spec | samp_gain | 3 | 5.6 | 2.0 | 30 |
+| sar10 | faults | bp_drv_msb_default_width | 3 | 4.6 | 1.7 | - |
+| sar10 | spec | logic_flow | 1 | 3.1 | 3.1 | 30 |
+| sar10 | faults | sar10_afe_dac_bits_swapped | 1 | 3.0 | 3.0 | - |
+| sar10 | spec | cmp_noise | 9 | 2.5 | 0.4 | 30 |
+| sar10 | spec | cosim_check | 1 | 1.9 | 1.9 | 3 |
+| cmp_core | spec | cmp_noise | 6 | 1.8 | 0.4 | 30 |
+| sar10 | spec | samp_stress | 2 | 1.4 | 0.8 | 30 |
+| sar10 | spec | cmp_kickback | 3 | 0.6 | 0.3 | 30 |
+| sar10 | faults | sar_logic_offset_added | 1 | 0.0 | 0.0 | - |
+| sar10 | spec | logic_tb | 1 | 0.0 | 0.0 | 5 |
+| sar10 | spec | logic_reset | 1 | 0.0 | 0.0 | 5 |
+| all | | | | 384 | | |
 
-In all 315 CPU minutes by the run folders (311 user minutes for the whole of `.ci/run` by
-/usr/bin/time, build included) and 42.1 minutes of wall time on the machine's 8 cores: over the
-aim of 240 CPU minutes and 30 minutes, before the model's characterisation is added (R3-4, open).
-The two largest are adc_cal (15 runs: the calibration at three corners, five samples each) and
-cmp_offset (the locked offset_shift row's 30 samples). power stops at its clock edge in 15
-minutes of its 75; a run that ends would take about 70. The rows below "all of the run above"
-are the benches that the configuration adds since; the run above did not run them.
+In all 384 CPU minutes by the run folders (each a single-threaded ngspice, Icarus or Python run;
+logic_flow's OpenROAD ran on 2 threads, 3.1 minutes of wall time, about 4.5 CPU minutes) and 382
+user minutes for the whole of `.ci/run` by /usr/bin/time, build included; 55.4 minutes of wall time
+on the machine's 8 cores. Over the aim of 240 CPU minutes and 30 minutes (R3-4, open), within the
+90 minutes that CI allows. The largest are adc_cal (15 runs: the calibration at three corners, five
+samples each), cmp_offset (the locked offset_shift row's 30 samples), model_agree (adc_dc's
+transistor conversion again at each corner, since benches share no results, and the model
+characterised there) and model_sndr (16 characterisations, about 2 CPU minutes each, and the
+model's 4096-point sine and 41779-conversion ramp, about 1.3 minutes). power stops at its clock
+edge in 12 minutes of its 75; a run that ends would take about 70. faults rerun their rows with
+the patch applied: bp_drv_msb_default_width (drv_settle, hold_droop at three points),
+sar10_afe_dac_bits_swapped (sndr_typ, one model_sndr run), sar_logic_offset_added (logic_bench).
 
 ### Benches
 
@@ -441,11 +491,23 @@ and the reference comes through 10 ohm.
 
 ## What is not done
 
-In the run of the Results section: the real-number model and what hangs on it (SNDR, DNL, the
-model's agreement, the fault that must move a model figure), the logic's Icarus bench and reset
-test, its OpenROAD flow and slack rows, and the planted fault in the logic were not built; the
-power bench stops in ngspice (tool), so power and the four rows of the logic on transistors have
-no figure; sampler_stress is missed at fast_hot. Layout exists for cmp_core alone. The plots of
-the model and of the comparator against common mode are not drawn yet. CI's CPU time (315
-minutes) is over the aim of 240 before the model's benches are added. signoff/pending lists each,
-with the rows not met.
+- Power: row power (and the stretch row) has no figure from signoff; its bench stops in ngspice at
+  a clock edge of the logic as kit-cell transistors (tool; 16 recorded attempts, section Power).
+  The four rows of the logic on transistors (logic_tran, trk_after_reset, trk_fall_edge,
+  cmp_clk_first) are measured in that bench and stand open with it; cosim_check, logic_tb and
+  logic_reset stand in.
+- sampler_stress is missed at fast_hot (1.342 V against 1.32 V, schematic), where the limit equals
+  VDD and every edge that overshoots its rail counts; three recorded attempts (the row's
+  out_of_reach, doc/notes/sample_boot-stress.md) and, outside CI, the crossing ss 1.32 V -40 C at
+  1.369 V (doc/notes/crossings.md).
+- Layout exists for cmp_core alone; the other blocks are schematics with estimated wire loads, and
+  the macro's area is an estimate (section Area).
+- The model's SNDR rests on comparator noise estimated from .noise (no periodic noise analysis in
+  ngspice); the model's trip estimate leaves out the second stage's offset (0.05 to 0.15 LSB in
+  the one sample checked, doc/notes/model-characterisation.md).
+- The stock OpenROAD flow maps the logic's enables to muxes, not to the kit's clock gate that the
+  project's own synthesis (make logic) uses; its slack rows hold the flow's netlist, 442 cells
+  against 287.
+- CI's CPU time is over the aim of 240 minutes (section Verification, R3-4).
+
+signoff/pending lists each open row with its reason.
