@@ -37,16 +37,7 @@ module logic_reset;
   );
 
   // ---- clock on an absolute grid: rising edges at (j + 1/2) TCLK ------------------------
-  longint edges = 1;
-
-  initial begin
-    clk = 1'b0;
-    forever begin
-      #(edges * TCLK / 2 - $realtime);
-      clk = ~clk;
-      edges++;
-    end
-  end
+  sar10_clock #(.TCLK(TCLK)) u_clk (.clk(clk));
 
   // ---- comparator stand-in: an SR latch, X until its first decision ------------------------
   logic [15:0] lfsr = 16'hace1;

@@ -55,16 +55,7 @@ module logic_tb;
   endtask
 
   // ---- clock on an absolute grid: rising edges at (j + 1/2) TCLK ------------------------
-  longint edges = 1;
-
-  initial begin
-    clk = 1'b0;
-    forever begin
-      #(edges * TCLK / 2 - $realtime);
-      clk = ~clk;
-      edges++;
-    end
-  end
+  sar10_clock #(.TCLK(TCLK)) u_clk (.clk(clk));
 
   // the j-th rising edge after t (j = 1, 2, ...)
   function automatic real rise_after(input real t, input int j);

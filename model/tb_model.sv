@@ -19,7 +19,8 @@ module tb_model;
   localparam real PI   = 3.14159265358979323846;
 
   real        vip, vin;
-  logic       clk = 1'b0, rst_n = 1'b0;
+  logic       clk;
+  logic       rst_n = 1'b0;
   logic [9:0] dout;
   logic       eoc;
 
@@ -112,15 +113,7 @@ module tb_model;
   end
 
   // ---- clock and reset: edges on an absolute grid, so that no rounding accumulates -------
-  longint edges = 1;
-
-  initial begin
-    forever begin
-      #(edges * TCLK / 2 - $realtime);
-      clk = ~clk;
-      edges++;
-    end
-  end
+  sar10_clock #(.TCLK(TCLK)) u_clk (.clk(clk));
 
   initial #(TRST) rst_n = 1'b1;
 

@@ -58,7 +58,7 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `spice/` | sar10_afe (the analog front end with its kit-cell glue) and sar10 (afe + synthesised logic) |
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
 | `flow/` | sar_logic through the kit's stock OpenROAD flow (`$FLOW_HOME`): config.mk, sar_logic.sdc, the tracks, routing and post-tree Tcl, sta.tcl, and run.sh, the logic_flow bench |
-| `model/` | sar10_model.sv (the converter in real numbers around sar_logic), tb_model.sv (its harness), characterise.py with char_afe.sp and char_cmp.sp (its parameters from the run's corner and mismatch sample), icarus.py |
+| `model/` | sar10_model.sv (the converter in real numbers around sar_logic), tb_model.sv (its harness), sar10_clock.sv (the benches' clock), characterise.py with char_afe.sp and char_cmp.sp (its parameters from the run's corner and mismatch sample), icarus.py |
 | `benches/` | plain ngspice decks, one a bench; the command benches model_sndr.py, model_agree.py (the model), logic_tb and logic_reset (the logic in Icarus) |
 | `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md); model_long.toml: `make model-long`, the model's 16384-point spectra and 256-hit code density (doc/notes/model-long.md) |
 | `signoff/` | sar10.toml (the sign-off configuration), cmp_core.toml (the drawn comparator core alone: DRC, LVS, its noise row), the copies of the locked limits, pending |
