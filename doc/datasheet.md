@@ -392,7 +392,8 @@ runs the model on a coherent sine in bin 2039 of 4096 (49.78 kHz) at -0.5 dBFS, 
 code; SNDR from the FFT with no window, DNL and INL by code density over the codes that the
 calibrated converter reaches (meas/, tested in tests/). The long records, a 16384-point spectrum and
 256 conversions a code, are `make model-long` at the three corners with nominal devices, outside CI
-(doc/notes/model-long.md).
+(doc/notes/model-long.md), run on 2026-12-21; model: SNDR 60.40 / 60.72 / 59.67 dB, largest |DNL|
+0.090 / 0.074 / 0.168 LSB, largest |INL| 0.064 / 0.067 / 0.218 LSB at typ / slow_cold / fast_hot.
 
 Parameters at the three corners with nominal devices, as model_agree's characterisation wrote them
 in `make check` on a clean clone, 2026-12-21 (cmp_core and the kit cells extracted, the other
