@@ -18,5 +18,6 @@ Run on 2026-12-21 on main as of the datasheet's figures; model:
 Against CI's short records (model_sndr, nominal at typ: 60.49 dB; 0.20 to 0.35 LSB of |DNL| at 40
 a code over the mismatch samples): the SNDR agrees within 0.1 dB; the DNL of the short record is
 mostly its own scatter, which falls with 256 a code. fast_hot's INL and DNL are the largest: its
-LSB steps are 2 % short (1.915 and 1.910 mV, the step read at the next decision, with the plates'
-drift at 125 C in it) and the comparator noise is the largest (0.38 mV rms).
+LSB steps are 2 % short (1.915 and 1.910 mV as read at the next decision; the plates' drift at
+125 C over those 364 ns, about 12 uV, is a third of the shortfall, and the rest was not traced)
+and the comparator noise is the largest (0.38 mV rms).
