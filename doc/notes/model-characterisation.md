@@ -62,6 +62,14 @@ intervals between steps, 200 ns after each decision to the next step. Then (stan
 char_afe on that corner's netlist): bit 0 0.981 and 0.978 LSB, residues below 0.0002 LSB, net droop
 -0.294 mV at +447.5 LSB and +0.298 mV at -447.5 LSB over a conversion.
 
+## The decision time read on one output only
+
+Seen (`signoff sim ... model_sndr --corner typ`, mismatch samples 2, 3 and 5): char_cmp stopped with
+"measure tdec when(WHEN): out of interval".
+Cause: the decision time was read where OUTN falls, the losing side at +2 mV; in samples whose
+offset exceeds 2 mV the comparator decides the other way and OUTP falls.
+Fix: it is read where the lower of the two outputs crosses VDD/2, whichever falls.
+
 ## CPU
 
 First cut: char_afe 133 s, char_cmp 175 s (typ). The largest time step, 2 ns in char_afe and
