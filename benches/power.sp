@@ -29,6 +29,7 @@ power: sar10 whole macro, logic as kit cells in transistors; supply power over o
 
 *---- SUPPLIES AND REFERENCE, RAMPED FROM 0 --------------------------------------------------------
 Vvdd  vdd  0 PWL(0 0 {tramp} {vdd})
+Vvddd vddd 0 PWL(0 0 {tramp} {vdd})   $ the logic's supply, on the same ramp
 Vvss  vss  0 0
 Vref  vref_s 0 PWL(0 0 {tramp} {vref})
 Rref  vref_s vref 10
@@ -55,7 +56,7 @@ Xdclk clk  clk_s  vddl vss sg13g2_buf_2
 Xdrst rstn rstn_s vddl vss sg13g2_buf_2
 
 *---- THE MACRO ------------------------------------------------------------------------------------
-Xadc vdd vss vref vip vin clk rstn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 eoc sar10
+Xadc vdd vddd vss vref vip vin clk rstn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 eoc sar10
 
 *---- LOADS ON THE OUTPUTS -------------------------------------------------------------------------
 * a kit inverter each, on the bench's own supply
@@ -74,7 +75,7 @@ Xle le eoc vddl vss sg13g2_inv_1
 *---- RUN ------------------------------------------------------------------------------------------
 * power, and the logic's outputs against the decisions of this run
 .control
-save i(vvdd) i(vref) xadc.clk_i xadc.xlogic.rst_sync xadc.cmpp xadc.cmpn
+save i(vvdd) i(vvddd) i(vref) xadc.clk_i xadc.xlogic.rst_sync xadc.cmpp xadc.cmpn
 + xadc.trk xadc.xafe.eq_i xadc.cmpclk xadc.eocq
 + xadc.dp0 xadc.dp1 xadc.dp2 xadc.dp3 xadc.dp4 xadc.dp5 xadc.dp6 xadc.dp7 xadc.dp8
 + xadc.dn0 xadc.dn1 xadc.dn2 xadc.dn3 xadc.dn4 xadc.dn5 xadc.dn6 xadc.dn7 xadc.dn8
@@ -85,14 +86,17 @@ if tend < tstop - 1n
   echo "power: the transient stopped early, no figure"
 else
 *---- POWER OVER THE WINDOW, BOTH SUPPLIES ---------------------------------------------------------
-* VDD (logic, clock, comparator, samplers, buffers)
-* and VREF (drivers and DAC charge)
+* VDD (comparator, samplers, the front end's buffers), VDDD (logic, its clock,
+* reset and output buffers) and VREF (drivers and DAC charge)
 meas tran ivdd avg i(vvdd) from=$&tw1 to=$&tw2
+meas tran ivddd avg i(vvddd) from=$&tw1 to=$&tw2
 meas tran iref avg i(vref) from=$&tw1 to=$&tw2
 let vdd_uw   = -ivdd*vddv*1e6
+let logic_uw = -ivddd*vddv*1e6
 let vref_uw  = -iref*vrefv*1e6
-let total_uw = vdd_uw + vref_uw
+let total_uw = vdd_uw + logic_uw + vref_uw
 echo "vdd_uw = $&vdd_uw"
+echo "logic_uw = $&logic_uw"
 echo "vref_uw = $&vref_uw"
 echo "total_uw = $&total_uw"
 *---- TIMING OF RESET AND SAMPLING (DR7, DR11) -----------------------------------------------------

@@ -1,17 +1,20 @@
 * sar10: the whole macro, sar10_afe with sar_logic synthesised onto the kit's standard cells.
+* VDD: the front end (samplers, comparator, the glue of sar10_afe). VDDD: the logic, its clock and reset
+* input buffers and the output buffers, a supply of its own so that the logic's edges stay off the
+* comparator's and samplers' supply, and so that its share of the power can be read.
 
-.subckt sar10 VDD VSS VREF VIP VIN CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 EOC
+.subckt sar10 VDD VDDD VSS VREF VIP VIN CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 EOC
 
 *---- CLOCK AND RESET INPUT BUFFERS ----------------------------------------------------------------
 * The clock net reaches about 40 flops (about 2 fF of clock pin each) and 200 um of wire: buf_4
 * keeps its edges near 100 ps, so no flop sees a slow clock.
-XBCK clk_i CLK VDD VSS sg13g2_buf_4
+XBCK clk_i CLK VDDD VSS sg13g2_buf_4
 * RST_N is asynchronous and synchronised inside the logic; one buffer isolates the pin.
-XBRS rst_i RST_N VDD VSS sg13g2_buf_1
+XBRS rst_i RST_N VDDD VSS sg13g2_buf_1
 
 *---- LOGIC AND ANALOG FRONT END -------------------------------------------------------------------
 * the logic synthesised
-XLOGIC VDD VSS clk_i rst_i cmpp cmpn trk eq cmpclk
+XLOGIC VDDD VSS clk_i rst_i cmpp cmpn trk eq cmpclk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 eocq sar_logic
@@ -23,17 +26,17 @@ XAFE VDD VSS VREF VIP VIN trk eq cmpclk
 *---- OUTPUT BUFFERS -------------------------------------------------------------------------------
 * the code and EOC leave the macro through buf_2 (a few 10 fF of routing)
 * The logic's side is dq0..dq9 and eocq: SPICE names ignore case, so d0 would be the pin D0.
-XBO0 D0 dq0 VDD VSS sg13g2_buf_2
-XBO1 D1 dq1 VDD VSS sg13g2_buf_2
-XBO2 D2 dq2 VDD VSS sg13g2_buf_2
-XBO3 D3 dq3 VDD VSS sg13g2_buf_2
-XBO4 D4 dq4 VDD VSS sg13g2_buf_2
-XBO5 D5 dq5 VDD VSS sg13g2_buf_2
-XBO6 D6 dq6 VDD VSS sg13g2_buf_2
-XBO7 D7 dq7 VDD VSS sg13g2_buf_2
-XBO8 D8 dq8 VDD VSS sg13g2_buf_2
-XBO9 D9 dq9 VDD VSS sg13g2_buf_2
-XBOE EOC eocq VDD VSS sg13g2_buf_2
+XBO0 D0 dq0 VDDD VSS sg13g2_buf_2
+XBO1 D1 dq1 VDDD VSS sg13g2_buf_2
+XBO2 D2 dq2 VDDD VSS sg13g2_buf_2
+XBO3 D3 dq3 VDDD VSS sg13g2_buf_2
+XBO4 D4 dq4 VDDD VSS sg13g2_buf_2
+XBO5 D5 dq5 VDDD VSS sg13g2_buf_2
+XBO6 D6 dq6 VDDD VSS sg13g2_buf_2
+XBO7 D7 dq7 VDDD VSS sg13g2_buf_2
+XBO8 D8 dq8 VDDD VSS sg13g2_buf_2
+XBO9 D9 dq9 VDDD VSS sg13g2_buf_2
+XBOE EOC eocq VDDD VSS sg13g2_buf_2
 
 *---- ESTIMATED WIRE LOADS -------------------------------------------------------------------------
 * kit cparasitic
