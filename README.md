@@ -80,6 +80,8 @@ PyPI by requirements.txt into build/venv), and the IHP SG13G2 kit under `$PDK_RO
 
     make            # netlists the leaves, builds the d_cosim library, synthesises the logic,
                     # draws cmp_core (build/layout/cmp_core.gds), makes build/venv
+    make convert    # the main job: the macro converts the eight DC levels at typ (adc_dc,
+                    # transistors with the logic in d_cosim) and prints the codes
     make check      # the test command: pytest on tests/, then `signoff run` on signoff/sar10.toml
                     # and on signoff/cmp_core.toml
     make test       # pytest alone
