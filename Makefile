@@ -8,7 +8,7 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout layout-png convert crossings venv test model-long flow plots check clean
+.PHONY: all netlists layout layout-png convert crossings supply-offset duty venv test model-long flow plots check clean
 all: netlists cosim logic layout venv
 
 # --- Python for the measurement package, the model's benches and the plots: pinned, from PyPI ----
@@ -61,6 +61,18 @@ crossings: all
 	signoff sim sweeps/crossings.toml samp_stress samp_gain cmp_kickback cmp_margin -j 4 --out $(BUILD)/signoff/crossings
 	signoff sim sweeps/crossings.toml hold_droop --at vid=-0.998,0.998 -j 4 --out $(BUILD)/signoff/crossings_droop
 	signoff sim sweeps/crossings.toml cmp_noise --at vcm=0.5,0.05,0.003 -j 4 --out $(BUILD)/signoff/crossings_noise
+
+# --- the comparator's offset against the supply after a calibration at 1.2 V, outside CI
+# (doc/notes/cmp_offset-supply.md): five mismatch samples at typ, at 1.08, 1.2 and 1.32 V
+supply-offset: all
+	signoff sim signoff/sar10.toml cmp_offset --corner typ --samples 5 --at vdd=1.08,1.2,1.32 -j 3 --out $(BUILD)/signoff/supply_offset
+
+# --- CLK's duty-cycle range at its ends, outside CI (doc/notes/clk-duty-cycle.md): the codes at
+# slow_cold with CLK high 30 % and 54 % of the period, and the sampler's settling with the
+# tracking that 30 % leaves (1.3 periods)
+duty: all
+	signoff sim signoff/sar10.toml adc_dc --corner slow_cold --at duty=0.30,0.54 -j 2 --out $(BUILD)/signoff/duty
+	signoff sim signoff/sar10.toml samp_settle --corner slow_cold --at ttrk=1.0e-6 --out $(BUILD)/signoff/duty_settle
 
 # --- sar_logic through the kit's stock OpenROAD flow, timed at slow and fast (build/flow/); the
 # logic_flow bench runs the same script inside signoff

@@ -6,6 +6,7 @@ adc_dc: sar10_afe on transistors with sar_logic in d_cosim, offset calibration, 
 *---- PARAMETERS -----------------------------------------------------------------------------------
 .param tclk  = {1/1.3e6}        $ clock period: 1.3 MHz, 13 cycles a conversion, 100 kS/s
 .param tedge = 2n               $ edges of the bench's clock, reset and the logic's bridges
+.param duty  = 0.5              $ CLK's high share of a period (the datasheet's range is run at its ends)
 .param trst  = 3u               $ RST_N released at the pin, between rising edges 3 and 4
 .param tcal  = {7.5*tclk}       $ c0 of the calibration's first conversion (fourth edge after release)
 .param tc0   = {tcal + 26*tclk} $ c0 of the first converting cycle, after the two calibration conversions
@@ -59,7 +60,7 @@ Cin vin 0 2p
 
 *---- CLOCK AND RESET ------------------------------------------------------------------------------
 * real edges through 1 kohm into the macro's input buffers (kit cells)
-Vclk  clk_s  0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+Vclk  clk_s  0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {duty*tclk - tedge} {tclk})
 Vrst  rstn_s 0 PWL(0 0 {trst} 0 {trst + tedge} {vdd})
 Rclk  clk_s  clk_r  1k
 Rrst  rstn_s rstn_r 1k
