@@ -6,7 +6,7 @@ out=${SIGNOFF_DIR:-build/logic_reset}
 mkdir -p "$out" || exit 1
 rm -f "$out"/logic_reset.vvp "$out"/logic_reset.log
 
-iverilog -g2012 -o "$out/logic_reset.vvp" benches/logic_reset.sv model/sar10_clock.sv rtl/sar_logic.sv \
+iverilog -g2012 -o "$out/logic_reset.vvp" benches/logic_reset.sv model/sar10_clock.sv rtl/sar_logic.sv rtl/sar_cg.sv \
     > "$out/logic_reset_compile.log" 2>&1 || { cat "$out/logic_reset_compile.log"; echo "logic_reset: compile failed"; exit 1; }
 
 vvp -n "$out/logic_reset.vvp" > "$out/logic_reset.log" 2>&1

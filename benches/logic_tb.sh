@@ -9,7 +9,7 @@ out=${SIGNOFF_DIR:-build/logic_tb}
 mkdir -p "$out" || exit 1
 rm -f "$out"/logic_tb.vvp "$out"/logic_tb_*.log
 
-iverilog -g2012 -o "$out/logic_tb.vvp" model/sar10_model.sv model/sar10_clock.sv rtl/sar_logic.sv benches/logic_tb.sv \
+iverilog -g2012 -o "$out/logic_tb.vvp" model/sar10_model.sv model/sar10_clock.sv rtl/sar_logic.sv rtl/sar_cg.sv benches/logic_tb.sv \
     > "$out/logic_tb_compile.log" 2>&1 || { cat "$out/logic_tb_compile.log"; echo "logic_tb: compile failed"; exit 1; }
 
 run() {  # name, plusargs

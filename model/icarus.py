@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/sar_logic.sv", "model/sar10_model.sv", "model/sar10_clock.sv", "model/tb_model.sv"]
+SOURCES = ["rtl/sar_logic.sv", "rtl/sar_cg.sv", "model/sar10_model.sv", "model/sar10_clock.sv", "model/tb_model.sv"]
 
 
 class ModelError(RuntimeError):

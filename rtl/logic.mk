@@ -12,7 +12,10 @@ PDK_ROOT ?= /opt/pdk
 BUILD    ?= build
 
 LOGIC_RTL   := rtl/sar_logic.sv
-COSIM_RTL   := rtl/sar_cosim.sv $(LOGIC_RTL)
+# the clock gates: behavioural in simulation, the kit's cells in synthesis
+CG_SIM      := rtl/sar_cg.sv
+CG_KIT      := rtl/sar_cg_kit.sv
+COSIM_RTL   := rtl/sar_cosim.sv $(LOGIC_RTL) $(CG_SIM)
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LOGIC_CELLS := $(STDCELL)/spice/sg13g2_stdcell.spice
@@ -34,28 +37,26 @@ logic: $(BUILD)/logic/sar_logic.v $(BUILD)/logic/sar_logic.spice
 $(BUILD)/cosim/sar_cosim.so: $(COSIM_RTL) rtl/logic.mk
 	@rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
 	cp rtl/sar_cosim.sv $(BUILD)/cosim/sar_cosim.v
-	cp $(LOGIC_RTL) $(BUILD)/cosim/
+	cp $(LOGIC_RTL) $(CG_SIM) $(BUILD)/cosim/
 	cd $(BUILD)/cosim && ngspice vlnggen -- -sv --top-module sar_cosim \
-	    sar_cosim.v sar_logic.sv > vlnggen.log 2>&1
+	    sar_cosim.v sar_logic.sv sar_cg.sv > vlnggen.log 2>&1
 	@test -f $@ || { tail -30 $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
 # --- synthesis onto sg13g2_stdcell (DR13) -------------------------------------------------
-# clockgate puts each group of rising-edge flops that shares one enable (the code, the
-# offset, and trk/eq/eoc/phase) behind the kit's clock gate sg13g2_lgcp_1, so they see the
-# clock only on the edges where they load. Liberty marks lgcp_1 dont_use, so it is named.
-# Falling-edge flops are rising-edge flops on one shared inverter of clk (the kit has no
-# falling-edge flop); opt_merge -share_all after abc merges the per-flop clock inverters
-# that dfflibmap leaves. Inner nets lose their names (rst_sync keeps its own, for the benches),
+# The RTL gates its own clocks: rtl/sar_cg_kit.sv instantiates the kit's nand2, and2 and or2
+# for them, which synthesis keeps as they are (the Liberty cells are read first, so read_slang
+# takes them as black boxes). The kit has no falling-edge flop: a falling-edge group is a
+# group of rising-edge flops behind its NAND gate. opt_merge -share_all after abc merges cells
+# of one type with the same inputs. Inner nets lose their names (rst_sync keeps its own, for the benches),
 # so that no net is left as an alias of another: write_spice would need a jumper for it.
 # Constants go through tie cells; a constant left in the netlist fails.
-$(BUILD)/logic/sar_logic.v: $(LOGIC_RTL) rtl/logic.mk
+$(BUILD)/logic/sar_logic.v: $(LOGIC_RTL) $(CG_KIT) rtl/logic.mk
 	@mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/yosys.log -p "\
 	    read_liberty -lib $(LOGIC_LIB); \
-	    read_slang $(LOGIC_RTL); \
+	    read_slang $(LOGIC_RTL) $(CG_KIT); \
 	    hierarchy -check -top sar_logic; \
 	    synth -top sar_logic -flatten; \
-	    clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 4; \
 	    dfflibmap -liberty $(LOGIC_LIB); \
 	    opt_merge; opt_clean; \
 	    abc -liberty $(LOGIC_LIB); \
