@@ -9,8 +9,9 @@ SAR_STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export DESIGN_NAME = sar_logic
 export PLATFORM    = ihp-sg13g2
 
-# SystemVerilog (logic, always_ff, functions, for loops): Yosys' built-in slang front end
-export VERILOG_FILES      = $(SAR_ROOT)/rtl/sar_logic.sv
+# SystemVerilog (logic, always_ff, functions, for loops): Yosys' built-in slang front end; the
+# clock gates as the kit's cells (rtl/sar_cg_kit.sv), as rtl/logic.mk synthesises them
+export VERILOG_FILES      = $(SAR_ROOT)/rtl/sar_logic.sv $(SAR_ROOT)/rtl/sar_cg_kit.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SAR_FLOW)/sar_logic.sdc
 # the flow unsets SDC_FILE before CTS; flow/post_cts.tcl reads the SDC under this name
@@ -22,7 +23,7 @@ export SLOW_LIB_FILES = $(SAR_STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(SAR_STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORNERS        = slow fast
 
-# 45 flops, some 440 cells: a small core, loosely placed
+# 45 flops, some 300 cells: a small core, loosely placed
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 # a free site each side of every cell: pin access on Metal2 without the router's stubborn-tile

@@ -2,7 +2,8 @@
 # sar_logic through the stock OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2): synthesis to finish,
 # then OpenSTA on the routed design at the kit's slow library alone and at its fast library alone,
 # with the SDC's 5 % derate. Prints route_violations, setup_slow_ns, hold_slow_ns, setup_fast_ns,
-# hold_fast_ns; exits non-zero, with no figure, when a step fails or a report can't be read.
+# hold_fast_ns, and d_eoc_setup_slow_ns, d_eoc_setup_fast_ns (how long D0..D9 are settled before
+# EOC rises, flow/sta.tcl); exits non-zero, with no figure, when a step fails or a report can't be read.
 # Work in $SIGNOFF_DIR when set, else build/flow/. Runs from the project's root or anywhere.
 set -euo pipefail
 
@@ -41,11 +42,12 @@ sta_at() {  # corner liberty
     SAR_STA_RESULTS=$results SAR_STA_LIB=$2 SAR_LOGIC_SDC=$root/flow/sar_logic.sdc \
         openroad -exit -no_init -no_splash -threads 2 "$root/flow/sta.tcl" > "$out/sta_$1.log" 2>&1 \
         || { tail -n 20 "$out/sta_$1.log" >&2; fail "OpenSTA stopped at the $1 library"; }
-    local s h
+    local s h d
     s=$(sed -n 's/^setup_ns = \([-0-9.eE+]*\)$/\1/p' "$out/sta_$1.log")
     h=$(sed -n 's/^hold_ns = \([-0-9.eE+]*\)$/\1/p' "$out/sta_$1.log")
-    [ -n "$s" ] && [ -n "$h" ] || fail "no slack in $out/sta_$1.log"
-    eval "setup_$1=\$s; hold_$1=\$h"
+    d=$(sed -n 's/^d_eoc_setup_ns = \([-0-9.eE+]*\)$/\1/p' "$out/sta_$1.log")
+    [ -n "$s" ] && [ -n "$h" ] && [ -n "$d" ] || fail "no slack in $out/sta_$1.log"
+    eval "setup_$1=\$s; hold_$1=\$h; d_eoc_$1=\$d"
 }
 sta_at slow "$lib/sg13g2_stdcell_slow_1p08V_125C.lib"
 sta_at fast "$lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
@@ -55,3 +57,5 @@ echo "setup_slow_ns = $setup_slow"
 echo "hold_slow_ns = $hold_slow"
 echo "setup_fast_ns = $setup_fast"
 echo "hold_fast_ns = $hold_fast"
+echo "d_eoc_setup_slow_ns = $d_eoc_slow"
+echo "d_eoc_setup_fast_ns = $d_eoc_fast"

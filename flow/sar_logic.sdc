@@ -3,7 +3,11 @@
 
 set clk_period 769.23
 
-# conversion clock, 1.3 MHz; the logic works on both edges (clk_n = ~clk in the RTL)
+# conversion clock, 1.3 MHz; the logic works on both edges. Each register group has its clock
+# gate on clk (rtl/sar_cg.sv); OpenSTA times each NAND's and AND's enable against clk as a
+# clock-gating check (setup to clk's rise, hold to its fall). It infers none on the reset
+# synchroniser's OR, whose other input is the synchroniser's own output: that rises only through
+# this gate's rising edge, a flop's delay after it, while clk is high.
 create_clock -name clk -period $clk_period [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
@@ -23,7 +27,8 @@ set_input_delay -clock clk -max 150.0 [get_ports {cmp_p cmp_n}]
 set_input_delay -clock clk -min 2.0   [get_ports {cmp_p cmp_n}]
 
 # rst_n: asynchronous; it reaches only the clear pins of the two-flop synchroniser (rst_meta,
-# rst_sync), whose output is the timed reset of every other flop. The delay only completes the
+# rst_sync), whose output is the timed reset of every other flop and holds the synchroniser's own
+# clock gate (OR) high. The delay only completes the
 # port's constraints; the false path removes its paths.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
