@@ -8,7 +8,7 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout layout-png convert crossings venv test model-long flow plots check clean
+.PHONY: all netlists layout layout-png convert crossings venv test model-long flow logic-power plots check clean
 all: netlists cosim logic layout venv
 
 # --- Python for the measurement package, the model's benches and the plots: pinned, from PyPI ----
@@ -66,6 +66,29 @@ crossings: all
 # logic_flow bench runs the same script inside signoff
 flow:
 	bash flow/run.sh
+
+# --- the logic's share of the power, a Liberty estimate for design, outside CI (build/logic_power/):
+# the synthesised netlist with sar10's VDDD buffers (flow/sar10_vddd.v, checked against
+# spice/sar10.spice) on the kit's Verilog models in Icarus, over reset, the calibration and three
+# conversions (flow/logic_power.sv); OpenSTA prices one converting conversion's activity at typ
+# (flow/logic_power.tcl). Prints vddd_uw, logic_uw, buffers_uw, and the logic's cells and devices.
+KIT_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LP    := $(BUILD)/logic_power
+logic-power: $(BUILD)/logic/sar_logic.v $(BUILD)/logic/sar_logic.spice
+	@mkdir -p $(LP)
+	@awk '/^XB/ { print $$1, $$NF }' spice/sar10.spice | while read i c; do \
+	    grep -q "^ *$$c $$i " flow/sar10_vddd.v || { echo "flow/sar10_vddd.v has no $$c $$i as spice/sar10.spice"; exit 1; }; done
+	iverilog -g2012 -s logic_power -o $(LP)/logic_power.vvp flow/logic_power.sv flow/sar10_vddd.v \
+	    model/sar10_clock.sv $< $(KIT_V)/sg13g2_stdcell.v $(KIT_V)/sg13g2_udp.v > $(LP)/iverilog.log 2>&1 \
+	    || { cat $(LP)/iverilog.log; exit 1; }
+	vvp -n $(LP)/logic_power.vvp +vcd=$(LP)/logic_power.vcd
+	SAR_POWER_LIB=$(LOGIC_LIB) SAR_POWER_NETLIST=$< SAR_POWER_VCD=$(LP)/logic_power.vcd \
+	    sta -no_splash -exit flow/logic_power.tcl > $(LP)/sta.log 2>&1; cat $(LP)/sta.log
+	@grep -q '^vddd_uw = ' $(LP)/sta.log || { echo "logic-power: no figure in $(LP)/sta.log"; exit 1; }
+	@awk 'NR == FNR { if ($$1 == ".subckt") c = $$2; else if ($$1 == ".ends") c = ""; \
+	                  else if (c != "" && /sg13_lv_[np]mos/) n[c]++; next } \
+	     /^X/ { if (!($$NF in n)) { print "no devices for " $$NF > "/dev/stderr"; exit 1 } cells++; dev += n[$$NF] } \
+	     END { printf "logic_cells = %d\nlogic_devices = %d\n", cells, dev }' $(LOGIC_CELLS) $(BUILD)/logic/sar_logic.spice
 
 # --- the model's long records, outside CI (doc/notes/model-long.md) ---------------------------------
 model-long: all

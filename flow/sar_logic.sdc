@@ -17,8 +17,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# drivers: the front end's kit buffers (clk buf_4; rst_n buf_1; cmp_p, cmp_n buf_1 behind the SR latch)
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+# drivers: the macro's and the front end's kit buffers (clk buf_1, spice/sar10.spice; rst_n buf_1;
+# cmp_p, cmp_n buf_1 behind the SR latch)
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n cmp_p cmp_n}]
 
 # cmp_p, cmp_n: the SR latch settles about 100 ns after cmp_clk (= clk) rises; max 150 ns with margin.

@@ -6,9 +6,11 @@
 .subckt sar10 VDD VDDD VSS VREF VIP VIN CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 EOC
 
 *---- CLOCK AND RESET INPUT BUFFERS ----------------------------------------------------------------
-* The clock net reaches about 40 flops (about 2 fF of clock pin each) and 200 um of wire: buf_4
-* keeps its edges near 100 ps, so no flop sees a slow clock.
-XBCK clk_i CLK VDDD VSS sg13g2_buf_4
+* The clock net reaches no flop: only the logic's 19 clock gates and cmp_clk's gate (about 55 fF of
+* pin) and 200 um of wire. buf_1 gives it edges of 0.34 ns at typ and 0.50 ns at the slow library
+* (OpenSTA, 80 fF), and each gate's own output edge clocks its flops; buf_4 spent 0.04 uW more in
+* itself at typ (Liberty estimate, make logic-power).
+XBCK clk_i CLK VDDD VSS sg13g2_buf_1
 * RST_N is asynchronous and synchronised inside the logic; one buffer isolates the pin.
 XBRS rst_i RST_N VDDD VSS sg13g2_buf_1
 
