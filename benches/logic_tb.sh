@@ -1,8 +1,11 @@
 #!/bin/bash
-# logic_tb: sar_logic around sar10_model in Icarus, three runs; prints failures and checks.
+# logic_tb: sar_logic around sar10_model in Icarus, eleven runs; prints failures and checks.
 #   ideal    tests/cases/ideal.par: codes, timing, first conversion, tie, reset in mid-conversion
 #   ofs_pos  tests/cases/cmp_offset_pos.par, +447.5 LSB live through the calibration, clip at 1023
 #   ofs_neg  tests/cases/cmp_offset_neg.par, -447.5 LSB live through the calibration, clip at 0
+#   fs_*     R6-1: +512, -512 LSB (full scale) and +800, -800 LSB (over range) live through the
+#            calibration only, with the largest offsets the correction covers, +15.5 LSB
+#            (tests/cases/cmp_offset_max_pos.par, clip at 1023) and -15.5 LSB (..._max_neg.par, clip at 0)
 set -u -o pipefail
 
 out=${SIGNOFF_DIR:-build/logic_tb}
@@ -27,9 +30,16 @@ run() {  # name, plusargs
 run ideal   +case=ideal  +params=tests/cases/ideal.par
 run ofs_pos +case=offset +tag=ofs_pos +vcal=447.5  +vclip=700  +params=tests/cases/cmp_offset_pos.par
 run ofs_neg +case=offset +tag=ofs_neg +vcal=-447.5 +vclip=-700 +params=tests/cases/cmp_offset_neg.par
+runs="ideal ofs_pos ofs_neg"
+for v in 512 -512 800 -800; do
+    name=${v/-/m}
+    run fs_${name}_pos +case=offset +tag=fs_${name}_pos +cal_only=1 +vcal=$v +vclip=700 +params=tests/cases/cmp_offset_max_pos.par
+    run fs_${name}_neg +case=offset +tag=fs_${name}_neg +cal_only=1 +vcal=$v +vclip=-700 +params=tests/cases/cmp_offset_max_neg.par
+    runs="$runs fs_${name}_pos fs_${name}_neg"
+done
 
-# each check once, by name, over the three runs
-cat "$out"/logic_tb_ideal.log "$out"/logic_tb_ofs_pos.log "$out"/logic_tb_ofs_neg.log \
+# each check once, by name, over the runs
+for r in $runs; do cat "$out/logic_tb_$r.log"; done \
     | sed -n 's/^logic_tb: check \(.*\): \(pass\|FAIL\)$/\2 \1/p' | sort -u -k2 > "$out/logic_tb_checks.txt"
 checks=$(wc -l < "$out/logic_tb_checks.txt")
 failures=$(grep -c '^FAIL ' "$out/logic_tb_checks.txt")

@@ -5,6 +5,11 @@
 //   reset in mid-conversion with the sequence after it
 // +case=offset +tag=NAME +vcal=LSB +vclip=LSB (a .par with a comparator offset): the calibration
 //   with vcal live from reset, then codes within 1 LSB of ideal, and at vclip the clipped code
+//   [+cal_only=1]: vcal only through the calibration, the conversions after it take the levels:
+//   vcal at or beyond full scale, where the offset costs the converter its end codes, with the
+//   largest offsets, so that CAL_A swaps bit 4 near the ends (R6-1)
+// Every case: D0..D9 settled half a period before EOC rises, and unchanged from then to the next
+//   conversion's c11 (R6-2).
 // Prints `logic_tb: check NAME: pass|FAIL`, the first details of each failure, and
 // `logic_tb: case CASE: F of C checks failed` last.
 
@@ -123,6 +128,27 @@ module logic_tb;
         check("dac_one_side", u_dut.dp == '0 && u_dut.dn == '0,
                $sformatf("dp %b dn %b while tracking", u_dut.dp, u_dut.dn));
     end
+
+  // ---- D against EOC: taken at c11's falling edge, half a period before EOC rises, and held to
+  // the next conversion's c11 (11.5 periods after EOC's rise); a reset clears it at any time
+  real t_d = -1.0, t_eoc = -1.0;  // D's last change, EOC's last rise
+
+  always @(dout)
+    if (rst_n === 1'b1) begin
+      if (t_eoc >= 0.0)
+        check("d_held_after_eoc", $realtime > t_eoc + 11.5 * TCLK - TOL,
+              $sformatf("D changed %.3f ns after EOC rose, before the next conversion's c11", $realtime - t_eoc));
+      t_d = $realtime;
+    end
+
+  always @(posedge eoc)
+    if (rst_n === 1'b1) begin
+      check("d_before_eoc", t_d < $realtime - TCLK / 2 + TOL,
+            $sformatf("D changed %.3f ns before EOC rose, not half a period or more", $realtime - t_d));
+      t_eoc = $realtime;
+    end
+
+  always @(negedge rst_n) t_eoc = -1.0;
 
   // ---- a conversion's code --------------------------------------------------------------
   // waits for EOC at a falling clock edge (c12) within `cycles`, reads dout there
@@ -305,15 +331,20 @@ module logic_tb;
   // the calibration with a comparator offset, input live at vcal from reset; codes within 1 LSB
   task automatic run_offset();
     string name;
+    int cal_only;
+    if (!$value$plusargs("cal_only=%d", cal_only)) cal_only = 0;
     prefix = {tag, "."};
     name = "cal_codes";
     vid_next = vcal * LSB;
     drive(vid_next);
     #3000.0 rst_n = 1'b1;
-    convert_level(name, vcal, 1, 50);
+    if (cal_only) begin
+      @(negedge u_dut.trk);   // CAL_A's sample; the first converting conversion samples levels[0]
+      #1.0 vid_next = levels[0] * LSB;
+    end else convert_level(name, vcal, 1, 50);
     for (int m = 0; m < 10; m++) begin
       vid_next = levels[m] * LSB;
-      convert_level(name, levels[m], 1, 14);
+      convert_level(name, levels[m], 1, (cal_only && m == 0) ? 50 : 14);
     end
     // beyond the end where the correction would pass 0 or 1023 (at the other end the raw code
     // clips first: the offset costs that end its last codes)

@@ -233,9 +233,13 @@ module sar10_model (
   end
 
   // ---- equaliser ------------------------------------------------------------------------
-  // eq high: vtp = vtn = their mean; as it falls, eq_inj onto vtp - vtn
+  // eq high: vtp = vtn = their mean, with any step's residue landed first (a whole cycle closed;
+  // CAL_A's swap of bit 4 at the falling edge of c11 leaves one); as it falls, eq_inj onto vtp - vtn
   task automatic equalise();
     real m;
+    vtp += res_p;
+    vtn += res_n;
+    res_p = 0.0; res_n = 0.0;
     m   = (vtp + vtn) / 2;
     vtp = m;
     vtn = m;
