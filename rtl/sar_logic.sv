@@ -138,22 +138,18 @@ module sar_logic (
   logic [9:0]  code_q;     // the last conversion's
   logic [4:0]  ofs;        // offset in LSB, two's complement, -16..15
   logic        cal_b;
-  logic [11:0] sub_a, sub_b, diff;
+  logic [10:0] cal_diff;   // CAL_B's code less CAL_A's with its LSB set
   logic [4:0]  ofs_next;
+  logic [11:0] corr;       // code_q less the offset, before the ends are clipped
   logic        clk_code, clk_ofs;
 
   assign raw   = {dp_q, dec};
   assign cal_b = (phase == CAL_B);
 
-  // One subtractor. In CAL_B it takes CAL_B's decisions less CAL_A's code with its LSB set, the
-  // offset, saturated to -16..15; otherwise the code less the offset, clipped to 0..1023, which
-  // is D. Outside CAL_B its operands change once a conversion.
-  assign sub_a = cal_b ? {2'b00, raw} : {2'b00, code_q};
-  assign sub_b = cal_b ? {2'b00, code_q[9:1], 1'b1} : {{7{ofs[4]}}, ofs};
-  assign diff  = sub_a - sub_b;
-
-  assign ofs_next = ($signed(diff) > 12'sd15)  ? 5'b01111 :
-                    ($signed(diff) < -12'sd16) ? 5'b10000 : diff[4:0];
+  // operands held at zero outside CAL_B: this subtractor does not toggle while converting
+  assign cal_diff = {1'b0, raw & {10{cal_b}}} - {1'b0, {code_q[9:1], 1'b1} & {10{cal_b}}};
+  assign ofs_next = ($signed(cal_diff) > 11'sd15)  ? 5'b01111 :
+                    ($signed(cal_diff) < -11'sd16) ? 5'b10000 : cal_diff[4:0];
 
   sar_cg_fall u_cg_code (.clk(clk), .en(step == C10), .gclk(clk_code));
   sar_cg_fall u_cg_ofs (.clk(clk), .en(step == C10 && cal_b), .gclk(clk_ofs));
@@ -166,7 +162,9 @@ module sar_logic (
     if (!rst_sync) ofs <= '0;
     else           ofs <= ofs_next;
 
-  assign dout = diff[11] ? 10'd0 : (diff[10] ? 10'd1023 : diff[9:0]);
+  // the correction follows code_q and ofs, which change once a conversion
+  assign corr = {2'b00, code_q} - {{7{ofs[4]}}, ofs};
+  assign dout = corr[11] ? 10'd0 : (corr[10] ? 10'd1023 : corr[9:0]);
 
   // ---- trk's falling-edge half: set at c0's falling edge, cleared at c1's -------------------
   logic trk_fall, clk_trk_fall;
