@@ -169,21 +169,24 @@ let wd = (v(d0) gt vth) + 2*(v(d1) gt vth) + 4*(v(d2) gt vth) + 8*(v(d3) gt vth)
 + + 16*(v(d4) gt vth) + 32*(v(d5) gt vth) + 64*(v(d6) gt vth) + 128*(v(d7) gt vth)
 + + 256*(v(d8) gt vth) + 512*(v(d9) gt vth)
 let tstep = time[1] - time[0]
-* Conversions, in order: first c0 edge, kind (0 CAL_A, 1 CAL_B, 2 RUN), the ten decisions, and
-* dout from its c12 on. The second reset comes in c3 of conversion 4.
-*   0 CAL_A 0x2A5 (677)             dout 677 (no offset yet)
+* Conversions, in order: first c0 edge, kind (0 CAL_A, 1 CAL_B, 2 RUN), the ten decisions, the
+* code that the plates stand for after c11's falling edge, and dout from c11's falling edge on
+* (R6-2). The second reset comes in c3 of conversion 4.
+*   0 CAL_A 0x2A5 (677)             plates 677; dout 677 (no offset yet)
 *   1 CAL_B 0x2A2 (674)             ofs = 674 - 677 = -3; dout = 674 + 3 = 677
 *   2 RUN   0x15A (346)             dout 349
 *   3 RUN   ties, read as 1: 1023   dout 1026, clipped to 1023
 *   4 RUN   1, 1, then reset
-*   5 CAL_A 0x001                   dout 1
-*   6 CAL_B 0x3FF                   ofs = 1023 - 1 = 1022, held at 15; dout 1008
+*   5 CAL_A 0x001, bits 9..5 all 0  bit 4's plates swap at c11's falling edge (R6-1): plates and
+*                                   dout 0x021 (33)
+*   6 CAL_B 0x3FF                   ofs = 1023 - 33 = 990, held at 15; dout 1008
 *   7 RUN   0x005                   dout 5 - 15, clipped to 0
 *   8 RUN   0x20F (527)             dout 512
 *   9 RUN   its c0 only
 let cstart = vector(10)
 let ckind = vector(10)
 let ccode = vector(10)
+let cpat = vector(10)
 let cdout = vector(10)
 let cstart[0] = nc0
 let cstart[1] = nc0 + 13
@@ -215,12 +218,14 @@ let ccode[6] = 1023
 let ccode[7] = 5
 let ccode[8] = 527
 let ccode[9] = 0
+let cpat = ccode
+let cpat[5] = 33
 let cdout[0] = 677
 let cdout[1] = 677
 let cdout[2] = 349
 let cdout[3] = 1023
 let cdout[4] = 0
-let cdout[5] = 1
+let cdout[5] = 33
 let cdout[6] = 1008
 let cdout[7] = 0
 let cdout[8] = 512
@@ -290,8 +295,18 @@ while n <= nlast
             let ectl = ectl + 8
           end
         end
-        * dout: this conversion's from c12, the one before in the same sequence before it
+        * dout: this conversion's from c11's falling edge, the one before in the same sequence
+        * before it
+        let late = 0
         if j = 12
+          let late = 1
+        end
+        if j = 11
+          if h = 1
+            let late = 1
+          end
+        end
+        if late = 1
           let edout = cdout[c]
         else
           if c ne 0
@@ -300,9 +315,13 @@ while n <= nlast
             end
           end
         end
-        * plates: bit k (dp[k] is code bit k+1) set at the falling edge of c(10-k); in the
-        * high half of CAL_B's c0 the plates still hold CAL_A's code (no trk to clear them)
+        * plates: bit k (dp[k] is code bit k+1) set at the falling edge of c(10-k), then as the
+        * pattern's code from c11's falling edge (CAL_A's swap); in the high half of CAL_B's c0
+        * the plates still hold CAL_A's pattern (no trk to clear them)
         let code = ccode[c]
+        if late = 1
+          let code = cpat[c]
+        end
         let k = 0
         while k < 9
           let sk = 0
@@ -319,7 +338,7 @@ while n <= nlast
             if h = 0
               if kind = 1
                 let sk = 1
-                let b = floor(ccode[c - 1]/2^(k+1)) - 2*floor(ccode[c - 1]/2^(k+2))
+                let b = floor(cpat[c - 1]/2^(k+1)) - 2*floor(cpat[c - 1]/2^(k+2))
               end
             end
           end
