@@ -84,6 +84,7 @@ logic-power: $(BUILD)/logic/sar_logic.v $(BUILD)/logic/sar_logic.spice
 	vvp -n $(LP)/logic_power.vvp +vcd=$(LP)/logic_power.vcd
 	SAR_POWER_LIB=$(LOGIC_LIB) SAR_POWER_NETLIST=$< SAR_POWER_VCD=$(LP)/logic_power.vcd \
 	    sta -no_splash -exit flow/logic_power.tcl > $(LP)/sta.log 2>&1; cat $(LP)/sta.log
+	@grep -q '^unannotated *0$$' $(LP)/sta.log || { echo "logic-power: pins without the record's activity"; exit 1; }
 	@grep -q '^vddd_uw = ' $(LP)/sta.log || { echo "logic-power: no figure in $(LP)/sta.log"; exit 1; }
 	@awk 'NR == FNR { if ($$1 == ".subckt") c = $$2; else if ($$1 == ".ends") c = ""; \
 	                  else if (c != "" && /sg13_lv_[np]mos/) n[c]++; next } \

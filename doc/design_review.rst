@@ -2,7 +2,8 @@ sar10 design review
 ===================
 
 Every finding of the three reviews: the plan (DR1 to DR14), a second reading of the plan (R2-1,
-R2-2) and the revision after the first circuit (R3-1 to R3-5). Each row gives the failing case,
+R2-2) and the revision after the first circuit (R3-1 to R3-5); and two findings of the review of
+the built design, R6-1 and R6-2, which the logic's rework answers. Each row gives the failing case,
 its severity, the fix or the reason for none, and the run that covers it with what that run
 printed. "signoff run" is ``signoff run signoff/sar10.toml`` (kind models, benches at typ,
 slow_cold and fast_hot, ten or five fixed-seed mismatch samples where a row names them); figures
@@ -123,5 +124,15 @@ signoff/pending with its figure), not built (listed there under a key with no co
    * - R3-5
      - the power bench cannot end in 30 minutes at a minute of CPU a cycle, and a calibration adds to it
      - serious
-     - the window is one conversion after the calibration (44.5 clock periods), the least that holds reset, CAL_A, CAL_B and one measured conversion; clock gates (sg13g2_lgcp_1) on 20 of the 45 flops; a 75-minute budget. Fewer flops were tried and undone: dn derived from dp glitched (doc/notes/sar_logic-dn-glitch.md)
+     - the window is one conversion after the calibration (44.5 clock periods), the least that holds reset, CAL_A, CAL_B and one measured conversion; a 75-minute budget. Fewer flops were tried and undone: dn derived from dp glitched (doc/notes/sar_logic-dn-glitch.md). Since then every register group has its own gate on CLK and none is clocked every cycle; the logic keeps its 45 flops, 279 cells and 2798 devices against 287 and 2918, so the bench's cost a period hardly moves (doc/notes/sar_logic-clock-gating.md)
      - power at typ: stops at 7.69 to 8.08 us of 34.2 us in ngspice, a NaN in the kit's PSP model at a clock edge (16 attempts, doc/notes/sar10-power-convergence.md); a whole run that ended outside signoff (the previous logic, the gate-current model off) cost 58 CPU minutes and drew 2.344 uW; about 2.8 uW estimated for the committed logic. Open, 'tool:' in signoff/pending
+   * - R6-1
+     - CAL_B converts CAL_A's DAC pattern plus the offset, and a SAR cannot return more than 1023 or less than 0: with CAL_A's code within the offset of an end the estimate clips toward zero (-5.0 mV with +512 LSB held through the calibration: every later code 3 LSB high)
+     - serious
+     - in CAL_A, at the falling edge of c11, a code with bits 9..5 all 1 or all 0 swaps bit 4's plates (dp_q[4], dn_q[4]) and stands as that code with bit 5 flipped, so that CAL_B converts a pattern 32 LSB inside the ends: 16..1007 for any offset of -16..15 LSB; the equaliser closes half a period later (doc/notes/sar_logic-clock-gating.md)
+     - logic_tb (sim): +-512 and +-800 LSB held through the calibration with offsets of +15.5 and -15.5 LSB, every later level within 1 LSB; failures = 0 of 69 checks (on the RTL before the fix 4 of these runs fail); cosim_check: the second calibration (CAL_A 0x001) takes the swap, cosim_errors = 0 of 7552. Shown in the logic; adc_cal with +-512 LSB at every corner, five samples, not run yet
+   * - R6-2
+     - D0..D9 settle up to 2.7 ns after EOC rises at the slow library: EOC from a flop, D through the correction's subtractor and clip from code_q, loaded on the same edge
+     - serious
+     - code_q taken at the falling edge of c11 (the LSB from the latch), the correction combinational on code_q and ofs: D settles half a period before EOC rises at c12 and holds to the next conversion's c11; a timing check in the flow relates D to EOC (flow/sta.tcl, from arrival times)
+     - logic_flow (sim): d_eoc_setup_slow_ns = 381.94, d_eoc_setup_fast_ns = 383.49 (rows d_eoc_setup_slow, d_eoc_setup_fast, min 0; the same arithmetic on the previous RTL's netlist gives -2.10 and -0.89 ns); logic_tb checks D half a period before each EOC and unchanged to the next c11. Shown

@@ -56,8 +56,8 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `xschem/` | the four leaf cells as xschem schematics: sample_boot, cdac9, bp_drv, cmp_core |
 | `layout/` | cmp_core.tcl, the comparator core drawn by Magic with the kit's device generators; cmp_core_png.py, its plot |
 | `spice/` | sar10_afe (the analog front end with its kit-cell glue) and sar10 (afe + synthesised logic) |
-| `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
-| `flow/` | sar_logic through the kit's stock OpenROAD flow (`$FLOW_HOME`): config.mk, sar_logic.sdc, the tracks, routing and post-tree Tcl, sta.tcl, and run.sh, the logic_flow bench |
+| `rtl/` | sar_logic.sv (the SAR controller), sar_cg.sv (its clock gates, behavioural) and sar_cg_kit.sv (the same on the kit's cells, for synthesis), sar_cosim.sv (its one-vector wrapper for d_cosim) |
+| `flow/` | sar_logic through the kit's stock OpenROAD flow (`$FLOW_HOME`): config.mk, sar_logic.sdc, the tracks, routing and post-tree Tcl, sta.tcl, and run.sh, the logic_flow bench; logic_power.sv, logic_power.tcl and sar10_vddd.v, the Liberty estimate of the logic's power (`make logic-power`) |
 | `model/` | sar10_model.sv (the converter in real numbers around sar_logic), tb_model.sv (its harness), sar10_clock.sv (the benches' clock), characterise.py with char_afe.sp and char_cmp.sp (its parameters from the run's corner and mismatch sample), icarus.py |
 | `benches/` | plain ngspice decks, one a bench; the command benches model_sndr.py, model_agree.py (the model), logic_tb and logic_reset (the logic in Icarus) |
 | `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md); model_long.toml: `make model-long`, the model's 16384-point spectra and 256-hit code density (doc/notes/model-long.md) |
@@ -86,6 +86,7 @@ PyPI by requirements.txt into build/venv), and the IHP SG13G2 kit under `$PDK_RO
     make plots      # redraws the model's and the comparator's plots in doc/ from the last make check
     make layout-png # redraws doc/cmp_core_layout.png from the GDS
     make flow       # sar_logic through the stock OpenROAD flow alone (build/flow/)
+    make logic-power # Liberty estimate of what sar10 draws from VDDD (build/logic_power/)
     make model-long # the model's long records at the three corners, outside CI
     make crossings  # the transistor benches at the crossings of the ranges, outside CI
 

@@ -27,7 +27,7 @@ the same corner (section The model).
 | drivers | inverters supplied from VREF, sized with their bit |
 | comparator | PMOS-input double-tail, dynamic; tail shut-off once decided; works from 0.5 V common mode down to a few mV |
 | calibration | comparator offset measured after each reset (two conversions, 26 cycles), subtracted in the code domain; range -16 to +15 LSB |
-| logic | sar_logic.sv, synthesised onto the kit's cells: 45 flops, 287 cells |
+| logic | sar_logic.sv, synthesised onto the kit's cells: 45 flops, 279 cells; each register group clocked only on the edges where it loads |
 | bias | no static bias current: dynamic comparator, clocked bootstrap, external reference |
 | supply, temperature | 1.2 V (1.08 to 1.32 V), -40 to 125 C |
 
@@ -58,7 +58,7 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
 | cmp_core | xschem; drawn in Magic (layout/cmp_core.tcl, doc/cmp_core_layout.png), 498 um2 (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided. Layout: the pair as a 2 x 2 cross with a dummy at each row end, the second stage mirrored about the pair's axis |
 | sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator, 2.4 pF of cap_cmim on VREF beside the drivers, and the top-plate equaliser for the calibration: four lv NMOS of 0.3/0.13 um in series, closed only at the end of the calibration's first conversion, when both plates are near 0 V (doc/notes/sar10_afe-equaliser-leak.md) |
-| sar_logic | SystemVerilog | 45 flops (sg13g2_dfrbpq_1), 20 of them behind three of the kit's clock gates (sg13g2_lgcp_1); 287 sg13g2 cells, 4518 um2 of cell area, by `make logic` (Yosys, typ library); each control to the front end comes from one flop through one gate (doc/notes/sar_logic-dn-glitch.md) |
+| sar_logic | SystemVerilog | 45 flops (sg13g2_dfrbpq_1), each group behind its own gate on CLK (17 nand2_1, one and2_1, one or2_1; rtl/sar_cg.sv), none clocked every cycle; 279 sg13g2 cells, 2798 devices, 4353 um2 of cell area, by `make logic` (Yosys, typ library); each control to the front end comes from one flop through one gate (doc/notes/sar_logic-dn-glitch.md, sar_logic-clock-gating.md) |
 | sar10 | SPICE | sar10_afe and sar_logic with kit buffers on CLK and RST_N and sg13g2_buf_2 on each output; the logic's side of the output buffers is dq0..dq9 and eocq (doc/notes/sar10-output-buffers-shorted.md) |
 
 ## Pins
@@ -70,7 +70,7 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | VIP, VIN | in | differential input, sampled on the top plates |
 | CLK | in | conversion clock |
 | RST_N | in | asynchronous reset, active low; synchronised inside; TRK stays low through reset and at least one cycle after; each release starts the offset calibration (two conversions, 26 cycles, no EOC), with the input live |
-| D0..D9 | out | code of the last conversion, valid from EOC's rise to the next |
+| D0..D9 | out | code of the last conversion, taken at the falling edge of c11: settled half a period before EOC rises and held to the next conversion's c11 |
 | EOC | out | high for one cycle (c12) when D0..D9 take a new code |
 
 ## Operating conditions
@@ -274,17 +274,19 @@ CMPCLK  ________^^__^^__^^__^^__^^__^^__^^__^^__^^__^^__________
 DP, DN  0000000000X===X===X===X===X===X===X===X===X=========X000
 bit               8   7   6   5   4   3   2   1   0
 EOC     ________________________________________________^^^^____
-D[9:0]  ================================================X=======
+D[9:0]  ==============================================X=========
 ```
 
 TRK rises at c0 and falls at the falling clock edge of c1 (1.15 us of tracking). CMPCLK is high in
 the high half of c2..c11, first rising half a period (385 ns) after TRK falls; the logic takes each
 decision at the falling edge and, for the first nine, sets that bit's bottom plate down on the
 higher side (DP[k] or DN[k], k = 8 at c2 down to 0 at c10), so the DAC settles in the low half.
-c11's decision is the code's LSB. D and EOC are registered at the rising edge of c12; EOC is high
-for c12 alone. The drivers return to VREF when TRK rises (DP and DN are held at 0 while TRK is
-high). In the calibration, EQ is high for c12 of CAL_A, and CAL_B has no tracking (TRK stays low
-through its c0 and c1); neither raises EOC.
+c11's decision is the code's LSB: the logic takes the code at c11's falling edge, with that
+decision from the comparator's latch, and D0..D9 follow it, settled half a period before EOC rises
+at c12 (logic_flow times it: d_eoc_setup_slow_ns, d_eoc_setup_fast_ns) and held until the next
+conversion's c11. EOC is high for c12 alone. The drivers return to VREF when TRK rises (DP and DN
+are held at 0 while TRK is high). In the calibration, EQ is high for c12 of CAL_A, and CAL_B has no
+tracking (TRK stays low through its c0 and c1); neither raises EOC.
 
 ## Offset calibration
 
@@ -300,9 +302,13 @@ Use: each release of RST_N calibrates; the first EOC comes 26 cycles after the u
 conversion. Temperature alone needs no new calibration: over -40 to 125 C the offset of five
 samples of the extracted core moved by at most 0.49 mV, 0.25 LSB (cmp_offset at typ, `--at
 temp=-40,125`; doc/notes/sar_logic-offset-calibration.md). How it moves with VDD was not run: after
-a change of supply, pulse RST_N. The correction covers -16 to +15 LSB of offset (-31 to +29 mV);
-the extracted core's 30 samples span -3.9 to +4.9 mV at 0.5 V common mode (cmp_offset in the
-run of the Results section).
+a change of supply, pulse RST_N. An input at or beyond full scale during the calibration is
+allowed: a CAL_A code within 32 of either end (bits 9..5 all 1 or all 0) swaps bit 4's plates at
+c11's falling edge, half a period before the equaliser closes, and stands as that code with bit 5
+flipped, so that CAL_B's code stays within 16..1007 (R6-1; logic_tb holds +-512 and +-800 LSB
+through the calibration with offsets of +-15.5 LSB). The correction covers -16 to +15 LSB of offset
+(-31 to +29 mV); the extracted core's 30 samples span -3.9 to +4.9 mV at 0.5 V common mode
+(cmp_offset in the run of the Results section).
 
 ## Area
 
@@ -314,7 +320,7 @@ sizes, not drawn areas.
 | cmp_core | 498 | as drawn (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) |
 | cdac9, two | about 18 040 | estimate: plates alone, 2 x (511 x 4.2 x 4.2 um + 2.265 x 2.265 um), no spacing or wiring |
 | VREF decoupling, 2.4 pF cap_cmim | about 1 600 | estimate: plate at the kit's 1.5 fF/um2 area term, no spacing |
-| sar_logic | 4 518 | estimate: cell area from `make logic` (Yosys, typ library), before placement |
+| sar_logic | 4 353 | estimate: cell area from `make logic` (Yosys, typ library), before placement |
 | sample_boot, bp_drv, glue, SR latch | - | not estimated |
 | macro | about 25 000 | estimate: the sum of the lines above, before spacing, placement and wiring |
 
@@ -475,7 +481,7 @@ and the reference comes through 10 ohm.
 | adc_dc | sar10_afe on transistors, sar_logic in d_cosim; reset, the calibration, then eight DC levels | code_first, code0..code7, code_err_lsb; trk_to_cmpclk_ns (DR11); afe_vdd_uw, afe_vref_uw (front end with its glue; the logic in d_cosim draws nothing) |
 | adc_cal | as adc_dc, with +447.5 LSB live from power-up through the calibration, then +447.5, -447.5 and +0.5 LSB | the codes, code_err_lsb, ofs_err_lsb (code error at +0.5 LSB); eq_start_lsb, eq_res_lsb, eq_inj_lsb: the plates' difference when the equaliser closes, just before it opens, and 200 ns after it opens |
 | power | sar10 whole, the logic as kit cells; clock and reset from kit buffers; one conversion after CAL_A and CAL_B | total_uw, vdd_uw, vref_uw over that conversion; every logic output 0.4 and 0.9 of a period after each rising edge against the run's own decisions, and every control edge counted (logic_errors); trk_wait_cycles, trk_fall_ns, cmp_first_ns. Figures only from a run that ends |
-| cosim_check | sar_logic in d_cosim with fixed decisions, two reset sequences with their calibration | every output bit 0.4 and 0.9 of a period after each rising edge against the expected sequence (cosim_errors; DR1, R3-1) |
+| cosim_check | sar_logic in d_cosim with fixed decisions, two reset sequences with their calibration, the second with CAL_A's swap (R6-1) | every output bit 0.4 and 0.9 of a period after each rising edge against the expected sequence (cosim_errors; DR1, R3-1) |
 | samp_stress | both samplers on their cdac9, cmp_core in reset on the plates; three track/hold cycles with each input at 1.1 V or 0 V, jumping to the other end in hold | vmax_v: the largest voltage between any two of the four terminals of any lv MOS of sample_boot over the run |
 | samp_gain | sar10_afe; samples +447.5, 0, -447.5 LSB, and after each end sample the DAC takes its ideal code's whole pattern | cp_gain_pct = 1 - 512 dVdiff / (447 dVb), signed, the side of larger magnitude; inj_lsb, the input-dependent error of the held sample |
 | samp_settle | both samplers; a 0 V to full-scale step between two track phases; then 32 conversions of a coherent tone at 15/32 fs, -0.5 dBFS | settle_lsb (top plate against its source as TRK falls); hd3_dbc from a 32-point DFT of the held samples (third harmonic folded to bin 13 against bin 15); samp_uw, the samplers' own supply over the tone record |
@@ -486,9 +492,9 @@ and the reference comes through 10 ohm.
 | cmp_noise | an estimate (R2-2): a transient at {vcm} gives t_int (CMPCLK to the hand-over at 0.9 VDD on stage 2's nodes), A1 and the drains' and stage 2's operating points; .noise of stage 1 at mid-integration (drains and stage 2's nodes held there, doc/notes/cmp_noise-stage2-op.md), sinc^2 over t_int; .noise of stage 2 at the hand-over, sinc^2 over its own window, divided by A1; the drains' sampled reset noise 2kT/C_D, divided by A1 | noise_mv, the root sum of squares, input-referred |
 | model_sndr | command: model/characterise.py at the run's corner and sample (model/char_afe.sp: the front end; model/char_cmp.sp: the comparator at five common modes), then the model in Icarus on a coherent sine in bin 2039 of 4096 at -0.5 dBFS and on a ramp from -1.02 to +1.02 V, 40 conversions a code (code density over the codes the calibrated converter reaches) | sndr_db, enob, dnl_lsb, inl_lsb |
 | model_agree | command: adc_dc on transistors and the model characterised at the same corner, noise off, on the same inputs | agree_lsb |
-| logic_tb | command: the self-checking bench of sar_logic around the model, Icarus: codes of known DC inputs, trk and cmp_clk against the clock, the first conversion after reset, the calibration with a live input and a known offset of either sign, an undecided comparator, a reset in mid-conversion (31 named checks) | failures, checks |
+| logic_tb | command: the self-checking bench of sar_logic around the model, Icarus: codes of known DC inputs, trk and cmp_clk against the clock, the first conversion after reset, the calibration with a live input and a known offset of either sign, the calibration with the input at or beyond full scale and the largest offsets the correction covers (R6-1), D settled half a period before EOC and held to the next c11 (R6-2), an undecided comparator, a reset in mid-conversion (69 named checks over eleven runs) | failures, checks |
 | logic_reset | command: the reset test in Icarus, sar_logic alone from unknown state and inputs, reset asserted twice, every output bit at each clock edge and a quarter period later | unknown_outputs, trk_high (TRK high in reset or the cycle after) |
-| logic_flow | command: the kit's stock OpenROAD flow on sar_logic, slow and fast libraries, 5 % derate | route_violations, setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns |
+| logic_flow | command: the kit's stock OpenROAD flow on sar_logic, slow and fast libraries, 5 % derate; D against EOC from arrival times (R6-2) | route_violations, setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns, d_eoc_setup_slow_ns, d_eoc_setup_fast_ns |
 
 ## What is not done
 
@@ -506,9 +512,9 @@ and the reference comes through 10 ohm.
 - The model's SNDR rests on comparator noise estimated from .noise (no periodic noise analysis in
   ngspice); the model's trip estimate leaves out the second stage's offset (0.05 to 0.15 LSB in
   the one sample checked, doc/notes/model-characterisation.md).
-- The stock OpenROAD flow maps the logic's enables to muxes, not to the kit's clock gate that the
-  project's own synthesis (make logic) uses; its slack rows hold the flow's netlist, 442 cells
-  against 287.
+- The stock OpenROAD flow synthesises the logic with its own script: the same clock gates (the
+  kit cells that rtl/sar_cg_kit.sv instantiates), but 395 cells against make logic's 279; its
+  slack rows hold the flow's netlist.
 - CI's CPU time is over the aim of 240 minutes (section Verification, R3-4).
 
 signoff/pending lists each open row with its reason.

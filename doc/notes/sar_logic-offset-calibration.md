@@ -37,8 +37,12 @@ ideal: the nominal offset is a hair below zero, so ofs = -1, on top of the +0.7 
 447.5 LSB (code_err_lsb = 2).
 
 **Range.** With |Vos| up to 16 LSB and CAL_A's code within 16 codes of either end, CAL_B's code
-clips and the estimate with it: the calibration wants the input within 97 % of full scale at that
-moment (datasheet, calibration).
+clipped and the estimate with it (R6-1: -5.0 mV with +512 LSB held through the calibration left
+every later code 3 LSB high). Since the clock-gating rework (sar_logic-clock-gating.md), CAL_A
+swaps bit 4's plates at the falling edge of c11 when its code's bits 9..5 are all 1 or all 0, and
+keeps the code with bit 5 flipped as its reference: CAL_B converts a pattern 32 LSB inside the
+ends, 16..1007 with any offset the correction covers. logic_tb holds +-512 and +-800 LSB through
+the calibration with offsets of +-15.5 LSB and finds every later level within 1 LSB.
 
 **Temperature.** The correction is a fixed number of LSB, and the LSB is VREF's. The comparator's
 offset moves with temperature by what the pair's current factors do. cmp_offset at typ, five
