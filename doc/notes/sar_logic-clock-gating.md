@@ -91,4 +91,6 @@ cosim_check: cosim_errors = 0 of 7552; with the d_cosim library built from the R
 route_violations = 0, setup_slow_ns = 232.50, hold_slow_ns = 0.494, setup_fast_ns = 233.74,
 hold_fast_ns = 0.199, d_eoc_setup_slow_ns = 381.94, d_eoc_setup_fast_ns = 383.49; flow/sta.tcl's
 arithmetic on the previous RTL's synthesised netlist (ideal clocks, not routed) gives -2.10 and
--0.89 ns.
+-0.89 ns. adc_dc (the front end as transistors, the reworked logic in d_cosim, typ): code_first =
+960, codes 65 193 321 449 576 704 832 960, code_err_lsb = 1, the same codes as before the rework;
+afe_vdd_uw = 0.420, afe_vref_uw = 0.721.
