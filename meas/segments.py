@@ -31,6 +31,7 @@ ABORTED = re.compile(r"simulation\(s\) aborted", re.I)
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|"
                    r"no such command|is not a valid .* line|^\s*undefined parameter|"
                    r"unable to open|unknown subckt|could not find|cannot open|"
+                   r"ic on non-existent node|"
                    r"^\s*too (few|many) parameters", re.I)
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
            "p": 1e-12, "f": 1e-15}

@@ -75,6 +75,8 @@ def test_classify():
     stops, errors = classify("run simulation(s) aborted\n")
     assert not stops and errors == ["run simulation(s) aborted"]
     assert data_rows("nothing\n") is None
+    stops, errors = classify("Warning : IC on non-existent node - xadc.q, ignored\n")
+    assert errors and not stops
     assert classify("vdd_uw = 1.0\nerror = 3\n") == ([], [])
 
 
