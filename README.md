@@ -59,11 +59,11 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cosim.sv (its one-vector wrapper for d_cosim) |
 | `flow/` | sar_logic through the kit's stock OpenROAD flow (`$FLOW_HOME`): config.mk, sar_logic.sdc, the tracks, routing and post-tree Tcl, sta.tcl, and run.sh, the logic_flow bench |
 | `model/` | sar10_model.sv (the converter in real numbers around sar_logic), tb_model.sv (its harness), sar10_clock.sv (the benches' clock), characterise.py with char_afe.sp and char_cmp.sp (its parameters from the run's corner and mismatch sample), icarus.py |
-| `benches/` | plain ngspice decks, one a bench; the command benches model_sndr.py, model_agree.py (the model), logic_tb and logic_reset (the logic in Icarus) |
+| `benches/` | plain ngspice decks, one a bench; the command benches model_sndr.py, model_agree.py (the model), logic_tb and logic_reset (the logic in Icarus), power.py (the whole macro's transient in segments from the deck template power.sp) |
 | `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md); model_long.toml: `make model-long`, the model's 16384-point spectra and 256-hit code density (doc/notes/model-long.md) |
 | `signoff/` | sar10.toml (the sign-off configuration), cmp_core.toml (the drawn comparator core alone: DRC, LVS, its noise row), the copies of the locked limits, pending |
 | `doc/` | datasheet, design review table (design_review.rst), design notes (doc/notes/), plots; plots.py draws the spectrum, DNL/INL and comparator plots from the files that the runs leave |
-| `meas/` | the measurement package (numpy, scipy): codes files, coherent SNDR, code-density DNL and INL, small fits, model-to-transistor agreement, ngspice figures |
+| `meas/` | the measurement package (numpy, scipy): codes files, coherent SNDR, code-density DNL and INL, small fits, model-to-transistor agreement, ngspice figures and raw files, waveforms, the logic's outputs against the conversion timing, a long transient in restarted segments |
 | `tests/` | pytest on synthetic signals with known answers (`python -m pytest -q tests`); `tests/cases/` the inputs that the project writes, made by `tests/cases/make_cases.py` |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy, each starting with the words "deliberate test bug" |
 
