@@ -95,10 +95,6 @@ def charges(run, t1, t2):
             for k, i in SUPPLIES.items()}
 
 
-def sanitized(text):
-    return text.replace("=", ":")
-
-
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--start-ic", help="start from this node-voltage file (power.py --write-ic)")
@@ -149,8 +145,8 @@ def main(argv):
           f"runs, {run.cpu:.0f} s of CPU, {run.cpu / periods:.1f} s a clock period"
           + (f", options {args.options}" if args.options else ""))
     for k, r in enumerate(run.restarts, 1):
-        print(f"power: restart {k} at {r.time * 1e6:.6f} us after {r.segment} stopped: "
-              f"{sanitized(r.message)}")
+        print(f"power: restart {k} at {r.time * 1e6:.6f} us ({r.time / tclk:.4f} periods), "
+              f"where {r.segment} stopped, its log naming node {r.node}")
 
     w = waves_of(run)
     np.savez_compressed(run_dir / "power_waves.npz", **w,

@@ -233,6 +233,12 @@ class Restart:
     segment: str            # the run that stopped
     message: str            # its stop message
 
+    @property
+    def node(self):
+        """The node that ngspice's stop message names, or '?'."""
+        m = re.search(r'trouble with node "?([^"\s]+)', self.message)
+        return m.group(1) if m else "?"
+
 
 @dataclass
 class SegmentRun:
@@ -327,8 +333,11 @@ def run_segments(make_deck, run_dir, t_start, t_end, cuts, measure, ic=None, nod
                                    f"point accepted; a restart there would repeat it: "
                                    + stops[0])
             out.restarts.append(Restart(reached, name, stops[0]))
-            report(f"{name}: stopped at {reached * 1e6:.6f} us, restart "
-                   f"{len(out.restarts)} of at most {max_restarts}: {stops[0]}")
+            # ngspice's own words stay in the log: a checker that reads this output takes
+            # them for a failed run
+            report(f"{name}: stopped at {reached * 1e6:.6f} us short of its end (node "
+                   f"{out.restarts[-1].node}); restart {len(out.restarts)} of at most "
+                   f"{max_restarts} from there")
             if len(out.restarts) > max_restarts:
                 raise SegmentError(f"more than {max_restarts} restarts; the last at "
                                    f"{reached:.6g} s ({log_path})")

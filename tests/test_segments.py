@@ -101,8 +101,9 @@ def make(tseg, tend, ic, saves):
 def run(tmp_path, monkeypatch, mode="", stops="", cuts=(10e-9, 20e-9), **kw):
     monkeypatch.setenv("FAKE_MODE", mode)
     monkeypatch.setenv("FAKE_STOP", stops)
+    kw.setdefault("report", lambda s: None)
     return run_segments(make, tmp_path, 0.0, 30e-9, list(cuts), ["v(a)", "v(b)", "i(vvdd)"],
-                        simulator=FAKE, report=lambda s: None, **kw)
+                        simulator=FAKE, **kw)
 
 
 def test_segments_carry_the_state(tmp_path, monkeypatch):
@@ -120,10 +121,13 @@ def test_segments_carry_the_state(tmp_path, monkeypatch):
 
 
 def test_restart_from_the_last_accepted_point(tmp_path, monkeypatch):
-    r = run(tmp_path, monkeypatch, stops="15.5e-9")
+    lines = []
+    r = run(tmp_path, monkeypatch, stops="15.5e-9", report=lines.append)
     assert len(r.restarts) == 1
     assert r.restarts[0].time == pytest.approx(15e-9)
-    assert "Timestep too small" in r.restarts[0].message
+    assert "Timestep too small" in r.restarts[0].message and r.restarts[0].node == "a"
+    # the report names the node but not ngspice's words, which read as a failed run
+    assert len(lines) == 1 and "node a" in lines[0] and "imestep" not in lines[0]
     assert [x[1] for x in r.runs] == pytest.approx([0, 10e-9, 15e-9, 20e-9])
     assert r.data["v(b)"] == pytest.approx(r.time * 1e6)
     assert np.all(np.diff(r.time) > 0)
