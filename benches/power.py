@@ -40,8 +40,9 @@ TEMPLATE = ROOT / "benches/power.sp"
 INCLUDED = [ROOT / "spice/sar10.spice", ROOT / "spice/sar10_afe.spice",
             ROOT / "build/logic/sar_logic.spice"]
 FIRST_PERIODS = 4       # clock periods of the first segment, whose raw file holds every node
-SEGMENT_PERIODS = 8     # clock periods of each later segment (its raw file holds the circuit's
-                        # nodes, about 40 MB); each segment's start costs some 30 s of .op
+SEGMENT_PERIODS = 16    # clock periods of each later segment (its raw file holds the circuit's
+                        # nodes, about 80 MB); each segment's start costs some 25 s of netlist
+                        # and .op, so fewer starts: three planned ones over the 44.5 periods
 MAX_RESTARTS = 20       # restarts after a stop, over the whole run
 TSTEP, TMAX = 5e-9, 20e-9
 OPTIONS = ""            # added to the header's [spice] options for this bench alone
