@@ -1,4 +1,4 @@
-# power: the whole macro with its logic as transistors stops at a clock edge
+# power: the whole macro with its logic as transistors stops at a clock edge, and how it now ends
 
 **Seen.** The power bench (spice/sar10.spice: sar10_afe, sar_logic as kit cells, pin buffers;
 typ) stops with `Timestep too small ... timestep = 2.5e-20` at a clock edge, long before the
@@ -13,7 +13,7 @@ shows none before the stop. Which node ngspice names as the trouble is only the 
 its numbering, so it moves from run to run (vref, clk_r, a buffer's inner node, an isolated
 well's diode). In the logic alone (the former logic_tran deck, about 2500 PSP devices) the same
 stop comes at the same edge whatever else changes in the netlist (no tie cell, no clock gates,
-itl4 = 50: all at 8.077 us), and moves when the clock's timing moves by 0.1 ns (to 1.923 us): it
+itl4 set to 50, which ngspice ran at 100: all at 8.077 us), and moves when the clock's timing moves by 0.1 ns (to 1.923 us): it
 is set by the exact values at one edge, which is why each option tried before moved it.
 
 The kit's PSP 103 with its gate-current model switched off (swigate = 0 in a copy of the model
@@ -23,6 +23,16 @@ not prove the gate-current model to be the source. Attempt 16 settles it for the
 netlist: with swigate = 0 it stops at the very time point where the kit's card stops, after the
 same steps, so the gate current is not what stops it; attempt 14 ending was the luck of that
 netlist's step sequence.
+
+**Mechanism** (ngspice 45's source, read at review: src/osdi/osdiload.c, src/spicelib/analysis/dctran.c,
+src/maths/ni/niiter.c). ngspice evaluates every OSDI device, the kit's PSP 103 among them, at the
+last Newton iterate (osdiload.c reads CKTrhsOld); there is no MODEINITPRED path for OSDI devices,
+and the installed build has no predictor. After a step that does not converge, dctran.c divides
+the step by 8 and retries from that failed iterate. Native SPICE devices predict their voltages
+from their state vectors and recover; OSDI devices start every retry from the diverged or NaN
+iterate, so one failed Newton attempt ends the run. That is why every option below only moved the
+stop: each changes the step sequence, and the stop is a lottery over the number of steps.
+NIiter raises itl4 below 100 to 100 (attempt 10's 'itl4 = 50' ran at 100).
 
 **Attempts** (whole macro unless marked; typ, schematic leaves; logic 36 flops, 268 cells;
 CPU time of the ngspice run; the bench needs 44.5 clock periods, 34.2 us):
@@ -38,7 +48,7 @@ CPU time of the ngspice run; the bench needs 44.5 clock periods, 34.2 us):
 | 7 | 3 with abstol 1e-10, vntol 1e-5 | 2.297 us | 212 s |
 | 8 | 3 with pivrel 1 | not at 3 us after 25 min of CPU; stopped by hand | - |
 | 9 | logic alone, trtol 1 (as 1) | 8.077 us | 690 s (66 s a period) |
-| 10 | 9 without the tie cell / with itl4 50 / without clock gates | 8.077 us, each | 758, 762, about 700 s |
+| 10 | 9 without the tie cell / with itl4 set to 50 (run at 100: NIiter raises itl4 below 100 to 100) / without clock gates | 8.077 us, each | 758, 762, about 700 s |
 | 11 | 9 with the clock 0.1 ns later | 1.923 us, NaN at clk_r | 195 s |
 | 12 | 11 with the clock driven by a kit buffer straight from the source (no resistor on a gate) | past 2.2 us; to 25 us: 8.077 us, NaN at the driver | 752 s |
 | 13 | 2 with clock and reset from kit buffers on the bench's supply, trtol default | 2.693 us, NaN at vref | 212 s |
@@ -65,19 +75,25 @@ costs about 6 s a period (adc_dc). A whole run is about 70 CPU minutes at 91 to 
 over the 45-minute aim, and 44.5 periods is the least that holds reset, CAL_A, CAL_B and one
 measured conversion.
 
-**Where it stands.** Sixteen attempts: the bench's options, the clock's drive, the netlist, and
-the kit's card with its gate current off. Each moved the stop or left it; none is a setting that
-makes the bench end, and the stop is a NaN inside a device model, not a limit of the design. The
-rows power, logic_tran, trk_after_reset, trk_fall_edge and cmp_clk_first stand in
-signoff/pending with reasons that start 'tool:'. What stands in for power is attempt 14, the one
-whole run that ended: 2.344 uW (VDD 1.559, VREF 0.786; typ, schematic leaves, cmp_core and kit
-cells extracted, swigate = 0) on the previous logic (36 flops, 268 cells, with the dn glitch
-that adds bottom-plate charge), plus about 0.03 uW of gate current that it leaves out. The
-committed logic's nine more flops (dn's, clocked every cycle, not behind a clock gate) add what
-the typ Liberty gives sg13g2_dfrbpq_1 at its clock pin: 0.031 pJ of internal energy a cycle and
-2.8 fF, about 0.046 uW a flop at 1.3 MHz and 1.2 V, 0.41 uW for nine. About 2.8 uW in all, an
-estimate against the row's 10 uW and the stretch's 6 uW. A split bench (the front end in one transient, the
-logic as transistors in another, driven by the same sequence) was not built: the logic alone
-stops the same way (attempts 9 to 12). The bench stays in CI
-under its 75-minute budget; it stops in about 13 minutes of CPU, and a run that ends is judged
-as it stands.
+**Where it stood after attempt 16.** Options, the clock's drive, the netlist and the kit's card
+with its gate current off each moved the stop or left it; the rows power, logic_tran,
+trk_after_reset, trk_fall_edge and cmp_clk_first stood in signoff/pending as 'tool:' rows, with
+attempt 14 (2.344 uW, the previous logic, the card at swigate = 0) standing in.
+
+**Attempts that follow: a restart from the last accepted point.** A fresh step from the last
+accepted solution converged where the retries from the failed iterate did not, so the transient
+is continued there: every circuit node's voltage at the last accepted point as .ic (not uic, so
+that the operating point settles the PSP devices' internal nodes, which .ic cannot name), every
+source shifted by that time. benches/power.py runs the bench so, in segments (meas/segments.py),
+with a cap of 20 restarts; a restart moves a window's charge by less than 0.01 % at reltol 1e-5
+and the logic's crossings by about a ps (sar10-power-restart.md, which also gives the looser
+options tried and why none was kept).
+
+| # | change | stopped at | CPU |
+|---|---|---|---|
+| 17 | the bench as a command bench in segments, restarted where ngspice stops; the previous logic (45 flops, 291 cells), typ; windows of 1.5 to 4 periods from CAL_A's c3, whole and restarted (sar10-power-restart.md) | every window ended, each stop restarted | 52.3 s a period over 4 periods at the bench's options |
+| 18 | 17 with the clock-gated logic (45 flops, 279 cells, 2798 devices; sar_logic-clock-gating.md), `signoff sim signoff/sar10.toml power --corner typ` | ended after 7 restarts (8.85, 11.96, 14.23, 22.84, 22.85, 24.62, 32.69 us; the trouble named at vref four times, at a logic net, at a sampler's well diode and at the clock input); total_uw 2.039 (VDD 0.357, VDDD 0.898, VREF 0.784), logic_errors 0 of 2688 checks, no extra edge | 2547 s, 57.2 s a period |
+
+Planned segment starts cost about 25 s each (netlist expansion and the operating point of the
+3259 PSP devices), so the bench now starts a segment every 16 periods. Its budget is 90 minutes
+a run. The figures of `make check` are in the datasheet's Power section.
