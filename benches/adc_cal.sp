@@ -159,9 +159,12 @@ end
 let eq_start1_lsb = eq_start[0]
 let eq_start2_lsb = eq_start[1]
 let eq_start3_lsb = eq_start[2]
+let eq_res1_lsb = eq_res[0]
+let eq_res2_lsb = eq_res[1]
+let eq_res3_lsb = eq_res[2]
 let eq_res_lsb = max(eq_res[0], max(eq_res[1], eq_res[2]))
 let eq_inj_lsb = max(eq_inj[0], max(eq_inj[1], eq_inj[2]))
-print eq_start1_lsb eq_start2_lsb eq_start3_lsb eq_res_lsb eq_inj_lsb
+print eq_start1_lsb eq_start2_lsb eq_start3_lsb eq_res1_lsb eq_res2_lsb eq_res3_lsb eq_res_lsb eq_inj_lsb
 * codes on a uniform time grid (a new plot); the run must have reached its end, or no figure
 linearize eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 let tend = time[length(time) - 1]

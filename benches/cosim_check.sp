@@ -286,13 +286,20 @@ while n <= nlast
             end
           end
         end
-        * eoc in c12 of RUN, eq in c12 of CAL_A
+        * eoc in c12 of RUN; eq in CAL_A from c11's falling edge to the end of c12
         if j = 12
           if kind = 2
             let ectl = ectl + 4
           end
           if kind = 0
             let ectl = ectl + 8
+          end
+        end
+        if j = 11
+          if h = 1
+            if kind = 0
+              let ectl = ectl + 8
+            end
           end
         end
         * dout: this conversion's from c11's falling edge, the one before in the same sequence

@@ -185,7 +185,8 @@ module logic_tb;
   real t_ast[$], t_rel[$];  // reset asserted and released
 
   // ---- the sequence after a reset release -------------------------------------------------
-  // two idle cycles after the synchroniser, CAL_A (eq in its c12), CAL_B without trk, then the
+  // two idle cycles after the synchroniser, CAL_A (eq from its c11's falling edge through its c12),
+  // CAL_B without trk, then the
   // first EOC; trk low from the reset's assertion through the cycle after the release
   task automatic check_start(input string name, input real t_ast, input real t_rel);
     real t1;
@@ -194,8 +195,9 @@ module logic_tb;
     check(name, at(first_after(TRK_R, t_rel), t1),
            $sformatf("first trk rise at %.3f ns, not the fourth rising edge after release %.3f ns",
                      first_after(TRK_R, t_rel), t1));
-    check(name, count_in(EQ_R, t_ast, t1 + 38 * TCLK) == 1 && at(first_after(EQ_R, t1), t1 + 12 * TCLK)
-           && at(first_after(EQ_F, t1), t1 + 13 * TCLK), "eq not high exactly in CAL_A's c12");
+    check(name, count_in(EQ_R, t_ast, t1 + 38 * TCLK) == 1 && at(first_after(EQ_R, t1), t1 + 11.5 * TCLK)
+           && at(first_after(EQ_F, t1), t1 + 13 * TCLK),
+           "eq not high exactly from CAL_A's c11 falling edge to the end of its c12");
     check(name, count_in(TRK_R, t1 + TCLK / 2, t1 + 26 * TCLK) == 0, "trk rose in CAL_A or CAL_B after c0");
     check(name, at(first_after(TRK_R, t1), t1 + 26 * TCLK), "no trk rise at the first converting c0");
     check(name, count_in(EOC_R, t_ast, t1 + 38 * TCLK) == 0, "EOC in reset or in the calibration");

@@ -138,7 +138,7 @@ def expected(codes, timing):
                 trk = m != 1 and (j == 0 or (j == 1 and not low))
                 out["trk"] = int(trk)
                 out["cmp_clk"] = int(2 <= j <= 11 and not low)
-                out["eq"] = int(m == 0 and j == 12)
+                out["eq"] = int(m == 0 and (j == 12 or (j == 11 and low)))
                 out["eoc"] = int(m >= 2 and j == 12)
                 after_c11 = j == 12 or (j == 11 and low)
                 d = dout[m] if after_c11 else (dout[m - 1] if m > 0 else 0)

@@ -27,7 +27,8 @@ module sar_logic (
                          C11   = 4'd14,
                          C12   = 4'd15;
 
-  // phases: CAL_A converts the input and equalises the plates in its c12; CAL_B converts
+  // phases: CAL_A converts the input and equalises the plates from its c11's falling edge to the
+  // end of its c12; CAL_B converts
   // what the DAC gives back (its first code plus the offset); RUN converts and corrects
   localparam logic [1:0] CAL_A = 2'd0,
                          CAL_B = 2'd1,
@@ -175,8 +176,24 @@ module sar_logic (
     if (!rst_sync) trk_fall <= 1'b0;
     else           trk_fall <= (step_next == C0) && (phase != CAL_B);
 
-  // ---- rising edge: trk's rising half, eq and eoc, at the rising edges of c12, c0 and c1 ------
-  logic trk_rise, clk_ends;
+  // ---- eq's falling-edge half: set at CAL_A's c11 falling edge, cleared at its c12's ------------
+  // The equaliser closes as soon as the LSB is in the latch, with bit 4's swap on the same edge, and
+  // so has a period and a half to null CAL_A's residue: at slow_cold an over-range input leaves
+  // 84 LSB (51 beyond full scale and the swap's 32), which one period took to 0.11 LSB
+  // (doc/notes/sar10_afe-equaliser-over-range.md).
+  logic eq_fall, clk_eq_fall;
+
+  sar_cg_fall u_cg_eq_fall (.clk(clk), .en((step == C10 || step == C11) && phase == CAL_A),
+                            .gclk(clk_eq_fall));
+
+  always_ff @(posedge clk_eq_fall or negedge rst_sync)
+    if (!rst_sync) eq_fall <= 1'b0;
+    else           eq_fall <= (step == C10);
+
+  // ---- rising edge: trk's rising half, eq's and eoc, at the rising edges of c12, c0 and c1 ------
+  // eq_rise holds the equaliser closed over c12's falling edge (eq_fall's end) and opens it at c0's
+  // rising edge, half a cycle before CAL_B's bottom plates return
+  logic trk_rise, eq_rise, clk_ends;
 
   sar_cg_rise u_cg_ends (.clk(clk), .en(step == IDLE1 || step == C11 || step == C12 || step == C0),
                          .gclk(clk_ends));
@@ -184,11 +201,11 @@ module sar_logic (
   always_ff @(posedge clk_ends or negedge rst_sync)
     if (!rst_sync) begin
       trk_rise <= 1'b0;
-      eq       <= 1'b0;
+      eq_rise  <= 1'b0;
       eoc      <= 1'b0;
     end else begin
       trk_rise <= (step == IDLE1 || step == C12) && (phase != CAL_B);
-      eq       <= (step == C11) && (phase == CAL_A);
+      eq_rise  <= (step == C11) && (phase == CAL_A);
       eoc      <= (step == C11) && (phase == RUN);
     end
 
@@ -198,6 +215,7 @@ module sar_logic (
 
   assign cmp_en  = (step >= C1) && (step <= C10);
   assign trk     = trk_rise | trk_fall;
+  assign eq      = eq_rise | eq_fall;
   assign cmp_clk = clk & cmp_en;
   assign dp      = dp_q & {9{~trk}};
   assign dn      = dn_q & {9{~trk}};

@@ -58,8 +58,8 @@ def build(codes, new=True, tend=None, ties=()):
             iv["trk"].append((r(e0) + DL, f(e0 + 1) + DL))
         for j in range(2, 12):
             iv["cmp_clk"].append((r(e0 + j) + DL, f(e0 + j) + DL))
-        if m == 0:
-            iv["eq"].append((r(e0 + 12) + DL, r(e0 + 13) + DL))
+        if m == 0:   # from c11's falling edge in the reworked logic, from c12 before it
+            iv["eq"].append(((f(e0 + 11) if new else r(e0 + 12)) + DL, r(e0 + 13) + DL))
         if m >= 2:
             iv["eoc"].append((r(e0 + 12) + DL, r(e0 + 13) + DL))
         for j in range(10):
@@ -207,14 +207,17 @@ def test_glitch_between_checks_caught():
 
 
 def test_previous_logic_differs_only_at_the_new_points():
-    # no flip: only D at c11's low-half check differs (it changed at c12 then)
+    # no flip: D at c11's low-half check (it changed at c12 then), and EQ there in CAL_A (it
+    # closed at c12 then)
     res = check_logic(build(CODES, new=False), TIMING)
     assert res.edge_errors == 0
-    assert res.mismatches and all(m.startswith("d") and not m.startswith("dp")
-                                  and not m.startswith("dn") for m in res.mismatches)
+    eqm = [m for m in res.mismatches if m.startswith("eq")]
+    dm = [m for m in res.mismatches if not m.startswith("eq")]
+    assert len(eqm) == 1 and f"edge {NC0 + 11}," in eqm[0] and "0.9 T" in eqm[0]
+    assert dm and all(m.startswith("d") and not m.startswith("dp")
+                      and not m.startswith("dn") for m in dm)
     c11 = {NC0 + 11, NC0 + 24, NC0 + 37}
-    assert all(int(m.split("edge ")[1].split(",")[0]) in c11 and "0.9 T" in m
-               for m in res.mismatches)
+    assert all(int(m.split("edge ")[1].split(",")[0]) in c11 and "0.9 T" in m for m in dm)
     # a flip: also bit 4's plates from CAL_A's c11 to CAL_B's c0, and D's values
     codes = [1000, 1003, 700]
     res = check_logic(build(codes, new=False), TIMING)
@@ -223,7 +226,7 @@ def test_previous_logic_differs_only_at_the_new_points():
     assert {int(m.split("edge ")[1].split(",")[0]) for m in plates} == {NC0 + 11, NC0 + 12,
                                                                         NC0 + 13}
     others = [m for m in res.mismatches if not m.startswith(("dp", "dn", "d"))]
-    assert others == []
+    assert len(others) == 1 and others[0].startswith("eq") and f"edge {NC0 + 11}," in others[0]
     assert res.edge_errors == 1
 
 

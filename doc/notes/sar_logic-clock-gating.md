@@ -16,7 +16,8 @@ costs tens of fJ a cycle whether it loads or not; most of these load twice a con
 | code_q | 10 | NAND(clk, step c10) | falling edge of c11 | 10 |
 | ofs | 5 | NAND(clk, step c10 and CAL_B) | falling edge of CAL_B's c11 | 0 |
 | trk_fall | 1 | NAND(clk, c0 or c1 next) | falling edges of c0 and c1 | 2 |
-| trk_rise, eq, eoc | 3 | AND(clk, step IDLE1, c11, c12 or c0) | rising edges of c12, c0, c1 | 9 |
+| eq_fall | 1 | NAND(clk, step c10 or c11, and CAL_A) | falling edges of CAL_A's c11 and c12 | 0 |
+| trk_rise, eq_rise, eoc | 3 | AND(clk, step IDLE1, c11, c12 or c0) | rising edges of c12, c0, c1 | 9 |
 
 71 flop clock edges a conversion, from about 350 (25 flops every cycle, 15 behind the lgcp_1 of
 the ends, the code's 10). The step counts in Gray code, so one flop toggles a cycle (two from c12
@@ -24,7 +25,8 @@ to c0): each step flop has its own gate and is clocked only when it toggles, its
 inverse. The gates are wrapper modules (rtl/sar_cg.sv, behavioural for Icarus and Verilator;
 rtl/sar_cg_kit.sv, the kit's nand2_1, and2_1 and or2_1, which both syntheses keep as instances, so
 no gate is merged into its enable's logic). No flop was found redundant: trk needs a rising-edge
-and a falling-edge flop, eq and eoc each their flop (phase changes inside c12), dn its own flops
+and a falling-edge flop, and so does eq since it closes at CAL_A's c11 falling edge and opens at c0's
+rising edge (sar10_afe-equaliser-over-range.md), eoc its flop (phase changes inside c12), dn its own flops
 (sar_logic-dn-glitch.md), code_q holds D while dp_q converts the next sample.
 
 **Why no gate can glitch.** A NAND's output is held high while clk is low, whatever its enable;
@@ -39,10 +41,11 @@ every flop is held cleared. OpenSTA times each NAND's and the AND's enable as a 
 0.494 ns at the slow library and 0.199 ns at the fast (logic_flow below). Each control to the
 front end still comes from one flop through at most one gate with a signal that cannot race it:
 trk = trk_rise | trk_fall (never moving together), cmp_clk = clk & cmp_en (cmp_en moves only while
-clk is low), dp[k] = dp_q[k] & ~trk and dn[k] likewise, eq and eoc straight from their flops. At
+clk is low), dp[k] = dp_q[k] & ~trk and dn[k] likewise, eq = eq_rise | eq_fall (high together
+through c12's high half), eoc straight from its flop. At
 CAL_A's swap dp_q[4] and dn_q[4] change on one edge, one up and one down: for the difference of
-their clock-to-Q both plates' bit 4 stand together, a common-mode step of 31 mV, half a period
-before EQ closes.
+their clock-to-Q both plates' bit 4 stand together, a common-mode step of 31 mV, on the edge where
+EQ closes.
 
 **R6-1 and R6-2 in the same rework.** In CAL_A, at the falling edge of c11, a code with bits 9..5
 all 1 or all 0 swaps bit 4's plates, and code_q keeps the code with bit 5 flipped as CAL_A's
@@ -51,7 +54,8 @@ any offset of -16..15 LSB. code_q is taken at the falling edge of c11 in every c
 combinational on code_q and ofs, settled half a period before EOC rises and held to the next
 conversion's c11.
 
-**Counts** (build/logic/sar_logic.stat; devices: sg13_lv MOS of the kit's SPICE cells, `make
+**Counts** (build/logic/sar_logic.stat; the figures of this paragraph and the next are of the
+rework before eq_fall was added, which brought 46 flops and 291 cells; devices: sg13_lv MOS of the kit's SPICE cells, `make
 logic-power`): before, 45 flops, 287 cells, 2918 devices, 3 lgcp_1; after, 45 flops, 279 cells,
 2798 devices, the clock gates 17 nand2_1, 1 and2_1, 1 or2_1. The device count, which sets the
 whole-macro transient's CPU, falls by 4 % only: the flops (32 devices each) stay.
