@@ -65,7 +65,8 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 
 | pin | dir | function |
 |---|---|---|
-| VDD, VSS | supply | 1.2 V and ground, analog and logic |
+| VDD, VSS | supply | 1.2 V and ground: the front end (samplers, comparator, the glue of sar10_afe) |
+| VDDD | supply | 1.2 V: the logic, its CLK and RST_N input buffers and the output buffers; tied to VDD outside, or kept apart to keep the logic's edges off the analog supply |
 | VREF | supply | reference for the bottom-plate drivers: the DAC's full scale |
 | VIP, VIN | in | differential input, sampled on the top plates |
 | CLK | in | conversion clock |
@@ -81,6 +82,7 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | VREF | 1.0 V from outside through about 10 ohm; on-chip 2.4 pF of cap_cmim beside the drivers |
 | temperature | -40 to 125 C |
 | CLK | 1.3 MHz, 13 cycles a conversion: 100 kS/s |
+| CLK duty cycle | 30 % to 54 % high. Low end: the tracking, 1.3 periods, settles the sampler to 0.042 LSB at slow_cold (row 0.1 LSB), and the 231 ns high half is 3.6 times the comparator's decision there (63.5 ns). High end: the first decision 354 ns after sampling (row first_decision_delay, 350 ns; 346 ns at 55 %). adc_dc at slow_cold reads the same codes at both ends as at 50 % (`make duty`, schematic with cmp_core extracted; doc/notes/clk-duty-cycle.md) |
 | input | VIP, VIN 0 to 1.0 V each, 0.5 V common mode, 2.0 Vpp differential full scale; keep both at or above VSS |
 | code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration; a comparator that has not decided reads as 1 |
 
@@ -285,14 +287,16 @@ c11's decision is the code's LSB: the logic takes the code at c11's falling edge
 decision from the comparator's latch, and D0..D9 follow it, settled half a period before EOC rises
 at c12 (logic_flow times it: d_eoc_setup_slow_ns, d_eoc_setup_fast_ns) and held until the next
 conversion's c11. EOC is high for c12 alone. The drivers return to VREF when TRK rises (DP and DN
-are held at 0 while TRK is high). In the calibration, EQ is high for c12 of CAL_A, and CAL_B has no
-tracking (TRK stays low through its c0 and c1); neither raises EOC.
+are held at 0 while TRK is high). In the calibration, EQ is high from CAL_A's c11 falling edge to
+the end of its c12 (a period and a half), and CAL_B has no tracking (TRK stays low through its c0
+and c1); neither raises EOC.
 
 ## Offset calibration
 
 After each reset the logic converts twice before its first EOC. CAL_A converts the live input
-and, in its c12, the equaliser joins the two top plates, which the converged SAR has left near
-0 V. CAL_B keeps the samplers open; its bottom plates return to VREF, which puts back on the
+and, from its c11's falling edge through its c12, the equaliser joins the two top plates, which
+the converged SAR has left near 0 V (doc/notes/sar10_afe-equaliser-over-range.md: a period and a
+half, so that the residue of an over-range input is nulled at slow_cold). CAL_B keeps the samplers open; its bottom plates return to VREF, which puts back on the
 plates the difference that CAL_A's DAC pattern stands for, and it converts that. The comparator
 adds its offset in both, so CAL_B's code less CAL_A's code with its LSB set is floor(offset /
 LSB); the logic holds it (-16..15) and subtracts it from every later code. What is left is 0 to
@@ -301,8 +305,10 @@ LSB); the logic holds it (-16..15) and subtracts it from every later code. What 
 Use: each release of RST_N calibrates; the first EOC comes 26 cycles after the usual first
 conversion. Temperature alone needs no new calibration: over -40 to 125 C the offset of five
 samples of the extracted core moved by at most 0.49 mV, 0.25 LSB (cmp_offset at typ, `--at
-temp=-40,125`; doc/notes/sar_logic-offset-calibration.md). How it moves with VDD was not run: after
-a change of supply, pulse RST_N. An input at or beyond full scale during the calibration is
+temp=-40,125`; doc/notes/sar_logic-offset-calibration.md). Nor does the supply: calibrated at
+1.2 V, the offset of the same five samples moved by at most 0.037 mV (0.019 LSB) at 1.08 V and at
+1.32 V, at 0.5 V and at 0.05 V common mode (cmp_offset at typ, `make supply-offset`, cmp_core
+extracted; doc/notes/cmp_offset-supply.md). An input at or beyond full scale during the calibration is
 allowed: a CAL_A code within 32 of either end (bits 9..5 all 1 or all 0) swaps bit 4's plates at
 c11's falling edge, half a period before the equaliser closes, and stands as that code with bit 5
 flipped, so that CAL_B's code stays within 16..1007 (R6-1; logic_tb holds +-512 and +-800 LSB
