@@ -40,11 +40,13 @@ TEMPLATE = ROOT / "benches/power.sp"
 INCLUDED = [ROOT / "spice/sar10.spice", ROOT / "spice/sar10_afe.spice",
             ROOT / "build/logic/sar_logic.spice"]
 FIRST_PERIODS = 4       # clock periods of the first segment, whose raw file holds every node
-SEGMENT_PERIODS = 16    # clock periods of each later segment (its raw file holds the circuit's
-                        # nodes, about 80 MB); each segment's start costs some 25 s of netlist
-                        # and .op, so fewer starts: three planned ones over the 44.5 periods
+SEGMENT_PERIODS = 48    # clock periods of each later segment (its raw file holds the circuit's
+                        # nodes, about 5 MB a period); each segment's start costs some 25 s of
+                        # netlist and .op, so the run plans one after the first segment and
+                        # otherwise starts again only where ngspice stops
 MAX_RESTARTS = 20       # restarts after a stop, over the whole run
-TSTEP, TMAX = 5e-9, 20e-9
+TSTEP, TMAX = 5e-9, 100e-9   # the largest step: 100 ns kept the window's charges and every
+                               # check against 20 ns (doc/notes/sar10-power-restart.md)
 OPTIONS = ""            # added to the header's [spice] options for this bench alone
 
 # the logic's outputs and the latch as the sar10 level names them

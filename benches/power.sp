@@ -14,7 +14,7 @@ power: sar10 whole macro, logic as kit cells in transistors, from a supply ramp 
 .param tclk  = {1/1.3e6}        $ clock period: 1.3 MHz, 13 cycles a conversion, 100 kS/s
 .param tedge = 2n               $ edges of the bench's clock, reset and input steps
 .param tramp = 1u               $ supplies, reference and input ramp from 0
-.param trst  = 1.5u             $ RST_N released between rising edges 1 and 2 (edge n at (n+0.5) T)
+.param trst  = 1.1u             $ RST_N released after the ramp, between rising edges 0 and 1 (edge n at (n+0.5) T)
 .param n0    = {ceil(trst/tclk - 0.5) + 3}  $ edge of CAL_A's c0, the fourth after the release
 .param nrun  = {n0 + 26}        $ edge of the measured conversion's c0, after CAL_A and CAL_B
 .param vcm   = 0.5              $ input common mode

@@ -81,3 +81,18 @@ both high from 9.53 T; trap: DP6 from 9.53 T; chgtol 1e-13: DN4 from 11.53 T), a
 moving while its clock did not, and the extra bottom-plate steps drew charge from VREF; at reltol
 1e-3 one accepted point carried 5.7 A from VDD. The Newton tolerances alone (abstol, vntol) kept
 the figures but saved nothing. Kept: none; the bench runs at the configuration's options.
+
+**Largest time step.** The transient's largest step (the .tran's tmax) was 20 ns. Tried on the
+clock-gated logic (45 flops, 279 cells; the state at 8.25 T from `power.py --stop`, the same window
+8.25 T to 12.25 T, the bench's options, `--tmax`):
+
+| tmax | accepted points | stops | VDD | VDDD | VREF | total | levels, edges |
+|---|---|---|---|---|---|---|---|
+| 20 ns (before) | 1083 | 1 | 1044.76 fC | 1727.41 fC | 3162.81 fC | 5934.98 fC | - |
+| 100 ns | 996 | 0 | +0.03 % | +0.63 % | -0.02 % | +0.17 % | same |
+| 1 us | 958 | 1 | -0.85 % | -1.72 % | -0.01 % | -0.53 % | same |
+
+At 100 ns the charges move less than the step sequence itself moves them at reltol 1e-4 (above),
+every level and edge is the same, and 8 % fewer points are computed; ngspice's smallest step
+before it gives up is 1e-11 of tmax, so a stop is also found after fewer cuts. Kept: 100 ns.
+At 1 us VDDD's charge moved by 1.7 %: not kept.
