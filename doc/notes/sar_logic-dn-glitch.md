@@ -20,8 +20,9 @@ at c0, so each control comes from one flop through one gate with trk, and only t
 gates on the other edges. Flops 36 to 45 (the original had 47); cells 268 to 287. The count
 of edges stays in the power bench, so a glitch of any control is an error there.
 
-**Shown.** Not on transistors yet: every run of the power bench with the fixed logic stops before
-the calibration ends (sar10-power-convergence.md, attempts 15 and 16), so its edge count has not
-run on this netlist; the row logic_tran stays in signoff/pending. cosim_check passes with the fix
-(0 of 7552 output bits wrong, the RTL in d_cosim), but it samples the outputs at 0.4 and 0.9 of a
-period and would not see a glitch between two samples.
+**Shown.** The power bench's whole run with the fixed logic (45 flops, 287 cells; typ, schematic
+leaves, cmp_core and kit cells extracted; `signoff sim signoff/sar10.toml power --corner typ`,
+sar10-power-convergence.md attempt 22) counted every control's rising edges as intended:
+logic_edge_errors = 0, dn included, over reset, CAL_A, CAL_B and the measured conversion. Before
+it, cosim_check passed with the fix (0 of 7552 output bits wrong, the RTL in d_cosim), but it
+samples the outputs at 0.4 and 0.9 of a period and would not see a glitch between two samples.
