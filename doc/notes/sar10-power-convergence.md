@@ -91,9 +91,25 @@ options tried and why none was kept).
 
 | # | change | stopped at | CPU |
 |---|---|---|---|
-| 17 | the bench as a command bench in segments, restarted where ngspice stops; the previous logic (45 flops, 291 cells), typ; windows of 1.5 to 4 periods from CAL_A's c3, whole and restarted (sar10-power-restart.md) | every window ended, each stop restarted | 52.3 s a period over 4 periods at the bench's options |
-| 18 | 17 with the clock-gated logic (45 flops, 279 cells, 2798 devices; sar_logic-clock-gating.md), `signoff sim signoff/sar10.toml power --corner typ` | ended after 7 restarts (8.85, 11.96, 14.23, 22.84, 22.85, 24.62, 32.69 us; the trouble named at vref four times, at a logic net, at a sampler's well diode and at the clock input); total_uw 2.039 (VDD 0.357, VDDD 0.898, VREF 0.784), logic_errors 0 of 2688 checks, no extra edge | 2547 s, 57.2 s a period |
+| 17 | benches/power.py: the deck as a template run in segments from each last point's node voltages (.ic), restarted where a run stops; the previous logic (45 flops, 287 cells); ngspice alone, 0 to 8.25 T | stopped at 5.769 us and restarted, but the script took ngspice's closing 'simulation(s) aborted' for an error and failed | about 340 s |
+| 18 | 17 with that line read as part of the stop, .ic and tseg to 15 digits | 0 to 8.25 T ended, no stop | 283 s |
+| 19 | windows from 8.25 T, restarted at 9.25 T or at 9 T + 1.5 ns, reltol 1e-4, 1e-5 and 1e-6 (sar10-power-restart.md) | each ended | 87 to 261 s a window |
+| 20 | looser options over 8.25 T to 12.25 T (sar10-power-restart.md): reltol 3e-4; trap; chgtol 1e-13; chgtol 1e-13 with abstol 1e-10 | each stopped, restarted and ended; the logic's outputs wrong | 239 to 290 s |
+| 21 | the bench under signoff (`signoff sim signoff/sar10.toml power --corner typ`), gear, reltol 1e-4, the previous logic | ended, 8 restarts; figures printed, but signoff read the restart lines, which quoted ngspice's stop message, as a failed run | 2818 s (63.3 s a period) |
+| 22 | 21 with the restarts reported in the bench's own words | ended, the same 8 restarts; total_uw 2.839 (VDD 0.354, VDDD 1.700, VREF 0.784); logic_errors 13: 11 where the check expects R6-2's D timing, which that logic lacked, and d0 high for one cycle in CAL_A's c11 with the latch standing still, which a rerun from 8.25 T at 1e-4 and at 1e-5 did not repeat: a state flipped by the integration, not by the circuit | 3527 s (79.3 s a period, 10 runs on 8 cores) |
+| 23 | 22 at reltol 1e-5 (`power.py --options reltol=1e-5`, ngspice alone) | ended, 5 restarts; total_uw 2.840 (+0.04 %); logic_errors 11, all at R6-2's point | 4949 s (111 s a period, loaded) |
+| 24 | 21 with the clock-gated logic (45 flops, 279 cells, 2798 devices; sar_logic-clock-gating.md), reltol 1e-4 | ended after 7 restarts (8.85, 11.96, 14.23, 22.84, 22.85, 24.62, 32.69 us); total_uw 2.039 (VDD 0.357, VDDD 0.898, VREF 0.784); logic_errors 0 of 2688 checks, no extra edge; codes CAL_A 812, CAL_B 813, offset 0, RUN 320 | 2547 s (57.2 s a period) |
+| 25 | 24 in `make check` on a clean clone, 10 runs on 8 cores | ended after 12 restarts; total_uw 2.017 (VDD 0.355, VDDD 0.878, VREF 0.784); logic_errors 0; CAL_B 812 and offset -1, a decision near its threshold that the step sequence moved | 3183 s (71.5 s a period) |
 
-Planned segment starts cost about 25 s each (netlist expansion and the operating point of the
-3259 PSP devices), so the bench now starts a segment every 16 periods. Its budget is 90 minutes
-a run. The figures of `make check` are in the datasheet's Power section.
+**Options kept.** The configuration's (gear, reltol 1e-4), a largest step of 100 ns
+(sar10-power-restart.md), one planned segment after the first four periods, and RST_N released
+0.1 us after the supply ramp (43.5 periods). Reltol 1e-5 removed attempt 22's flip but costs 1.4
+times the CPU (attempts 22 and 23): about an hour for the bench alone, which CI's 60 minutes
+cannot hold beside the rest. The reworked logic's whole runs at 1e-4 (24, 25) flipped nothing.
+The check is not eased for a flip: a run that shows one fails logic_tran, and is to be rerun
+from its saved state at 1e-5 (`power.py --start-ic ... --options reltol=1e-5`) to tell the
+integration from the circuit.
+
+A segment's start costs about 25 s (netlist expansion and the first loads of the 3259 PSP
+devices). The bench's budget is 90 minutes a run. The figures of `make check` are in the
+datasheet's Power section.
