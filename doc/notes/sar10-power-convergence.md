@@ -107,7 +107,7 @@ options tried and why none was kept).
 times the CPU (attempts 22 and 23): about an hour for the bench alone, which CI's 60 minutes
 cannot hold beside the rest. The reworked logic's whole runs at 1e-4 (24, 25) flipped nothing.
 The check is not eased for a flip: a run that shows one fails logic_tran, and is to be rerun
-from its saved state at 1e-5 (`power.py --start-ic ... --options reltol=1e-5`) to tell the
+from the state before it (each segment deck in the run folder holds its .ic lines) at 1e-5 to tell the
 integration from the circuit.
 
 A segment's start costs about 25 s (netlist expansion and the first loads of the 3259 PSP
