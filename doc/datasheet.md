@@ -27,7 +27,7 @@ the same corner (section The model).
 | drivers | inverters supplied from VREF, sized with their bit |
 | comparator | PMOS-input double-tail, dynamic; tail shut-off once decided; works from 0.5 V common mode down to a few mV |
 | calibration | comparator offset measured after each reset (two conversions, 26 cycles), subtracted in the code domain; range -16 to +15 LSB |
-| logic | sar_logic.sv, synthesised onto the kit's cells: 45 flops, 279 cells; each register group clocked only on the edges where it loads |
+| logic | sar_logic.sv, synthesised onto the kit's cells: 46 flops, 291 cells; each register group clocked only on the edges where it loads; 0.905 uW from VDDD at typ (power, transistors) |
 | bias | no static bias current: dynamic comparator, clocked bootstrap, external reference |
 | supply, temperature | 1.2 V (1.08 to 1.32 V), -40 to 125 C |
 
@@ -58,7 +58,7 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
 | cmp_core | xschem; drawn in Magic (layout/cmp_core.tcl, doc/cmp_core_layout.png), 498 um2 (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided. Layout: the pair as a 2 x 2 cross with a dummy at each row end, the second stage mirrored about the pair's axis |
 | sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator, 2.4 pF of cap_cmim on VREF beside the drivers, and the top-plate equaliser for the calibration: four lv NMOS of 0.3/0.13 um in series, closed only at the end of the calibration's first conversion, when both plates are near 0 V (doc/notes/sar10_afe-equaliser-leak.md) |
-| sar_logic | SystemVerilog | 45 flops (sg13g2_dfrbpq_1), each group behind its own gate on CLK (17 nand2_1, one and2_1, one or2_1; rtl/sar_cg.sv), none clocked every cycle; 279 sg13g2 cells, 2798 devices, 4353 um2 of cell area, by `make logic` (Yosys, typ library); each control to the front end comes from one flop through one gate (doc/notes/sar_logic-dn-glitch.md, sar_logic-clock-gating.md) |
+| sar_logic | SystemVerilog | 46 flops (sg13g2_dfrbpq_1), each group behind its own gate on CLK (18 nand2_1, one and2_1, one or2_1; rtl/sar_cg.sv), none clocked every cycle; 291 sg13g2 cells, 2850 devices, 4460 um2 of cell area, by `make logic` (Yosys, typ library); each control to the front end comes from one flop through one gate (doc/notes/sar_logic-dn-glitch.md, sar_logic-clock-gating.md) |
 | sar10 | SPICE | sar10_afe and sar_logic with kit buffers on CLK and RST_N and sg13g2_buf_2 on each output; the logic's side of the output buffers is dq0..dq9 and eocq (doc/notes/sar10-output-buffers-shorted.md) |
 
 ## Pins
@@ -84,22 +84,23 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | CLK | 1.3 MHz, 13 cycles a conversion: 100 kS/s |
 | CLK duty cycle | 30 % to 54 % high. Low end: the tracking, 1.3 periods, settles the sampler to 0.042 LSB at slow_cold (row 0.1 LSB), and the 231 ns high half is 3.6 times the comparator's decision there (63.5 ns). High end: the first decision 354 ns after sampling (row first_decision_delay, 350 ns; 346 ns at 55 %). adc_dc at slow_cold reads the same codes at both ends as at 50 % (`make duty`, schematic with cmp_core extracted; doc/notes/clk-duty-cycle.md) |
 | input | VIP, VIN 0 to 1.0 V each, 0.5 V common mode, 2.0 Vpp differential full scale; keep both at or above VSS |
-| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration; a comparator that has not decided reads as 1 |
+| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration, with an offset error of 0 to +1 LSB left by the correction's floor (+0.71 LSB mean over adc_cal's 45 calibrations, section Codes after the calibration), which may change at each reset; a comparator that has not decided reads as 1 |
 
 ## Results
 
-First circuit: every block as transistors, the logic synthesised onto the kit's cells. Run:
+Every block as transistors, the logic synthesised onto the kit's cells. Run:
 `make check` (`signoff run` on signoff/sar10.toml and on signoff/cmp_core.toml) on a clean
 clone, 2026-12-21. Netlists: cmp_core extracted (Magic, with its wiring capacitance) in every
 bench; the kit's cells extracted; sample_boot, cdac9 and bp_drv schematic, with estimated wire
 loads. The noise figures are estimates from .noise. sndr, sndr_typ, dnl_stretch and
 model_agreement are from the model (model_sndr, model_agree), its parameters from block
 simulations of the same run at that corner and mismatch sample; the logic's rows from Icarus
-(logic_tb, logic_reset) and the stock OpenROAD flow (logic_flow). The table is generated by doc/results.py from the run's values.csv; run it
+(logic_tb, logic_reset) and the stock OpenROAD flow (logic_flow); power and the logic on
+transistors from the power bench's whole-macro transient (section Power). The table is generated by doc/results.py from the run's values.csv; run it
 again on a newer run's values.csv to replace it (`python doc/results.py VALUES.csv
 signoff/sar10.toml RUN --write doc/datasheet.md`).
 
-<!-- results: generated by doc/results.py from build/signoff/sar10/spec/values.csv and signoff/sar10.toml; run: make check on a clean clone, 2026-12-21 -->
+<!-- results: generated by doc/results.py from /tmp/ci2_values.csv and signoff/sar10.toml; run: make check on a clean clone, 2026-12-21 -->
 
 | row | limit | min | typ | max | worst at | mismatch spread | unit | source | met | run | figure |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -109,18 +110,18 @@ signoff/sar10.toml RUN --write doc/datasheet.md`).
 | cmp_noise | <= 0.7 | 0.2296 | 0.2968 (vcm=0.5) | 0.3859 | fast_hot vcm=0.5 | - | mV rms | extracted | met | cmp_noise, make check on a clean clone, 2026-12-21 | Comparator input-referred noise at 0.5 V and 0.05 V common mode, an estimate from .noise |
 | offset_shift | <= 1 | 0.000866 | 0.04211 | 0.09915 | slow_cold sample 6 | 0.000866..0.09915 (30 samples) | mV | schematic, cmp_core extracted | met | cmp_offset, make check on a clean clone, 2026-12-21 | Comparator offset shift between 0.5 V and 0.05 V common mode, no trim, every mismatch sample, extracted comparator core |
 | hold_droop | <= 1 | 0.5607 | - | 0.6593 | fast_hot vid=-0.998 | - | mV | schematic | met | hold_droop, make check on a clean clone, 2026-12-21 | Differential hold droop over one conversion, at mid-scale and both full-scale inputs |
-| power | <= 10 | - | - | - | - | - | uW | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Total supply power at 100 kS/s, with the logic and the charge drawn from the reference |
-| power_stretch | <= 6 (stretch) | - | - | - | - | - | uW | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Total supply power at 100 kS/s, stretch goal |
+| power | <= 10 | 2.052 | 2.052 | 2.052 | typ | - | uW | schematic | met | power, make check on a clean clone, 2026-12-21 | Total supply power at 100 kS/s, with the logic and the charge drawn from the reference |
+| power_stretch | <= 6 (stretch) | 2.052 | 2.052 | 2.052 | typ | - | uW | schematic | met (stretch) | power, make check on a clean clone, 2026-12-21 | Total supply power at 100 kS/s, stretch goal |
 | sndr | >= 56 | 59.64 | 60.4 | 60.81 | fast_hot sample 1 | 59.64..60.81 (15 samples) | dB | model | met | model_sndr, make check on a clean clone, 2026-12-21 | SNDR for a near-Nyquist input at -0.5 dBFS, model, worst corner and mismatch sample |
 | dnl_stretch | <= 0.5 (stretch) | 0.1751 | 0.2251 | 0.3497 | fast_hot sample 4 | 0.1751..0.3497 (15 samples) | LSB | model | met (stretch) | model_sndr, make check on a clean clone, 2026-12-21 | Largest \|DNL\| from the model, worst corner and mismatch sample, stretch goal |
 | model_agreement | <= 1 | 0 | 0 | 0 | typ | - | LSB | model | met | model_agree, make check on a clean clone, 2026-12-21 | Largest code difference between model and transistors on the eight DC levels |
 | logic_bench | <= 0 | 0 | 0 | 0 | typ | - | - | RTL (Icarus) | met | logic_tb, make check on a clean clone, 2026-12-21 | Failed checks of the self-checking logic bench |
 | logic_reset | <= 0 | 0 | 0 | 0 | typ | - | - | RTL (Icarus) | met | logic_reset, make check on a clean clone, 2026-12-21 | Outputs unknown after reset in Icarus |
 | logic_route | <= 0 | 0 | 0 | 0 | typ | - | - | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Violations left after detailed routing |
-| logic_setup_slow | >= 0 | 233.6 | 233.6 | 233.6 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst setup slack at the slow library, 5% derate |
-| logic_hold_slow | >= 0 | 0.4693 | 0.4693 | 0.4693 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst hold slack at the slow library, 5% derate |
-| logic_setup_fast | >= 0 | 234.2 | 234.2 | 234.2 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst setup slack at the fast library, 5% derate |
-| logic_hold_fast | >= 0 | 0.1975 | 0.1975 | 0.1975 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst hold slack at the fast library, 5% derate |
+| logic_setup_slow | >= 0 | 232.5 | 232.5 | 232.5 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst setup slack at the slow library, 5% derate |
+| logic_hold_slow | >= 0 | 0.4901 | 0.4901 | 0.4901 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst hold slack at the slow library, 5% derate |
+| logic_setup_fast | >= 0 | 233.7 | 233.7 | 233.7 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst setup slack at the fast library, 5% derate |
+| logic_hold_fast | >= 0 | 0.2035 | 0.2035 | 0.2035 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | Worst hold slack at the fast library, 5% derate |
 | sampler_stress | <= 1.32 | 1.308 | - | 1.342 | fast_hot | - | V | schematic | missed at fast_hot | samp_stress, make check on a clean clone, 2026-12-21 | Largest voltage between any two terminals of any lv device of sample_boot, inputs 0 to 1.1 V |
 | sampler_gain_cp | -0.045 to 0.045 | -0.008834 | -0.002852 | 0.006859 | slow_cold | - | % | schematic | met | samp_gain, make check on a clean clone, 2026-12-21 | Gain error of the DAC's steps against the sample, from the top-plate parasitics (switch, dummy switch, equaliser, comparator, wiring) less cdac9's reduced dummy, along the +-447.5 LSB codes' own path, signed (R3-2: 0.2 LSB at 447.5 LSB) |
 | sampler_injection | <= 0.2 | 0.01768 | 0.01768 | 0.02993 | slow_cold | - | LSB | schematic | met | samp_gain, make check on a clean clone, 2026-12-21 | Input-dependent error of the held sample at +-447.5 LSB against mid-scale (DR9) |
@@ -129,10 +130,11 @@ signoff/sar10.toml RUN --write doc/datasheet.md`).
 | sampler_power | <= 0.3 | 0.01617 | 0.01617 | 0.01617 | typ | - | uW | schematic | met | samp_settle, make check on a clean clone, 2026-12-21 | Power of the two samplers at 100 kS/s |
 | drv_settle | <= 0.1 | 0.0004608 | 0.0004608 | 0.05386 | fast_hot vid=0.998 | - | LSB | schematic | met | hold_droop, make check on a clean clone, 2026-12-21 | Worst top-plate settling error 100 ns after each of the nine bottom-plate driver steps of a full-scale conversion |
 | first_decision_delay | >= 350 | 384.7 | 384.7 | 384.8 | slow_cold | - | ns | schematic | met | adc_dc, make check on a clean clone, 2026-12-21 | From the end of sampling (TRK's fall) to the first comparator clock, at the front end's buffered nets: the first decision never rides the sampling edge (DR11; half a cycle is 385 ns) |
-| cal_codes | <= 2 | 0 | 1 | 1 | typ sample 1 | 0..1 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Largest code error at +447.5, -447.5 and +0.5 LSB after the calibration, each mismatch sample (R3-1, R3-2) |
-| cal_residual | <= 1 | 0 | 1 | 1 | typ sample 1 | 0..1 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Code error at +0.5 LSB (mid-code of 512) after the calibration: the comparator offset left, which the floor of the correction puts at 0 to 1 LSB, each mismatch sample |
-| eq_residual | <= 0.05 | 3.787e-06 | 9.732e-06 | 0.001747 | fast_hot sample 3 | 3.787e-06..0.001747 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Top plates' difference left when the equaliser opens at the end of the calibration's first conversion |
-| eq_injection | <= 0.05 | 0.0005859 | 0.002881 | 0.008219 | typ sample 2 | 0.0005859..0.008219 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Differential step on the top plates as the equaliser opens, 200 ns later: it adds to the offset that the calibration measures |
+| cal_codes | <= 2 | 0 | 1 | 1 | typ sample 1 | 0..1 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Largest code error at +447.5, -447.5 and +0.5 LSB after the calibration with +512 LSB held through it from power-up, each mismatch sample (R3-1, R3-2) |
+| cal_residual | <= 1 | 0 | 1 | 1 | typ sample 1 | 0..1 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Code error at +0.5 LSB (mid-code of 512) after the calibration with +512 LSB held through it: the comparator offset left, which the floor of the correction puts at 0 to 1 LSB, each mismatch sample |
+| cal_ends | <= 1 | 0 | 1 | 1 | typ sample 1 | 0..1 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Largest code error at +0.5 LSB after each of three calibrations with the input held through it at +512 LSB, at -512 LSB and over range (VIP 1.1 V, VIN 0 V): the offset left, 0 to 1 LSB by the floor, each mismatch sample (R6-1) |
+| eq_residual | <= 0.05 | 1.954e-05 | 2.677e-05 | 0.00533 | slow_cold sample 3 | 1.954e-05..0.00533 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Top plates' difference left when the equaliser opens at the end of the calibration's first conversion, the largest of the three calibrations (one of them after bit 4's swap near an end) |
+| eq_injection | <= 0.05 | 0.0005754 | 0.002916 | 0.008652 | fast_hot sample 2 | 0.0005754..0.008652 (15 samples) | LSB | schematic | met | adc_cal, make check on a clean clone, 2026-12-21 | Differential step on the top plates as the equaliser opens, 200 ns later, the largest of the three calibrations: it adds to the offset that the calibration measures |
 | cmp_noise_low | <= 0.7 | 0.2346 | 0.295 | 0.3854 | fast_hot vcm=0.003 | - | mV rms | extracted | met | cmp_noise, make check on a clean clone, 2026-12-21 | Comparator input-referred noise at 3 mV common mode, the last decisions of a conversion (DR8), an estimate from .noise |
 | offset_repeat | <= 0.007812 | 0 | 0 | 0 | typ sample 1 | 0..0 (30 samples) | mV | schematic, cmp_core extracted | met | cmp_offset, make check on a clean clone, 2026-12-21 | Trip estimate of the offset search's repeated last step less the original: the mismatch sample is held across alterparam and reset (DR2); max = the search's resolution, 32 mV / 2^12 |
 | cmp_decision_high | <= 100 | 63.48 | - | 63.48 | slow_cold | - | ns | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Comparator decision time for 0.25 LSB at 0.5 V common mode |
@@ -143,12 +145,14 @@ signoff/sar10.toml RUN --write doc/datasheet.md`).
 | cmp_tail_vds_low | >= 100 | 545.6 | - | 545.6 | slow_cold | - | mV | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Voltage left across the first-stage tail at mid-integration, 0 V common mode |
 | cmp_energy | <= 400 | 238.8 | 238.8 | 238.8 | typ | - | fJ | schematic, cmp_core extracted | met | cmp_margin, make check on a clean clone, 2026-12-21 | Comparator energy a decision from its VDD pin, one clock period, 0.25 LSB input |
 | cosim_vectors | <= 0 | 0 | 0 | 0 | typ | - | - | extracted | met | cosim_check, make check on a clean clone, 2026-12-21 | Output bits of sar_cosim in d_cosim that differ from the conversion timing: two reset sequences with their calibration, the corrected code for a known offset and both clips, bridges in the vector order (DR1) |
-| logic_tran | <= 0 | - | - | - | - | - | - | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Output bits of the synthesised logic, kit cells as transistors, that differ from the conversion timing and the run's own decisions, and control edges more or fewer than intended (DR13) |
-| trk_after_reset | >= 1 | - | - | - | - | - | cycles | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | Clock periods with trk low between the synchronised reset release and the first trk rise (DR7) |
-| trk_fall_edge | 0 to 5 | - | - | - | - | - | ns | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | First trk fall after the falling clk edge of c1 at the logic's clock input: sampling ends at that edge (DR11) |
-| cmp_clk_first | 375 to 395 | - | - | - | - | - | ns | - | not measured | power: no figure in make check on a clean clone, 2026-12-21 | First cmp_clk rise after the first trk fall: half a clock period, 384.6 ns (DR11) |
+| logic_tran | <= 0 | 0 | 0 | 0 | typ | - | - | schematic | met | power, make check on a clean clone, 2026-12-21 | Output bits of the synthesised logic, kit cells as transistors, that differ from the conversion timing and the run's own decisions, and control edges more or fewer than intended (DR13) |
+| trk_after_reset | >= 1 | 1.999 | 1.999 | 1.999 | typ | - | cycles | schematic | met | power, make check on a clean clone, 2026-12-21 | Clock periods with trk low between the synchronised reset release and the first trk rise (DR7) |
+| trk_fall_edge | 0 to 5 | 0.6113 | 0.6113 | 0.6113 | typ | - | ns | schematic | met | power, make check on a clean clone, 2026-12-21 | First trk fall after the falling clk edge of c1 at the logic's clock input: sampling ends at that edge (DR11) |
+| cmp_clk_first | 375 to 395 | 384.3 | 384.3 | 384.3 | typ | - | ns | schematic | met | power, make check on a clean clone, 2026-12-21 | First cmp_clk rise after the first trk fall: half a clock period, 384.6 ns (DR11) |
 | sndr_typ | >= 56 | 60.49 | 60.49 | 60.49 | typ | - | dB | model | met | model_sndr, make check on a clean clone, 2026-12-21 | SNDR for a near-Nyquist input at -0.5 dBFS, model, typical corner, nominal devices |
 | reset_trk | <= 0 | 0 | 0 | 0 | typ | - | - | RTL (Icarus) | met | logic_reset, make check on a clean clone, 2026-12-21 | Clock edges and quarter periods at which TRK was high during reset or in the cycle after its release (DR7) |
+| d_eoc_setup_slow | >= 0 | 382.3 | 382.3 | 382.3 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | D0..D9 settled before EOC rises, slow library, 5 % derate, routed (R6-2: D is taken at c11's falling edge, EOC rises at c12's rising edge) |
+| d_eoc_setup_fast | >= 0 | 383.6 | 383.6 | 383.6 | typ | - | ns | flow (OpenROAD) | met | logic_flow, make check on a clean clone, 2026-12-21 | D0..D9 settled before EOC rises, fast library, 5 % derate, routed (R6-2) |
 
 min and max are over every corner, sample and point of the row; typ is the typ corner's nominal figure, the median of its samples where the row has samples, or the worst of its points (named). met compares each figure with the limit; signoff's report is the verdict.
 "schematic, CELL extracted": signoff's netlist column says schematic (leaves around the cell are schematics) for a row whose cell the configuration draws and extracts (cmp_core).
@@ -165,12 +169,11 @@ At each corner: least..greatest over the mismatch samples; the points of the row
 | drv_settle (vid=0.998) | 0.0004608 | 0.001331 | 0.05386 | LSB |
 | cal_codes | 0..1 | 0..1 | 0..1 | LSB |
 | cal_residual | 0..1 | 0..1 | 0..1 | LSB |
-| eq_residual | 3.787e-06..3.345e-05 | 0.0001805..0.0007817 | 0.0002775..0.001747 | LSB |
-| eq_injection | 0.001065..0.008219 | 0.0005859..0.005505 | 0.002182..0.006561 | LSB |
+| cal_ends | 0..1 | 0..1 | 0..1 | LSB |
+| eq_residual | 1.954e-05..3.633e-05 | 0.002126..0.00533 | 0.000397..0.001087 | LSB |
+| eq_injection | 0.001069..0.008279 | 0.0005754..0.005508 | 0.002876..0.008652 | LSB |
 | cmp_noise_low (vcm=0.003) | 0.295 | 0.2346 | 0.3854 | mV rms |
 | offset_repeat | 0..0 | 0..0 | 0..0 | mV |
-
-Not measured in this run (no figure in build/signoff/sar10/spec/values.csv): power, power_stretch, logic_tran, trk_after_reset, trk_fall_edge, cmp_clk_first. signoff/pending gives each reason.
 
 <!-- end results -->
 
@@ -179,52 +182,64 @@ offset_shift's max is the worst of 10 mismatch samples a corner; hold_droop is a
 both full-scale inputs. signoff's status words for this configuration say "on the schematic" of
 the configuration as a whole, since only cmp_core has a layout.
 
-Open, each with its reason in signoff/pending: sampler_stress (1.342 V at fast_hot against
-1.32 V, five recorded attempts in doc/notes/sample_boot-stress.md, three of them in the row's out_of_reach), power and the four rows of the
-logic on transistors (tool: the bench stops in ngspice).
+Open, with its reason in signoff/pending: sampler_stress (1.342 V at fast_hot against 1.32 V,
+five recorded attempts in doc/notes/sample_boot-stress.md, three of them the record files that the
+row's out_of_reach names). Every other row is met, power and the four rows of the logic on
+transistors among them (the power bench's whole-macro run, section Power).
 
 ### Codes after the calibration
 
 adc_dc, nominal devices, in the same run: the first conversion after reset and calibration
 (+447.5 LSB, ideal 959), then the eight levels (ideal 64 192 320 448 575 703 831 959):
 
-| corner | code_first | code0..code7 | code_err_lsb | CPU |
+| corner | code_first | code0..code7 | code_err_lsb | run's time |
 |---|---|---|---|---|
-| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.5 min |
-| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.8 min |
-| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 14.5 min |
+| typ | 960 | 65 193 321 449 576 704 832 960 | 1 | 8.1 min |
+| slow_cold | 960 | 65 193 321 449 576 704 832 960 | 1 | 7.7 min |
+| fast_hot | 960 | 65 193 321 449 576 704 832 960 | 1 | 8.6 min |
 
 Every code reads one high, the ends no more than the middle: the gain error is gone, and what is
 left is the floor's residual offset, which the nominal comparator puts just under 1 LSB (its
 offset is +0.06 mV at typ by the model's characterisation; the model reads the same eight codes at
 every corner, model_agree).
 
-adc_cal, in the same run: +447.5 LSB from power-up through the calibration, then +447.5, -447.5
-and +0.5 LSB (ideal 959, 64, 512). cal_a is the calibration's first code, uncorrected: the input
-is live through it (R3-1).
+adc_cal, in the same run: three calibrations, each after a release of RST_N with the input held
+through it: +512 LSB (full scale) from power-up, then +447.5, -447.5 and +0.5 LSB (ideal 959, 64,
+512); -512 LSB, then +0.5 LSB; over range (VIP 1.1 V, VIN 0 V: +563 LSB at 0.55 V common mode),
+then +0.5 LSB. cal_a is each calibration's first code as D shows it, uncorrected: CAL_A's code with
+bit 5 flipped when its bits 9..5 are all equal (1023 or 1022 read as 991 or 990, 0 or 1 as 32 or
+33; R6-1).
 
-| corner, sample | cal_a | +447.5 | -447.5 | +0.5 | code_err_lsb | ofs_err_lsb | eq_start_lsb | eq_res_lsb | eq_inj_lsb |
-|---|---|---|---|---|---|---|---|---|---|
-| slow_cold, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.433 | 0.00018 | 0.0041 |
-| slow_cold, 2 | 960 | 959 | 64 | 512 | 0 | 0 | -1.551 | 0.00065 | 0.0055 |
-| slow_cold, 3 | 960 | 960 | 65 | 513 | 1 | 1 | -1.561 | 0.00078 | 0.0015 |
-| slow_cold, 4 | 958 | 960 | 65 | 513 | 1 | 1 | 0.444 | 0.00018 | 0.0019 |
-| slow_cold, 5 | 960 | 959 | 65 | 513 | 1 | 1 | -1.586 | 0.00043 | 0.0006 |
-| typ, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.463 | 0.00000 | 0.0060 |
-| typ, 2 | 960 | 959 | 64 | 512 | 0 | 0 | -1.516 | 0.00003 | 0.0082 |
-| typ, 3 | 960 | 960 | 65 | 513 | 1 | 1 | -1.530 | 0.00003 | 0.0021 |
-| typ, 4 | 958 | 960 | 65 | 513 | 1 | 1 | 0.474 | 0.00001 | 0.0029 |
-| typ, 5 | 960 | 959 | 65 | 513 | 1 | 1 | -1.553 | 0.00001 | 0.0011 |
-| fast_hot, 1 | 959 | 960 | 65 | 513 | 1 | 1 | 0.314 | 0.00068 | 0.0046 |
-| fast_hot, 2 | 960 | 959 | 64 | 513 | 1 | 1 | -1.470 | 0.00080 | 0.0066 |
-| fast_hot, 3 | 960 | 960 | 65 | 513 | 1 | 1 | -1.521 | 0.00175 | 0.0035 |
-| fast_hot, 4 | 958 | 959 | 64 | 512 | 0 | 0 | 0.319 | 0.00028 | 0.0022 |
-| fast_hot, 5 | 961 | 960 | 65 | 513 | 1 | 1 | -1.387 | 0.00061 | 0.0034 |
+| corner, sample | cal_a | +447.5 | -447.5 | +0.5 | cal_a, -512 | +0.5 | cal_a, over range | +0.5 | code_err_lsb | ends_err_lsb | eq_res_lsb, each calibration | eq_inj_lsb |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold, 1 | 991 | 960 | 65 | 513 | 32 | 513 | 991 | 513 | 1 | 1 | 3.0e-04 / 3.0e-04 / 4.0e-03 | 0.0041 |
+| slow_cold, 2 | 991 | 959 | 64 | 512 | 33 | 512 | 991 | 512 | 0 | 0 | 3.1e-04 / 3.0e-04 / 4.2e-03 | 0.0055 |
+| slow_cold, 3 | 991 | 960 | 65 | 513 | 32 | 513 | 991 | 513 | 1 | 1 | 4.0e-04 / 4.0e-04 / 5.3e-03 | 0.0015 |
+| slow_cold, 4 | 990 | 960 | 65 | 513 | 32 | 513 | 991 | 513 | 1 | 1 | 2.9e-04 / 2.9e-04 / 3.8e-03 | 0.0020 |
+| slow_cold, 5 | 991 | 959 | 65 | 513 | 33 | 513 | 991 | 513 | 1 | 1 | 1.6e-04 / 1.6e-04 / 2.1e-03 | 0.0006 |
+| typ, 1 | 991 | 960 | 65 | 513 | 32 | 513 | 991 | 513 | 1 | 1 | 1.0e-06 / 1.4e-05 / 2.4e-05 | 0.0060 |
+| typ, 2 | 991 | 959 | 64 | 512 | 33 | 512 | 991 | 512 | 0 | 0 | 8.5e-07 / 1.4e-05 / 2.8e-05 | 0.0083 |
+| typ, 3 | 991 | 960 | 65 | 513 | 32 | 513 | 991 | 513 | 1 | 1 | 1.7e-06 / 1.3e-05 / 3.6e-05 | 0.0021 |
+| typ, 4 | 990 | 960 | 65 | 513 | 32 | 513 | 991 | 513 | 1 | 1 | 1.5e-06 / 1.1e-05 / 2.7e-05 | 0.0029 |
+| typ, 5 | 991 | 959 | 65 | 513 | 33 | 513 | 991 | 513 | 1 | 1 | 1.2e-05 / 5.9e-06 / 2.0e-05 | 0.0011 |
+| fast_hot, 1 | 991 | 960 | 65 | 513 | 32 | 512 | 991 | 513 | 1 | 1 | 4.7e-04 / 4.6e-04 / 3.9e-05 | 0.0070 |
+| fast_hot, 2 | 991 | 959 | 64 | 513 | 33 | 513 | 991 | 513 | 1 | 1 | 7.8e-04 / 4.9e-04 / 2.3e-04 | 0.0087 |
+| fast_hot, 3 | 991 | 960 | 65 | 513 | 33 | 512 | 991 | 512 | 1 | 1 | 1.1e-03 / 1.0e-03 / 2.8e-04 | 0.0029 |
+| fast_hot, 4 | 990 | 959 | 64 | 512 | 32 | 512 | 991 | 512 | 0 | 0 | 4.0e-04 / 2.5e-04 / 2.2e-04 | 0.0039 |
+| fast_hot, 5 | 991 | 960 | 65 | 513 | 34 | 512 | 991 | 513 | 1 | 1 | 7.9e-04 / 4.9e-05 / 4.0e-04 | 0.0039 |
 
-eq_start_lsb is the plates' difference when the equaliser closes (CAL_A's residue), eq_res_lsb
-what is left when it opens, eq_inj_lsb the step that its opening leaves 200 ns later. Fixed seeds
-1 to 5 at each corner. A run took 6.8 to 7.6 minutes with the machine's eight cores busy; its
-budget is 12.
+eq_res_lsb is what is left on the plates when the equaliser opens after each calibration's CAL_A
+(+512, -512, over range), eq_inj_lsb the largest step that its opening leaves 200 ns later. The
+equaliser closes on 33 LSB after a swap of bit 4 and on 84 LSB over range (eq_start*_lsb in the
+logs). Fixed seeds 1 to 5 at each corner; a run took 5.9 to 7.2 minutes (the run folders), its budget is 25.
+
+Offset error after the calibration (the code at +0.5 LSB less 512): +0.71 LSB mean, 0 to +1 LSB,
+over the 45 calibrations above (three corners, five samples, three calibrations each); +0.80 LSB
+mean after the first calibration alone. This is the floor of the code-domain correction: the
+comparator's offset less floor(offset / LSB) is 0 to 1 LSB, so codes read 0 or 1 above
+floor(Vid / LSB) + 512, and may change by one at each reset (each calibration measures the offset
+anew). The nominal comparator, whose offset is a hair above zero (+0.06 mV at typ), reads one high
+at every level (adc_dc above).
 
 ### Code-accuracy budget at +-447.5 LSB (the codes row: 2 LSB; levels are mid-code, so 2.5 LSB of analog error)
 
@@ -326,7 +341,7 @@ sizes, not drawn areas.
 | cmp_core | 498 | as drawn (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) |
 | cdac9, two | about 18 040 | estimate: plates alone, 2 x (511 x 4.2 x 4.2 um + 2.265 x 2.265 um), no spacing or wiring |
 | VREF decoupling, 2.4 pF cap_cmim | about 1 600 | estimate: plate at the kit's 1.5 fF/um2 area term, no spacing |
-| sar_logic | 4 353 | estimate: cell area from `make logic` (Yosys, typ library), before placement |
+| sar_logic | 4 460 | estimate: cell area from `make logic` (Yosys, typ library), before placement |
 | sample_boot, bp_drv, glue, SR latch | - | not estimated |
 | macro | about 25 000 | estimate: the sum of the lines above, before spacing, placement and wiring |
 
@@ -359,25 +374,36 @@ cmp_core as drawn (layout/cmp_core.tcl, `make layout-png`).
 
 ## Power
 
-Row power (10 uW, stretch 6 uW, typ, with the logic and the reference's charge) has no figure
-from signoff: its bench (benches/power.sp: sar10 whole, the logic as 287 kit cells in
-transistors, one conversion after the calibration) stops in ngspice at a clock edge, where the
-kit's PSP 103 model returns NaN (doc/notes/sar10-power-convergence.md, 16 recorded attempts).
-The row stands open in signoff/pending with a reason starting 'tool:'. What stands in, at typ,
-1.2 V, 27 C, all from transistors:
+Row power (10 uW, stretch 6 uW, typ, with the logic and the reference's charge): 2.052 uW, met.
+Run: `make check` on a clean clone, 2026-12-21, bench power (benches/power.py with the deck
+template benches/power.sp): sar10 whole at typ, 1.2 V, 27 C, the logic as its 291 kit cells in
+transistors (46 flops, 2850 devices), sample_boot, cdac9 and bp_drv schematic, cmp_core
+and the kit cells extracted; from a supply ramp through reset, CAL_A and CAL_B (input +300.5 LSB)
+to one measured conversion (-191.5 LSB, code 320), the power taken over that conversion, a quarter
+period before its c0 to the same phase 13 periods later. The transient ran in 10 ngspice runs:
+two planned segments and 8 restarts from the last accepted point where ngspice stopped
+(doc/notes/sar10-power-convergence.md, sar10-power-restart.md), 40.5 minutes of CPU.
 
-| part | VDD | VREF | run |
+| part | supply | uW | what draws it |
 |---|---|---|---|
-| whole macro, the previous logic (36 flops, 268 cells) | 1.559 uW | 0.786 uW | the power deck in ngspice alone, outside signoff, the kit's card with its gate-current model off (swigate = 0); the one whole run that ended (attempt 14); schematic leaves, cmp_core and kit cells extracted |
-| gate current that the above leaves out | about 0.025 uW | 0.001 uW | the committed netlist to 7.2 us with both cards (the note's table) |
-| nine more flops in the committed logic, clocked every cycle | about 0.41 uW | - | typ Liberty of sg13g2_dfrbpq_1: 0.031 pJ a cycle and 2.8 fF at its clock pin (an estimate, not a run) |
-| front end with its glue, logic in d_cosim (part of the first line) | 0.420 uW | 0.721 uW | adc_dc at typ, eight conversions (afe_vdd_uw, afe_vref_uw) |
-| the two samplers (part of the first line) | 0.016 uW | - | samp_settle at typ (row sampler_power, at most 0.3 uW) |
-| comparator (part of the first line) | 239 fJ a decision, about 0.24 uW at ten a conversion | - | cmp_margin at typ (row cmp_energy, at most 400 fJ) |
+| front end | VDD | 0.361 | comparator (239 fJ a decision, about 0.24 uW at ten a conversion: cmp_margin, row cmp_energy), the two samplers (0.016 uW: samp_settle, row sampler_power), the SR latch and the kit buffers on the logic's controls, leakage |
+| reference | VREF | 0.786 | the bottom-plate drivers and the DAC's charge, about 255.5 Cu VREF^2 a conversion |
+| logic | VDDD | 0.905 | sar_logic, its CLK and RST_N input buffers and the output buffers (no row; the aim for the logic was 1.0 uW) |
+| total | | 2.052 | against 10 uW and the 6 uW stretch |
 
-About 2.8 uW in all at 100 kS/s, against 10 uW and the 6 uW stretch; an estimate, since no run of
-the committed macro as transistors has ended. The logic's clock and flops take most of VDD's
-share, the DAC's charge most of VREF's.
+The same run checked the logic on transistors: 2624 output bits, 0.4 and 0.9 of a period after
+each rising clock edge from the second after the ramp to the measured conversion's c12, against
+the conversion timing and the run's own decisions, 0 wrong; every control's rising edges as
+intended (logic_edge_errors 0); TRK low 2.0 cycles after the synchronised release, TRK's fall 0.61
+ns after CLK's falling edge in c1, the first CMPCLK 384.3 ns after it (rows logic_tran,
+trk_after_reset, trk_fall_edge, cmp_clk_first).
+
+The logic's share was 2.9 uW by the kit's typ Liberty before its clocks were gated (1.8 uW with
+OpenSTA's double count of the flops' pin energy taken out), and 1.27 uW by the same estimate after
+(1.02 uW without the double count; `make logic-power`, doc/notes/sar_logic-clock-gating.md); the
+transistor run reads 0.905 uW. Two earlier whole runs of the gated logic, at 1e-4 as here: 2.039
+and 2.017 uW (doc/notes/sar10-power-convergence.md, attempts 24 and 25); the step sequence moves
+the total by about 1 %.
 
 ## The model
 
@@ -440,40 +466,46 @@ run above (each ngspice run is one thread), and each bench's budget a run (signo
 
 | configuration | part | bench | runs | CPU, min | longest run, min | budget a run, min |
 |---|---|---|---|---|---|---|
-| sar10 | spec | adc_cal | 15 | 101.9 | 7.8 | 12 |
-| sar10 | spec | cmp_offset | 30 | 89.4 | 4.1 | 6 |
-| sar10 | spec | model_agree | 3 | 45.1 | 15.1 | 40 |
-| sar10 | spec | adc_dc | 3 | 43.7 | 14.8 | 60 |
-| sar10 | spec | model_sndr | 16 | 40.4 | 3.0 | 15 |
-| sar10 | spec | samp_settle | 3 | 13.1 | 4.6 | 30 |
-| sar10 | spec | power | 1 | 12.0 | 12.0 | 75 |
-| sar10 | spec | cmp_margin | 2 | 7.3 | 3.7 | 30 |
-| sar10 | spec | hold_droop | 5 | 6.6 | 1.4 | 30 |
-| sar10 | spec | samp_gain | 3 | 5.6 | 2.0 | 30 |
-| sar10 | faults | bp_drv_msb_default_width | 3 | 4.6 | 1.7 | - |
-| sar10 | spec | logic_flow | 1 | 3.1 | 3.1 | 30 |
-| sar10 | faults | sar10_afe_dac_bits_swapped | 1 | 3.0 | 3.0 | - |
-| sar10 | spec | cmp_noise | 9 | 2.5 | 0.4 | 30 |
-| sar10 | spec | cosim_check | 1 | 1.9 | 1.9 | 3 |
-| cmp_core | spec | cmp_noise | 6 | 1.8 | 0.4 | 30 |
-| sar10 | spec | samp_stress | 2 | 1.4 | 0.8 | 30 |
-| sar10 | spec | cmp_kickback | 3 | 0.6 | 0.3 | 30 |
+| sar10 | spec | adc_cal | 15 | 95.7 | 7.1 | 25 |
+| sar10 | spec | cmp_offset | 30 | 45.1 | 2.3 | 6 |
+| sar10 | spec | power | 1 | 40.9 | 40.9 | 90 |
+| sar10 | spec | adc_dc | 3 | 24.4 | 8.6 | 60 |
+| sar10 | spec | model_agree | 3 | 24.2 | 8.1 | 40 |
+| sar10 | spec | model_sndr | 16 | 21.2 | 1.5 | 15 |
+| sar10 | spec | samp_settle | 3 | 8.3 | 2.9 | 30 |
+| sar10 | spec | logic_flow | 1 | 5.9 | 5.9 | 30 |
+| sar10 | spec | hold_droop | 5 | 3.4 | 0.7 | 30 |
+| sar10 | spec | samp_gain | 3 | 3.3 | 1.2 | 30 |
+| sar10 | spec | cmp_margin | 2 | 2.3 | 1.2 | 30 |
+| sar10 | faults | bp_drv_msb_default_width | 3 | 1.6 | 0.6 | - |
+| sar10 | spec | samp_stress | 2 | 1.2 | 0.6 | 30 |
+| sar10 | faults | sar10_afe_dac_bits_swapped | 1 | 1.1 | 1.1 | - |
+| sar10 | spec | cmp_noise | 9 | 1.1 | 0.1 | 30 |
+| cmp_core | spec | cmp_noise | 6 | 0.8 | 0.2 | 30 |
+| sar10 | spec | cosim_check | 1 | 0.7 | 0.7 | 3 |
+| sar10 | spec | cmp_kickback | 3 | 0.4 | 0.2 | 30 |
 | sar10 | faults | sar_logic_offset_added | 1 | 0.0 | 0.0 | - |
 | sar10 | spec | logic_tb | 1 | 0.0 | 0.0 | 5 |
 | sar10 | spec | logic_reset | 1 | 0.0 | 0.0 | 5 |
-| all | | | | 384 | | |
+| all | | | | 281 | | |
 
-In all 384 CPU minutes by the run folders (each a single-threaded ngspice, Icarus or Python run;
-logic_flow's OpenROAD ran on 2 threads, 3.1 minutes of wall time, about 4.5 CPU minutes) and 382
-user minutes for the whole of `.ci/run` by /usr/bin/time, build included; 55.4 minutes of wall time
-on the machine's 8 cores. Over the aim of 240 CPU minutes and 30 minutes (R3-4, open), within the
-90 minutes that CI allows. The largest are adc_cal (15 runs: the calibration at three corners, five
-samples each), cmp_offset (the locked offset_shift row's 30 samples), model_agree (adc_dc's
-transistor conversion again at each corner, since benches share no results, and the model
-characterised there) and model_sndr (16 characterisations, about 2 CPU minutes each, and the
-model's 4096-point sine and 41779-conversion ramp, about 1.3 minutes). power stops at its clock
-edge in 12 minutes of its 75; a run that ends would take about 70. faults rerun their rows with
-the patch applied: bp_drv_msb_default_width (drv_settle, hold_droop at three points),
+In all 281 CPU minutes by the run folders (each a single-threaded ngspice, Icarus or Python run,
+timed from its deck to its last output; logic_flow's OpenROAD ran on 2 threads) and 282 user
+minutes for the whole of `.ci/run` by /usr/bin/time, build included; 51.9 minutes of wall time on
+the machine's 8 cores, with nothing else running (CI's limit: 60). Over the aim of 240 CPU minutes
+and 30 minutes (R3-4, open). The wall time is set by power, one run of 40.9 minutes: signoff
+starts a bench's runs in the order of the rows that need it, and power's row comes after the
+locked rows of adc_dc, cmp_kickback, cmp_noise, cmp_offset (30 samples) and hold_droop, so it
+started 9.0 minutes after signoff and ended 50.0 minutes after; every other run had ended 36
+minutes after signoff. Run beside other work (a first clean-clone run of `make check` with two
+more whole-macro transients and two adc_cal runs on the machine), power took 59 minutes and
+`.ci/run` 80, over the limit: CI needs the machine to itself. The largest are adc_cal (15 runs:
+three calibrations each, at three corners, five samples), cmp_offset (the locked offset_shift
+row's 30 samples), power (the whole macro as transistors, 43.5 clock periods at 55.8 s of CPU
+each with its restarts), adc_dc and model_agree (adc_dc's transistor conversion again at each
+corner, since benches share no results, and the model characterised there) and model_sndr (16
+characterisations of about a minute and the model's records). faults rerun their rows with the
+patch applied: bp_drv_msb_default_width (drv_settle, hold_droop at three points),
 sar10_afe_dac_bits_swapped (sndr_typ, one model_sndr run), sar_logic_offset_added (logic_bench).
 
 ### Benches
@@ -485,8 +517,8 @@ and the reference comes through 10 ohm.
 | bench | what it runs | what it prints |
 |---|---|---|
 | adc_dc | sar10_afe on transistors, sar_logic in d_cosim; reset, the calibration, then eight DC levels | code_first, code0..code7, code_err_lsb; trk_to_cmpclk_ns (DR11); afe_vdd_uw, afe_vref_uw (front end with its glue; the logic in d_cosim draws nothing) |
-| adc_cal | as adc_dc, with +447.5 LSB live from power-up through the calibration, then +447.5, -447.5 and +0.5 LSB | the codes, code_err_lsb, ofs_err_lsb (code error at +0.5 LSB); eq_start_lsb, eq_res_lsb, eq_inj_lsb: the plates' difference when the equaliser closes, just before it opens, and 200 ns after it opens |
-| power | sar10 whole, the logic as kit cells; clock and reset from kit buffers; one conversion after CAL_A and CAL_B | total_uw, vdd_uw, vref_uw over that conversion; every logic output 0.4 and 0.9 of a period after each rising edge against the run's own decisions, and every control edge counted (logic_errors); trk_wait_cycles, trk_fall_ns, cmp_first_ns. Figures only from a run that ends |
+| adc_cal | as adc_dc: three calibrations, each after a release of RST_N with the input held through it, +512 LSB from power-up, -512 LSB and over range (VIP 1.1 V, VIN 0 V); then +447.5, -447.5 and +0.5 LSB after the first, +0.5 LSB after each of the others | the codes, code_err_lsb (after the first), ofs_err_lsb (code error at +0.5 LSB after the first), ends_err_lsb (at +0.5 LSB after each; R6-1); eq_start*_lsb, eq_res*_lsb, eq_inj_lsb: the plates' difference when the equaliser closes, just before it opens, and the step 200 ns after it opens, each calibration |
+| power | command (benches/power.py, deck template benches/power.sp): sar10 whole, the logic as kit cells; clock and reset from kit buffers; from a supply ramp through reset, CAL_A, CAL_B and one measured conversion, in segments restarted from the last accepted point where ngspice stops (at most 20 restarts) | total_uw, vdd_uw, logic_uw (VDDD), vref_uw over that conversion; every logic output 0.4 and 0.9 of a period after each rising edge against the run's own decisions, and every control edge counted (logic_errors, logic_checks, logic_edge_errors; meas/logic_check.py); trk_wait_cycles, trk_fall_ns, cmp_first_ns; restarts, and where each was |
 | cosim_check | sar_logic in d_cosim with fixed decisions, two reset sequences with their calibration, the second with CAL_A's swap (R6-1) | every output bit 0.4 and 0.9 of a period after each rising edge against the expected sequence (cosim_errors; DR1, R3-1) |
 | samp_stress | both samplers on their cdac9, cmp_core in reset on the plates; three track/hold cycles with each input at 1.1 V or 0 V, jumping to the other end in hold | vmax_v: the largest voltage between any two of the four terminals of any lv MOS of sample_boot over the run |
 | samp_gain | sar10_afe; samples +447.5, 0, -447.5 LSB, and after each end sample the DAC takes its ideal code's whole pattern | cp_gain_pct = 1 - 512 dVdiff / (447 dVb), signed, the side of larger magnitude; inj_lsb, the input-dependent error of the held sample |
@@ -504,14 +536,13 @@ and the reference comes through 10 ohm.
 
 ## What is not done
 
-- Power: row power (and the stretch row) has no figure from signoff; its bench stops in ngspice at
-  a clock edge of the logic as kit-cell transistors (tool; 16 recorded attempts, section Power).
-  The four rows of the logic on transistors (logic_tran, trk_after_reset, trk_fall_edge,
-  cmp_clk_first) are measured in that bench and stand open with it; cosim_check, logic_tb and
-  logic_reset stand in.
+- The power bench runs at ngspice's reltol 1e-4: a whole run of the previous logic at 1e-4 showed
+  one output state flipped by the integration (not by the circuit) that 1e-5 did not show, and 1e-5
+  costs 1.4 times the CPU, which CI's 60 minutes cannot hold. The reworked logic's three whole runs
+  at 1e-4 flipped nothing; a run that does fails logic_tran (doc/notes/sar10-power-convergence.md).
 - sampler_stress is missed at fast_hot (1.342 V against 1.32 V, schematic), where the limit equals
   VDD and every edge that overshoots its rail counts; three recorded attempts (the row's
-  out_of_reach, doc/notes/sample_boot-stress.md) and, outside CI, the crossing ss 1.32 V -40 C at
+  out_of_reach, doc/notes/sampler_stress-attempt-1.md to -3.md) and, outside CI, the crossing ss 1.32 V -40 C at
   1.369 V (doc/notes/crossings.md).
 - Layout exists for cmp_core alone; the other blocks are schematics with estimated wire loads, and
   the macro's area is an estimate (section Area).
@@ -519,8 +550,9 @@ and the reference comes through 10 ohm.
   ngspice); the model's trip estimate leaves out the second stage's offset (0.05 to 0.15 LSB in
   the one sample checked, doc/notes/model-characterisation.md).
 - The stock OpenROAD flow synthesises the logic with its own script: the same clock gates (the
-  kit cells that rtl/sar_cg_kit.sv instantiates), but 395 cells against make logic's 279; its
-  slack rows hold the flow's netlist.
-- CI's CPU time is over the aim of 240 minutes (section Verification, R3-4).
+  kit cells that rtl/sar_cg_kit.sv instantiates), but 380 cells against make logic's 291; its slack
+  rows hold the flow's netlist.
+- CI's CPU time is over the aim of 240 minutes, and its wall time over the aim of 30 (51.9 of CI's
+  60 minutes; section Verification, R3-4).
 
 signoff/pending lists each open row with its reason.
