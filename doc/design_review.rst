@@ -1,9 +1,10 @@
 sar10 design review
 ===================
 
-Every finding of the three reviews: the plan (DR1 to DR14), a second reading of the plan (R2-1,
-R2-2) and the revision after the first circuit (R3-1 to R3-5); and two findings of the review of
-the built design, R6-1 and R6-2, which the logic's rework answers. Each row gives the failing case,
+Every finding of the reviews that the built design answers: the plan (DR1 to DR14), a second
+reading of the plan (R2-1, R2-2), the revision after the first circuit (R3-1 to R3-5), the power
+rows after the corners work (R4-1), and two findings of the review of the built design, R6-1 and
+R6-2, which the logic's rework answers. Each row gives the failing case,
 its severity, the fix or the reason for none, and the run that covers it with what that run
 printed. "signoff run" is ``signoff run signoff/sar10.toml`` (kind models, benches at typ,
 slow_cold and fast_hot, ten or five fixed-seed mismatch samples where a row names them); figures
@@ -55,7 +56,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the first conversion after power-up samples with empty bootstrap capacitors and lands near mid-scale
      - serious
      - TRK low through reset and a whole cycle after, RST_N synchronised; the calibration's two conversions follow before the first EOC
-     - adc_dc: the first code after reset and calibration, +447.5 LSB: 960 (ideal 959) at every corner; cosim_check checks TRK low through reset; logic_reset (the RTL in Icarus from unknown state, reset asserted twice): unknown_outputs = 0, trk_high = 0 (rows logic_reset, reset_trk). Shown; trk_after_reset on the logic as transistors is open ('tool:', the power bench stops first)
+     - adc_dc: the first code after reset and calibration, +447.5 LSB: 960 (ideal 959) at every corner; cosim_check checks TRK low through reset; logic_reset (the RTL in Icarus from unknown state, reset asserted twice): unknown_outputs = 0, trk_high = 0 (rows logic_reset, reset_trk); the logic as transistors in the power bench: TRK low 2.0 cycles after the synchronised release (row trk_after_reset). Shown
    * - DR8
      - offset and noise known only at 0.5 and 0.05 V, while decisions 5 to 10 run at 31 mV to 1 mV
      - serious
@@ -75,7 +76,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - TRK and CMPCLK on one edge: the first evaluation kicks charge through the still-closed switch into the sample
      - serious
      - TRK falls at the falling edge of c1; CMPCLK first rises 385 ns later
-     - adc_dc (row first_decision_delay, min 350 ns): 384.7 ns at every corner; cosim_check checks the edges bit by bit. Shown; on the logic as transistors (rows trk_fall_edge, cmp_clk_first in the power bench) open, 'tool:' in signoff/pending: the run stops first
+     - adc_dc (row first_decision_delay, min 350 ns): 384.7 ns at every corner; cosim_check checks the edges bit by bit; on the logic as transistors (power bench): TRK falls 0.61 ns after CLK's falling edge in c1, the first CMPCLK 384.3 ns after (rows trk_fall_edge, cmp_clk_first). Shown
    * - DR12
      - the DNL stretch ignored the offset step between the 0.5 V and 0 V decisions (1.11 x the shift enters the 511/512 transition)
      - minor
@@ -85,7 +86,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the power bench's logic was to be hand-written
      - minor
      - the Makefile synthesises sar_logic onto kit cells; sar10 includes that netlist
-     - the power bench simulates sar10 with the synthesised netlist, 287 kit cells with their extracted wiring, built from source in CI; ``make logic`` fails on a cell whose wiring is not listed. The run stops in ngspice at a clock edge (a NaN inside the kit's PSP model), so logic_tran has no figure: open, 'tool:' in signoff/pending
+     - the power bench simulates sar10 with the synthesised netlist, 291 kit cells with their extracted wiring, built from source in CI; ``make logic`` fails on a cell whose wiring is not listed. It runs to its end in segments (R4-1): logic_errors = 0 of 2624 checks, no extra edge (row logic_tran). Shown
    * - DR14
      - the model could count the top-plate attenuation twice
      - minor
@@ -95,7 +96,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the comparator's random offset was in no budget or row: 2.38 mV sigma (1.2 LSB) at typ; with the gain error at one end, a third of samples could miss 2 LSB
      - serious
      - an offset correction; the trim first planned was replaced by a calibration in the code domain after each reset (R3-2, R3-3), and the budget carries the offset left after it (1 LSB)
-     - adc_cal, 5 samples at each corner (rows cal_codes, cal_residual): codes within 1 LSB at +447.5, -447.5 and +0.5 LSB in all 15; cmp_offset: offset -3.9 to +4.9 mV at 0.5 V over 30 samples of the extracted core (make check). Shown
+     - adc_cal, 5 samples at each corner (rows cal_codes, cal_residual, cal_ends): codes within 1 LSB at +447.5, -447.5 and +0.5 LSB in all 15, and at +0.5 LSB after the calibrations at -512 LSB and over range; cmp_offset: offset -3.9 to +4.9 mV at 0.5 V over 30 samples of the extracted core (make check). Shown
    * - R2-2
      - cmp_noise left out the second stage and the first stage's sampled reset noise, so the noise and SNDR rows could pass on a comparator that fails
      - serious
@@ -105,7 +106,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - a calibration after reset has no zero input: with +447.5 LSB live, a search cancels input plus offset and every later code is off by up to 4 LSB
      - serious
      - no zero input is needed: CAL_A converts the live input, an equaliser joins the two plates in its c12 (both near 0 V, where an NMOS with VGS = VDD is strong), CAL_B converts the difference that the returned bottom plates put back; CAL_B less CAL_A is floor(offset/LSB) (doc/notes/sar_logic-offset-calibration.md)
-     - adc_cal, +447.5 LSB from power-up, 5 samples at each corner: CAL_A's code 958 to 961 (the live input with its offset), then codes within 1 LSB; equaliser residue at most 0.001 LSB, its opening step at most 0.008 LSB (rows eq_residual, eq_injection). Shown
+     - adc_cal, +512 LSB from power-up (then -512 LSB and over range after two more resets), 5 samples at each corner, make check on a clean clone: CAL_A's codes 990 or 991 (1022 or 1023 with bit 5 flipped, R6-1), then codes within 1 LSB; equaliser residue at most 0.0053 LSB, its opening step at most 0.0087 LSB (rows eq_residual, eq_injection). Shown
    * - R3-2
      - remedies for the offset on the top plates add more capacitance than a reduced dummy absorbs; the gain row passed the uncancelled circuit
      - serious
@@ -119,20 +120,25 @@ signoff/pending with its figure), not built (listed there under a key with no co
    * - R3-4
      - CI time: the model's characterisation as drafted is about 800 CPU minutes
      - serious
-     - a CPU budget for each bench (signoff's minutes a run) against 240 minutes in all; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation takes the offset from two transients a common mode (linearised trip estimate) and the front end from one transient, about 2 CPU minutes a run (doc/notes/model-characterisation.md)
-     - ``make check`` on a clean clone: 384 CPU minutes by the run folders, 382 user minutes for the whole of .ci/run, 55.4 minutes of wall time on 8 cores (doc/datasheet.md, verification: each bench's runs and minutes). Over the 240-minute aim: model_agree runs adc_dc's transistor conversion again at each corner (benches share no results) and model_sndr characterises 16 runs; open, as the verification table shows
+     - a CPU budget for each bench (signoff's minutes a run) against 240 minutes in all; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation takes the offset from two transients a common mode (linearised trip estimate) and the front end from one transient, about 2 CPU minutes a run (doc/notes/model-characterisation.md); the power bench at its least length, 43.5 periods, one planned segment start after the first
+     - ``make check`` on a clean clone, 2026-12-21: 281 CPU minutes by the run folders, 282 user minutes for the whole of .ci/run, 51.9 minutes of wall time on 8 cores (CI's limit 60), set by the power bench's one 40.9-minute run, which signoff starts 9 minutes in (doc/datasheet.md, verification). Over the 240-minute and 30-minute aims: open, as the verification table shows
    * - R3-5
      - the power bench cannot end in 30 minutes at a minute of CPU a cycle, and a calibration adds to it
      - serious
-     - the window is one conversion after the calibration (44.5 clock periods), the least that holds reset, CAL_A, CAL_B and one measured conversion; a 75-minute budget. Fewer flops were tried and undone: dn derived from dp glitched (doc/notes/sar_logic-dn-glitch.md). Since then every register group has its own gate on CLK and none is clocked every cycle; the logic keeps its 45 flops, 279 cells and 2798 devices against 287 and 2918, so the bench's cost a period hardly moves (doc/notes/sar_logic-clock-gating.md)
-     - power at typ: stops at 7.69 to 8.08 us of 34.2 us in ngspice, a NaN in the kit's PSP model at a clock edge (16 attempts, doc/notes/sar10-power-convergence.md); a whole run that ended outside signoff (the previous logic, the gate-current model off) cost 58 CPU minutes and drew 2.344 uW; about 2.8 uW estimated for the committed logic. Open, 'tool:' in signoff/pending
+     - the window is one conversion after the calibration, the least that holds reset, CAL_A, CAL_B and one measured conversion (43.5 clock periods); the transient runs in segments and restarts where ngspice stops (R4-1); every register group of the logic has its own gate on CLK and none is clocked every cycle (doc/notes/sar_logic-clock-gating.md), which cuts the logic's power, not its devices (46 flops, 291 cells, 2850 devices); a 90-minute budget from the measured cost
+     - power in ``make check`` on a clean clone: 40.9 minutes of CPU, 55.8 s a period with 8 restarts, the run ending 50.0 minutes after signoff started; total_uw = 2.052. Shown
+   * - R4-1
+     - the power bench and its four logic rows had no figure: ngspice 45 evaluates every OSDI device (the kit's PSP 103) at the last Newton iterate and, after a step that does not converge, retries from that failed iterate (no MODEINITPRED path for OSDI, no predictor in the build), so one failed Newton attempt ends the run; the whole macro stopped at 8.077 us in CI
+     - serious
+     - the transient runs in segments (benches/power.py, meas/segments.py): where ngspice stops, a new run starts from the last accepted point with every circuit node's voltage as .ic (not uic, so the operating point settles the devices' internal nodes) and every source shifted; at most 20 restarts, a run that reaches them fails; a restart moves a window's charge by less than 0.01 % at reltol 1e-5 (doc/notes/sar10-power-restart.md, doc/notes/sar10-power-convergence.md)
+     - power in make check on a clean clone, typ: ended after 8 restarts; total_uw = 2.052 (VDD 0.361, VDDD 0.905, VREF 0.786; rows power, power_stretch); logic_errors = 0 of 2624 checks, logic_edge_errors = 0 (row logic_tran); trk_wait_cycles = 2.0, trk_fall_ns = 0.61, cmp_first_ns = 384.3 (rows trk_after_reset, trk_fall_edge, cmp_clk_first). The 'tool:' rows left signoff/pending. Shown
    * - R6-1
      - CAL_B converts CAL_A's DAC pattern plus the offset, and a SAR cannot return more than 1023 or less than 0: with CAL_A's code within the offset of an end the estimate clips toward zero (-5.0 mV with +512 LSB held through the calibration: every later code 3 LSB high)
      - serious
-     - in CAL_A, at the falling edge of c11, a code with bits 9..5 all 1 or all 0 swaps bit 4's plates (dp_q[4], dn_q[4]) and stands as that code with bit 5 flipped, so that CAL_B converts a pattern 32 LSB inside the ends: 16..1007 for any offset of -16..15 LSB; the equaliser closes half a period later (doc/notes/sar_logic-clock-gating.md)
-     - logic_tb (sim): +-512 and +-800 LSB held through the calibration with offsets of +15.5 and -15.5 LSB, every later level within 1 LSB; failures = 0 of 69 checks (on the RTL before the fix 4 of these runs fail); cosim_check: the second calibration (CAL_A 0x001) takes the swap, cosim_errors = 0 of 7552. Shown in the logic; adc_cal with +-512 LSB at every corner, five samples, not run yet
+     - in CAL_A, at the falling edge of c11, a code with bits 9..5 all 1 or all 0 swaps bit 4's plates (dp_q[4], dn_q[4]) and stands as that code with bit 5 flipped, so that CAL_B converts a pattern 32 LSB inside the ends: 16..1007 for any offset of -16..15 LSB; the equaliser closes on the same edge and stays closed for a period and a half (doc/notes/sar_logic-clock-gating.md)
+     - logic_tb (sim): +-512 and +-800 LSB held through the calibration with offsets of +15.5 and -15.5 LSB, every later level within 1 LSB; failures = 0 of 69 checks (on the RTL before the fix 4 of these runs fail); cosim_check: the second calibration (CAL_A 0x001) takes the swap, cosim_errors = 0 of 7552. adc_cal, three calibrations with +512 LSB, -512 LSB and an over-range input (VIP 1.1 V, VIN 0 V) held through them, every corner, five samples (row cal_ends, at most 1 LSB; make check on a clean clone): CAL_A's codes 990/991 and 32..34 after the swap, every code at +0.5 LSB 512 or 513 (ends_err_lsb 0 to 1), codes at +-447.5 LSB within 1; on the previous logic, typ sample 5 (-3.65 mV) read 514 after +512 LSB and over range (sim; doc/notes/adc_cal-calibration-ends.md). The equaliser's residue after an over-range calibration at slow_cold, 0.11 LSB against eq_residual's 0.05 with one period closed, made it close at c11's falling edge (doc/notes/sar10_afe-equaliser-over-range.md): 0.0053 LSB at most. Shown
    * - R6-2
      - D0..D9 settle up to 2.7 ns after EOC rises at the slow library: EOC from a flop, D through the correction's subtractor and clip from code_q, loaded on the same edge
      - serious
      - code_q taken at the falling edge of c11 (the LSB from the latch), the correction combinational on code_q and ofs: D settles half a period before EOC rises at c12 and holds to the next conversion's c11; a timing check in the flow relates D to EOC (flow/sta.tcl, from arrival times)
-     - logic_flow (sim): d_eoc_setup_slow_ns = 381.94, d_eoc_setup_fast_ns = 383.49 (rows d_eoc_setup_slow, d_eoc_setup_fast, min 0; the same arithmetic on the previous RTL's netlist gives -2.10 and -0.89 ns); logic_tb checks D half a period before each EOC and unchanged to the next c11. Shown
+     - logic_flow in make check on a clean clone: d_eoc_setup_slow_ns = 382.25, d_eoc_setup_fast_ns = 383.62 (rows d_eoc_setup_slow, d_eoc_setup_fast, min 0; the same arithmetic on the previous RTL's netlist gives -2.10 and -0.89 ns); logic_tb checks D half a period before each EOC and unchanged to the next c11; the power bench checks every D bit on transistors at 0.4 and 0.9 of each period (logic_errors 0). Shown
