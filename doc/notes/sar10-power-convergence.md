@@ -100,12 +100,13 @@ options tried and why none was kept).
 | 23 | 22 at reltol 1e-5 (`power.py --options reltol=1e-5`, ngspice alone) | ended, 5 restarts; total_uw 2.840 (+0.04 %); logic_errors 11, all at R6-2's point | 4949 s (111 s a period, loaded) |
 | 24 | 21 with the clock-gated logic (45 flops, 279 cells, 2798 devices; sar_logic-clock-gating.md), reltol 1e-4 | ended after 7 restarts (8.85, 11.96, 14.23, 22.84, 22.85, 24.62, 32.69 us); total_uw 2.039 (VDD 0.357, VDDD 0.898, VREF 0.784); logic_errors 0 of 2688 checks, no extra edge; codes CAL_A 812, CAL_B 813, offset 0, RUN 320 | 2547 s (57.2 s a period) |
 | 25 | 24 in `make check` on a clean clone, 10 runs on 8 cores | ended after 12 restarts; total_uw 2.017 (VDD 0.355, VDDD 0.878, VREF 0.784); logic_errors 0; CAL_B 812 and offset -1, a decision near its threshold that the step sequence moved | 3183 s (71.5 s a period) |
+| 26 | 25 with EQ closed from CAL_A's c11 falling edge (46 flops, 291 cells, 2850 devices), tmax 100 ns, one planned segment after the first, RST_N released at 1.1 us (43.5 periods); `make check` on a clean clone with the machine to itself | ended after 8 restarts (8.85, 8.87, 13.85, 20.77, 22.06, 23.46, 26.56, 32.69 us); total_uw 2.052 (VDD 0.361, VDDD 0.905, VREF 0.786); logic_errors 0 of 2624 checks, no extra edge; codes CAL_A 812, CAL_B 813, offset 0, RUN 320 | 2427 s (55.8 s a period), the run ending 50.0 minutes after signoff started |
 
 **Options kept.** The configuration's (gear, reltol 1e-4), a largest step of 100 ns
 (sar10-power-restart.md), one planned segment after the first four periods, and RST_N released
 0.1 us after the supply ramp (43.5 periods). Reltol 1e-5 removed attempt 22's flip but costs 1.4
 times the CPU (attempts 22 and 23): about an hour for the bench alone, which CI's 60 minutes
-cannot hold beside the rest. The reworked logic's whole runs at 1e-4 (24, 25) flipped nothing.
+cannot hold beside the rest. The reworked logic's whole runs at 1e-4 (24 to 26) flipped nothing.
 The check is not eased for a flip: a run that shows one fails logic_tran, and is to be rerun
 from the state before it (each segment deck in the run folder holds its .ic lines) at 1e-5 to tell the
 integration from the circuit.

@@ -13,8 +13,8 @@ the whole run's. Whatever depends on the step sequence moves with it.
 
 **Shown.** Runs of benches/power.py outside signoff, ngspice 45, with the header and cell netlist
 that `signoff sim signoff/sar10.toml power --corner typ` writes (typ, 1.2 V, 27 C; sample_boot,
-cdac9 and bp_drv schematic, cmp_core and the kit cells extracted, c only), today's logic (45 flops,
-291 cells). The state at 8.25 T (6.346 us, CAL_A's c3, a quarter period after its falling edge)
+cdac9 and bp_drv schematic, cmp_core and the kit cells extracted, c only), the logic before its
+clock gating (45 flops, 287 cells). The state at 8.25 T (6.346 us, CAL_A's c3, a quarter period after its falling edge)
 came from `power.py --stop 6.3461538e-6 --write-ic ic.txt` (two segments, no stop, 283 s of CPU);
 every window below starts from that file (`--start-ic ic.txt --segment-periods 100`, one more
 boundary with `--cut`).
