@@ -391,7 +391,7 @@ two planned segments and 8 restarts from the last accepted point where ngspice s
 | logic | VDDD | 0.905 | sar_logic, its CLK and RST_N input buffers and the output buffers (no row; the aim for the logic was 1.0 uW) |
 | total | | 2.052 | against 10 uW and the 6 uW stretch |
 
-The same run checked the logic on transistors: 2624 output bits, 0.4 and 0.9 of a period after
+The same run checked the logic on transistors: 2624 checks of an output bit, 0.4 and 0.9 of a period after
 each rising clock edge from the second after the ramp to the measured conversion's c12, against
 the conversion timing and the run's own decisions, 0 wrong; every control's rising edges as
 intended (logic_edge_errors 0); TRK low 2.0 cycles after the synchronised release, TRK's fall 0.61
