@@ -10,7 +10,7 @@ analysis time. Over whole runs (`signoff sim signoff/sar10.toml adc_cal --corner
 two samples finished) the codes moved: sample 1 read 958, 63 and 511 at +447.5, -447.5 and +0.5
 LSB (960, 65 and 513 at trtol 1), sample 2 read 66 at -447.5 LSB (64), code_err_lsb 2.
 
-**Cause.** The calibration's CAL_B decides on the offset plus a fraction of an LSB left on the
+**Cause, not traced further.** The likely one: CAL_B decides on the offset plus a fraction of an LSB left on the
 plates; the looser truncation control moves the plates by enough to change those decisions.
 
 **Kept.** trtol 1 in every d_cosim bench, as ngspice sets it. Not tried: xtrtol between 1 and 7.
