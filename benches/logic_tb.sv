@@ -1,7 +1,8 @@
 // logic_tb: self-checking bench of sar_logic around sar10_model (Icarus); each named check counts once.
 
 // +case=ideal (tests/cases/ideal.par): DC codes, trk and cmp_clk against the clock, the first
-//   conversion after reset, an undecided comparator (both outputs forced high, then low), a second
+//   conversion after reset, a tie (both latch outputs high), an undecided comparator (the latch's
+//   outputs held at the previous decision through one bit cycle, then three), a second
 //   reset in mid-conversion with the sequence after it
 // +case=offset +tag=NAME +vcal=LSB +vclip=LSB (a .par with a comparator offset): the calibration
 //   with vcal live from reset, then codes within 1 LSB of ideal, and at vclip the clipped code
@@ -182,6 +183,49 @@ module logic_tb;
              $sformatf("code %0d at %.1f LSB, ideal %0d", code, lsbs, ideal_code(lsbs)));
   endtask
 
+  // code of an ideal SAR at `lsbs` whose decisions in cycles ca..cb (c2: bit 9 .. c11: bit 0)
+  // are `held`, the latch's previous decision
+  function automatic int held_code(input real lsbs, input int ca, input int cb, input bit held);
+    int c, v;
+    bit d;
+    v = ideal_code(lsbs);
+    c = 0;
+    for (int k = 9; k >= 0; k--) begin
+      d = (v >= c + (1 << k));
+      if (11 - k >= ca && 11 - k <= cb) d = held;
+      if (d) c += (1 << k);
+    end
+    return c;
+  endfunction
+
+  // the comparator undecided in cycles ca..cb of the next conversion: the latch's outputs frozen
+  // from cmp_clk's rise in ca to c_cb's falling edge, where the logic has taken the decision
+  logic p_held, n_held;  // the latch's outputs through the hold (a force takes static variables)
+
+  task automatic convert_held(input string name, input real lsbs, input int ca, input int cb);
+    int code, want;
+    bit got, held;
+    repeat (ca - 1) @(posedge u_dut.cmp_clk);
+    p_held = u_dut.cmp_p;
+    n_held = u_dut.cmp_n;
+    held = p_held | ~n_held;
+    force u_dut.cmp_p = p_held;
+    force u_dut.cmp_n = n_held;
+    repeat (cb - ca + 1) @(negedge clk);
+    #0.001;
+    release u_dut.cmp_p;
+    release u_dut.cmp_n;
+    check(name, p_held !== n_held, $sformatf("latch outputs %b %b before the hold: not a decision", p_held, n_held));
+    want = held_code(lsbs, ca, cb, held);
+    wait_code(14, code, got);
+    check(name, got, $sformatf("no EOC for %.1f LSB", lsbs));
+    if (got)
+      check(name, code == want, $sformatf("code %0d at %.1f LSB with c%0d..c%0d held at %0d, want %0d (ideal %0d)",
+                                           code, lsbs, ca, cb, held, want, ideal_code(lsbs)));
+    $display("logic_tb: %s: %.1f LSB, c%0d..c%0d held at %0d: code %0d (ideal %0d)",
+             name, lsbs, ca, cb, held, code, ideal_code(lsbs));
+  endtask
+
   real t_ast[$], t_rel[$];  // reset asserted and released
 
   // ---- the sequence after a reset release -------------------------------------------------
@@ -282,27 +326,31 @@ module logic_tb;
       convert_level($sformatf("dc_code_%+.1f", levels[m]), levels[m], 0, m == 0 ? 50 : 14);
     end
 
-    // an undecided comparator: both outputs forced high through one conversion, then low; a
-    // tie reads as 1, so every bit is 1 and the conversion ends as usual
-    for (int tie = 1; tie >= 0; tie--) begin
-      string name;
-      name = tie ? "tie_high" : "tie_low";
-      vid_next = -200.5 * LSB;
-      if (tie) begin
-        force u_dut.cmp_p = 1'b1;
-        force u_dut.cmp_n = 1'b1;
-      end else begin
-        force u_dut.cmp_p = 1'b0;
-        force u_dut.cmp_n = 1'b0;
-      end
-      wait_code(14, code, got);
-      release u_dut.cmp_p;
-      release u_dut.cmp_n;
-      check(name, got, "no EOC");
-      if (got) check(name, code == 1023, $sformatf("code %0d, not 1023", code));
-      vid_next = 100.5 * LSB;  // the next conversion is a normal one again
-      convert_level($sformatf("%s_next", name), 100.5, 0, 14);
-    end
+    // both comparator outputs falling (a tie) set both of the SR latch's outputs high: CMPP =
+    // CMPN = 1 reads as 1, so every bit is 1 and the conversion ends as usual
+    vid_next = -200.5 * LSB;
+    force u_dut.cmp_p = 1'b1;
+    force u_dut.cmp_n = 1'b1;
+    wait_code(14, code, got);
+    release u_dut.cmp_p;
+    release u_dut.cmp_n;
+    check("tie_high", got, "no EOC");
+    if (got) check("tie_high", code == 1023, $sformatf("code %0d, not 1023", code));
+    vid_next = 100.5 * LSB;  // the next conversion is a normal one again; its LSB decision is 0
+    convert_level("tie_high_next", 100.5, 0, 14);
+
+    // an undecided comparator: its outputs stay high, so the NAND latch holds the previous
+    // decision; the conversion goes on with it (no redundancy: the code is off by what was lost)
+    // c2 alone (bit 9), holding 100.5 LSB's last decision (0): 200.5 LSB reads 511, not 712
+    vid_next = 200.5 * LSB;
+    convert_held("hold_c2", 200.5, 2, 2);
+    vid_next = 100.5 * LSB;
+    convert_level("hold_c2_next", 100.5, 0, 14);
+    // c5..c7 (bits 6..4), holding c4's decision (bit 7, 0): -200.5 LSB reads 271, not 311
+    vid_next = -200.5 * LSB;
+    convert_held("hold_c5_c7", -200.5, 5, 7);
+    vid_next = 100.5 * LSB;
+    convert_level("hold_c5_c7_next", 100.5, 0, 14);
 
     // a second reset in mid-conversion: c6's high half, for 2.4 cycles
     vid_next = -300.5 * LSB;

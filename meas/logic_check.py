@@ -18,11 +18,13 @@ cycles c0..c12 start at edge nc0: CAL_A (m = 0), CAL_B (m = 1), then RUN convers
 - EQ high in c12 of CAL_A only, EOC high in c12 of RUN conversions only.
 
 Decision j (0..9, MSB first) of conversion m is read from the SR latch outputs CMPP and CMPN
-0.9 T after the rising edge of c(j+2), in that cycle's low half, where the latch holds it; a
-tie (both high or both low) reads as 1, as in the logic. Every output is checked 0.4 T and
-0.9 T after each rising edge from edge nfirst to edge nlast; every rising crossing of each
-control (TRK, CMP_CLK, EOC, EQ, DP, DN) between edge nfirst and 0.95 T after edge nlast is
-counted on the simulator's own points against the count that the expected sequence makes.
+0.9 T after the rising edge of c(j+2), in that cycle's low half, where the latch holds it;
+equal outputs read as 1, as in the logic (both high: both comparator outputs fell, a tie; an
+undecided comparator leaves the previous decision in the latch, which is read as it is).
+Every output is checked 0.4 T and 0.9 T after each rising edge from edge nfirst to edge nlast;
+every rising crossing of each control (TRK, CMP_CLK, EOC, EQ, DP, DN) between edge nfirst and
+0.95 T after edge nlast is counted on the simulator's own points against the count that the
+expected sequence makes.
 """
 
 from dataclasses import dataclass, field

@@ -61,9 +61,12 @@ module sar_logic (
     if (!rst_n) {rst_sync, rst_meta} <= 2'b00;
     else        {rst_sync, rst_meta} <= {rst_meta, 1'b1};
 
-  // ---- decision: a tie reads as 1 ------------------------------------------------------
-  // The SR latch holds each decision until the comparator's next evaluation: the last one
-  // is still there at the falling edge of c11, where the code is taken.
+  // ---- decision ---------------------------------------------------------------------------
+  // The NAND SR latch on cmp_core's outputs holds each decision until the comparator's next one:
+  // the last is still there at the falling edge of c11, where the code is taken. cmp_core's
+  // outputs are both high in reset, so a comparator that has not decided by CLK's fall leaves
+  // the previous decision in the latch, and it is taken again. Only both outputs falling (a
+  // tie) sets CMPP = CMPN = 1, which reads as 1; CMPP = CMPN = 0 does not occur.
   logic dec;
   assign dec = cmp_p | ~cmp_n;
 

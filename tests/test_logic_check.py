@@ -37,7 +37,7 @@ def build(codes, new=True, tend=None, ties=()):
     """{'time', outputs, latch, clk, rst_sync} for conversions with these codes.
 
     new: the logic after R6-1 and R6-2; else D at c12's rising edge and no bit-5 flip.
-    ties: (m, j) decisions where the latch is left undecided (both outputs high).
+    ties: (m, j) decisions where both latch outputs are high (both comparator outputs fell).
     """
     tend = tend or f(NLAST + 1)
     iv = {name: [] for name in OUTPUTS}          # high intervals
@@ -155,7 +155,7 @@ def test_offset_held_and_code_clipped():
 
 def test_tie_reads_as_one():
     res = check_logic(build(CODES, ties={(2, 9)}), TIMING)
-    # RUN's LSB read as 1 from an undecided latch; the outputs were built from the code's 0
+    # RUN's LSB read as 1 from a tie in the latch; the outputs were built from the code's 0
     assert res.codes[2] == CODES[2] | 1
     assert res.errors > 0
 
