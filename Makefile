@@ -8,7 +8,7 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout layout-png convert crossings supply-offset duty venv test model-long flow logic-power plots check clean
+.PHONY: all netlists layout layout-png convert crossings supply-offset duty converge venv test model-long flow logic-power plots check clean
 all: netlists cosim logic layout venv
 
 # --- Python for the measurement package, the model's benches and the plots: pinned, from PyPI ----
@@ -73,6 +73,25 @@ supply-offset: all
 duty: all
 	signoff sim signoff/sar10.toml adc_dc --corner slow_cold --at duty=0.30,0.54 -j 2 --out $(BUILD)/signoff/duty
 	signoff sim signoff/sar10.toml samp_settle --corner slow_cold --at ttrk=1.0e-6 --out $(BUILD)/signoff/duty_settle
+
+# --- the calibrated codes' convergence, outside CI (doc/notes/d_cosim-benches-trtol.md): adc_cal at
+# typ, mismatch samples 1 and 2, at CI's reltol 1e-4 with a 20 ns largest step and at reltol 1e-5 with
+# 5 ns (sweeps/converge.toml); prints both runs' codes side by side, and fails where a code is missing
+CONV  := $(BUILD)/signoff/converge
+CODES := code_cal_a code_pos code_neg code_mid code_cal_a2 code_mid2 code_cal_a3 code_mid3
+converge: all
+	signoff sim signoff/sar10.toml adc_cal --corner typ --samples 2 -j 2 --out $(CONV)/ci
+	signoff sim sweeps/converge.toml adc_cal --corner typ --samples 2 -j 2 --at tmax=5n --out $(CONV)/tight
+	@echo "sample  run                      $(CODES)"
+	@for s in 1 2; do for r in ci tight; do \
+	    log=$$(ls $(CONV)/$$r/spec/adc_cal/typ*_sample_$$s/run.log 2>/dev/null); \
+	    [ -n "$$log" ] || { echo "converge: no run.log for sample $$s in $(CONV)/$$r"; exit 1; }; \
+	    awk -v s=$$s -v r=$$r -v names="$(CODES)" 'BEGIN { n = split(names, k) } \
+	        $$2 == "=" { v[$$1] = $$3 } \
+	        END { line = sprintf("%-7s %-24s", s, r == "ci" ? "reltol 1e-4, 20 ns (CI)" : "reltol 1e-5, 5 ns"); \
+	              for (i = 1; i <= n; i++) { if (!(k[i] in v)) { print "converge: no " k[i] " in sample " s ", " r; exit 1 } \
+	                                         line = line sprintf(" %d", v[k[i]]) } print line }' $$log || exit 1; \
+	done; done
 
 # --- sar_logic through the kit's stock OpenROAD flow, timed at slow and fast (build/flow/); the
 # logic_flow bench runs the same script inside signoff

@@ -30,6 +30,7 @@ adc_cal: offset calibration after reset with the input at full scale, at the oth
 .param l0 = 447.5               $ calibration 1's first conversion
 .param l1 = -447.5              $ its second
 .param l2 = 0.5                 $ its third, and the one after calibrations 2 and 3: mid-code of 512
+.param tmax  = 20n              $ largest time step (make converge: 5n)
 * the input moves to a conversion's level half a cycle before its c0 (after the last decision before)
 .func tlev(m) {tc0 + m*tconv - 0.5*tclk}
 .csparam tper   = {tclk}
@@ -40,6 +41,7 @@ adc_cal: offset calibration after reset with the input at full scale, at the oth
 .csparam tstop  = {tcal3 + 26*tclk + 12.75*tclk}
 .csparam vth    = {vdd/2}
 .csparam lsbv   = {lsb}
+.csparam tmaxs  = {tmax}
 
 *---- SUPPLIES AND REFERENCE, RAMPED FROM 0 --------------------------------------------------------
 Vvdd  vdd  0 PWL(0 0 1u {vdd})
@@ -131,7 +133,7 @@ Rdn8 ldn8 dn8 1k
 *---- RUN AND MEASURES -----------------------------------------------------------------------------
 .control
 save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 xafe.topp xafe.topn xafe.eq_i
-tran 5n $&tstop 0 20n
+tran 5n $&tstop 0 $&tmaxs
 * Equaliser, at its buffered gate, in each calibration: the plates' difference when it closes
 * (CAL_A's residue, with bit 4's swap near an end), just before it opens (what is left), and 200 ns
 * after it opens, before CAL_B returns the bottom plates (what its opening injected). In LSB; the
