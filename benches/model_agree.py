@@ -41,7 +41,8 @@ def main():
     tran = transistor_codes(run)
 
     params = run / "sar10_model.par"
-    write_params(characterise(run), params)
+    # DC levels only: the sampler's lag (char_samp) needs a moving input, and is left out
+    write_params(characterise(run, tone=False), params)
     levels = run / "levels.txt"
     levels.write_text("".join(f"{v * LSB:.9g}\n" for v in [FIRST] + LEVELS))
     codes = run / "codes_levels.txt"

@@ -1,8 +1,9 @@
 """characterise: the real-number model's parameters from this run's corner and mismatch sample.
 
-Runs model/char_afe.sp (front end: DAC steps, settling residue, sampler, droop, equaliser) and
-model/char_cmp.sp (comparator at five common modes) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
-$SIGNOFF_DIR, and writes the parameter file that model/sar10_model.sv reads.
+Runs model/char_afe.sp (front end: DAC steps, settling residue, sampler, droop, equaliser),
+model/char_samp.sp (the samplers on samp_settle's tone: their lag) and model/char_cmp.sp (comparator
+at five common modes) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR, and writes the
+parameter file that model/sar10_model.sv reads.
 
     python model/characterise.py [OUT.par]
 """
@@ -14,10 +15,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.fit import odd_poly  # noqa: E402
+from meas.fit import odd_poly, sampler_lag  # noqa: E402
+from meas.spectrum import held_hd3  # noqa: E402
 from meas.spice import read_figures, require  # noqa: E402
 
 LSB = 2.0 / 1024          # V, 2.0 Vpp differential full scale
@@ -29,6 +33,8 @@ T_HOLD = 11.5 / 1.3e6     # s, from TRK's fall to the end of c12
 KB = 1.380649e-23
 CAREA = 1.5e-3            # F/m2, cap_cmim's area term (the kit's cap_carea at typ)
 CPERIM = 40e-12           # F/m, its perimeter term (CJSW of cmim_core)
+TONE_BIN = 15             # char_samp's tone: 15 periods in its 32 held samples
+LAG_MAX = 1e-6            # s: the samplers' constant delay is some 60 ns; half the tone's period 10.7 us
 
 
 class SimulationError(RuntimeError):
@@ -124,6 +130,34 @@ def afe_params(fig):
     return p
 
 
+def samp_params(fig, static):
+    """The samplers' lag from char_samp's held samples of its tone, the static terms held.
+
+    Returns samp_tau2 and samp_tau11 (the model's keys) and, for the record, samp_tau0 (the constant
+    delay, which the model leaves out) and the held samples' third harmonic as samp_settle reads it:
+    samp_hd3_dbc, with its parts in phase with a static cubic's and in quadrature (V).
+    """
+    require(fig, ["samp_fin", "samp_adiff", "samp_tone0", "samp_t1", "samp_tconv", "samp_nrec"])
+    n = int(fig["samp_nrec"])
+    if n != fig["samp_nrec"] or n < 8:
+        raise SimulationError(f"char_samp: samp_nrec = {fig['samp_nrec']}")
+    require(fig, [f"samp_h_{m}" for m in range(n)])
+    held = [fig[f"samp_h_{m}"] for m in range(n)]
+    t = [fig["samp_t1"] + m * fig["samp_tconv"] for m in range(n)]
+    w, a, t0 = 2 * math.pi * fig["samp_fin"], fig["samp_adiff"], fig["samp_tone0"]
+
+    def source(x):
+        ph = w * (x - t0)
+        return a * np.sin(ph), a * w * np.cos(ph)
+
+    lag = sampler_lag(t, held, source, static["samp_off"], static["samp_g1"], static["samp_g3"],
+                      LAG_MAX)
+    hd3 = held_hd3(held, TONE_BIN)
+    return {"samp_tau2": lag["tau2"], "samp_tau11": lag["tau11"], "samp_tau0": lag["tau0"],
+            "samp_hd3_dbc": hd3["hd3_dbc"], "samp_hd3_cubic_v": hd3["cubic_v"],
+            "samp_hd3_lag_v": hd3["lag_v"]}
+
+
 def cmp_params(fig):
     """Comparator table: trip point (offset), noise and decision time at five common modes."""
     p = {"cmp_n": 5}
@@ -141,14 +175,24 @@ def cmp_params(fig):
     return p
 
 
-def characterise(run_dir):
-    """All of the model's parameters for this run's corner and sample; returns a dict."""
+def characterise(run_dir, tone=True):
+    """All of the model's parameters for this run's corner and sample; returns a dict.
+
+    tone=False leaves char_samp out: samp_tau2 and samp_tau11 are 0, for inputs that do not move
+    while TRK is high (DC levels), and samp_tone says so.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     temp = float(_env("SIGNOFF_TEMP"))
     p = {"vref": vref}
     p.update(afe_params(figures(run_deck(ROOT / "model/char_afe.sp", run_dir, "char_afe"))))
+    if tone:
+        p.update(samp_params(figures(run_deck(ROOT / "model/char_samp.sp", run_dir, "char_samp")), p))
+    else:
+        p["samp_tau2"] = p["samp_tau11"] = 0.0
+        p["samp_tone"] = ("char_samp not run: samp_tau2 and samp_tau11 are 0, the sampler's lag "
+                          "needs a slope and DC levels have none")
     p.update(cmp_params(figures(run_deck(ROOT / "model/char_cmp.sp", run_dir, "char_cmp"))))
     # kT/C of the sampled charge, both plates: 2 kT / C differential
     c_top = top_plate_capacitance(_env("SIGNOFF_NETLIST"))
@@ -156,7 +200,7 @@ def characterise(run_dir):
     return p
 
 
-KEYS = (["vref", "samp_g1", "samp_g3", "samp_off", "samp_cm", "ktc_sigma"]
+KEYS = (["vref", "samp_g1", "samp_g3", "samp_off", "samp_cm", "samp_tau2", "samp_tau11", "ktc_sigma"]
         + [f"wp{k}" for k in range(9)] + [f"wn{k}" for k in range(9)]
         + [f"wres{k}" for k in range(9)] + ["droop_r0", "droop_r1", "cmp_n"]
         + [f"cmp_{x}{q}" for x in ("vcm", "ofs", "sig") for q in range(5)]
@@ -172,6 +216,12 @@ def write_params(p, path, note=""):
     seed = os.environ.get("SIGNOFF_SEED", "").strip() or "none (nominal devices)"
     lines = [f"# sar10_model parameters, written by model/characterise.py: corner {corner}, "
              f"mismatch sample {seed}{note}"]
+    if "samp_tone" in p:
+        lines.append(f"# {p['samp_tone']}")
+    if "samp_hd3_dbc" in p:
+        lines.append(f"# char_samp, transistors: held samples' HD3 {p['samp_hd3_dbc']:.2f} dBc "
+                     f"(in phase with a cubic {p['samp_hd3_cubic_v'] * 1e6:+.2f} uV, in quadrature "
+                     f"{p['samp_hd3_lag_v'] * 1e6:+.2f} uV); constant delay {p['samp_tau0'] * 1e9:.2f} ns")
     lines += [f"{k} {p[k]:.9g}" for k in KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
 

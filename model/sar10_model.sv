@@ -4,8 +4,10 @@
 //   +params=FILE  one `name value` a line, SI units, `#` starts a comment (keys below)
 //   +seed=N       seed of the noise generator (default 1)
 //   +noise=0      no kT/C and no comparator noise (default 1)
-// Keys: vref samp_g1 samp_g3 samp_off samp_cm ktc_sigma wp0..wp8 wn0..wn8 wres0..wres8
-//       droop_r0 droop_r1 cmp_n cmp_vcm0.. cmp_ofs0.. cmp_sig0.. cmp_tdec eq_inj
+// Keys: vref samp_g1 samp_g3 samp_off samp_cm samp_tau2 samp_tau11 ktc_sigma wp0..wp8 wn0..wn8
+//       wres0..wres8 droop_r0 droop_r1 cmp_n cmp_vcm0.. cmp_ofs0.. cmp_sig0.. cmp_tdec eq_inj
+// The input's slope at the sample is taken from its last two moves since TRK rose (0 with fewer):
+// a harness moves a sine on a grid while TRK is high, a DC level or a ramp's step at TRK's fall.
 
 `timescale 1ns / 1ps
 
@@ -41,6 +43,7 @@ module sar10_model (
 
   real vref;                       // V, the reference the steps were measured at
   real samp_g1, samp_g3, samp_off; // held difference: off + g1 vid + g3 vid^3 (V, 1, 1/V^2)
+  real samp_tau2, samp_tau11;      // the sample's lag: tau2 vid^2 + tau11 vid dvid/dt (s/V^2, s^2/V^2)
   real samp_cm;                    // V, added to the held common mode
   real ktc_sigma;                  // V rms, of the held difference
   real wp[9], wn[9];               // V, top-plate step of bit k, P and N
@@ -52,7 +55,7 @@ module sar10_model (
   real eq_inj;                     // V, onto vtp - vtn as eq opens
 
   // key table: fixed keys first, then the comparator table's columns
-  localparam int NFIX = 38;        // vref .. wres8
+  localparam int NFIX = 40;        // vref .. samp_tau11
   localparam int NKEY = NFIX + 3 * NTAB;
   string key[NKEY];
   real   val[NKEY];
@@ -76,6 +79,7 @@ module sar10_model (
       key[20 + k] = $sformatf("wn%0d", k);
       key[29 + k] = $sformatf("wres%0d", k);
     end
+    key[38] = "samp_tau2"; key[39] = "samp_tau11";
     for (int k = 0; k < NTAB; k++) begin
       key[NFIX + k]            = $sformatf("cmp_vcm%0d", k);
       key[NFIX + NTAB + k]     = $sformatf("cmp_ofs%0d", k);
@@ -113,6 +117,7 @@ module sar10_model (
     for (int k = 0; k < 9; k++) begin
       wp[k] = val[11 + k]; wn[k] = val[20 + k]; wres[k] = val[29 + k];
     end
+    samp_tau2 = val[38]; samp_tau11 = val[39];
     for (int k = 0; k < ncmp; k++) begin
       cmp_vcm[k] = val[NFIX + k]; cmp_ofs[k] = val[NFIX + NTAB + k];
       cmp_sig[k] = val[NFIX + 2 * NTAB + k];
@@ -171,14 +176,40 @@ module sar10_model (
   end
 
   // ---- sampler --------------------------------------------------------------------------
-  // vs: vdiff = samp_off + samp_g1 vid + samp_g3 vid^3, common mode (vip + vin)/2 + samp_cm
-  function automatic real vs_diff(input real vid);
-    return samp_off + samp_g1 * vid + samp_g3 * vid * vid * vid;
+  // vdiff = samp_off + samp_g1 vid(ts - tau) + samp_g3 vid^3, to first order in the lag tau:
+  //   vdiff = samp_off + samp_g1 (vid - tau s) + samp_g3 vid^3,  tau = samp_tau2 vid^2 + samp_tau11 vid s
+  // s = dvid/dt at the sample; common mode (vip + vin)/2 + samp_cm. tau's constant part (some 60 ns)
+  // only moves the sampling instant and is left out.
+  // Lag: the switch's on-resistance moves with the input and, its bootstrap some 80 ns behind it, with the slope.
+  function automatic real vs_diff(input real vid, input real s);
+    real tau;
+    tau = samp_tau2 * vid * vid + samp_tau11 * vid * s;
+    return samp_off + samp_g1 * (vid - tau * s) + samp_g3 * vid * vid * vid;
+  endfunction
+
+  // the input's last two moves (ns, V), and TRK's last rise
+  real t_in = -1.0, v_in = 0.0, t_pre = -1.0, v_pre = 0.0, t_rise = 0.0;
+
+  always @(vip or vin) begin
+    if ($realtime != t_in) begin  // vip and vin of one move come as two events at one time
+      t_pre = t_in;
+      v_pre = v_in;
+    end
+    t_in = $realtime;
+    v_in = vip - vin;
+  end
+
+  always @(posedge trk) t_rise = $realtime;
+
+  // V/s: from the last two moves, both since TRK rose
+  function automatic real slope();
+    if (t_pre < 0.0 || t_pre < t_rise || t_in <= t_pre) return 0.0;
+    return (v_in - v_pre) / ((t_in - t_pre) * 1.0e-9);
   endfunction
 
   task automatic track();
-    vtp = (vip + vin) / 2 + samp_cm + vs_diff(vip - vin) / 2;
-    vtn = (vip + vin) / 2 + samp_cm - vs_diff(vip - vin) / 2;
+    vtp = (vip + vin) / 2 + samp_cm + vs_diff(vip - vin, slope()) / 2;
+    vtn = (vip + vin) / 2 + samp_cm - vs_diff(vip - vin, slope()) / 2;
     held = vtp - vtn;
     res_p = 0.0; res_n = 0.0;
     t_last = $realtime;
@@ -196,7 +227,7 @@ module sar10_model (
       real d;
       tracked = 1'b0;
       #0.001;
-      d   = vs_diff(vip - vin) + (noise ? ktc_sigma * gauss() : 0.0);
+      d   = vs_diff(vip - vin, slope()) + (noise ? ktc_sigma * gauss() : 0.0);
       vtp = (vip + vin) / 2 + samp_cm + d / 2;
       vtn = (vip + vin) / 2 + samp_cm - d / 2;
       held = d;

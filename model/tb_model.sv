@@ -1,13 +1,15 @@
 // tb_model: sar10_model at 1.3 MHz, 100 kS/s, from reset as adc_dc runs; writes the codes.
 
 // Plusargs (the model reads +params, +seed, +noise itself):
-//   +out=FILE  +n=N  +vcm=V (default 0.5)  +mode=sine|ramp|levels
+//   +out=FILE  +n=N  +vcm=V (default 0.5)  +mode=sine|ramp|levels  [+held=FILE]
 //   sine:   +bin=K +amp=V [+phase=RAD]  vid(t) = amp sin(2 pi K/N fs t + phase), amp peak differential
 //   ramp:   +lo=V +hi=V                 conversion m: vid = lo + (hi - lo) (m + 0.5)/N
 //   levels: +levels=FILE                one vid a line; line 0 also through reset and calibration
 // The input moves at trk's fall, so it is exact at the sample 1 ps later; before the first
 // converting sample it holds conversion 0's value (sine: live, from the time of each sample).
-// FILE gets the code of each converting conversion, one decimal integer a line, N lines.
+// A sine also moves every TGRID while trk is high, so that the model has its slope at the sample.
+// FILE gets the code of each converting conversion, one decimal integer a line, N lines; +held's
+// FILE the model's held difference (V) of each, N lines.
 
 `timescale 1ns / 1ps
 
@@ -17,6 +19,7 @@ module tb_model;
   localparam real FS   = 100.0e3;        // S/s
   localparam real TRST = 3000.0;         // ns, RST_N released
   localparam real PI   = 3.14159265358979323846;
+  localparam real TGRID = 10.0;          // ns, a sine's moves while trk is high
 
   real        vip, vin;
   logic       clk;
@@ -34,8 +37,8 @@ module tb_model;
   );
 
   // ---- plusargs -------------------------------------------------------------------------
-  string out_file, mode, lev_file, line;
-  int    n, bin, fd_out, fd_lev;
+  string out_file, mode, lev_file, line, held_file;
+  int    n, bin, fd_out, fd_lev, fd_held = 0;
   real   vcm, amp, phase, lo, hi, v;
   real   lev[$];
 
@@ -79,6 +82,10 @@ module tb_model;
     if (n < 1) $fatal(1, "tb_model: +n=%0d", n);
     fd_out = $fopen(out_file, "w");
     if (fd_out == 0) $fatal(1, "tb_model: cannot write %s", out_file);
+    if ($value$plusargs("held=%s", held_file)) begin
+      fd_held = $fopen(held_file, "w");
+      if (fd_held == 0) $fatal(1, "tb_model: cannot write %s", held_file);
+    end
   end
 
   // ---- input ----------------------------------------------------------------------------
@@ -111,6 +118,27 @@ module tb_model;
     end
     trk_was = u_dut.trk;
   end
+
+  // a sine moves on the grid while trk is high (its first move at the rise)
+  always @(posedge u_dut.trk)
+    if (kind == SINE)
+      while (u_dut.trk === 1'b1) begin
+        drive(vid_of(0, $realtime));
+        #(TGRID);
+      end
+
+  // the held difference of converting sample m, after the model's sample 1 ps past trk's fall
+  int held_done = 0;
+
+  always @(negedge u_dut.trk)
+    if (fd_held != 0) begin
+      #0.002;
+      if (samples >= 2 && held_done < n) begin
+        $fdisplay(fd_held, "%.12e", u_dut.held);
+        held_done++;
+        if (held_done == n) $fclose(fd_held);
+      end
+    end
 
   // ---- clock and reset: edges on an absolute grid, so that no rounding accumulates -------
   sar10_clock #(.TCLK(TCLK)) u_clk (.clk(clk));
