@@ -7,13 +7,17 @@ cells extracted, the other leaves schematic). A 16384-point coherent sine in bin
 at -0.5 dBFS with the comparator's and kT/C noise on, and a ramp from -1.02 to +1.02 V of 267386
 conversions (256 a code) for code density. Outside CI: about 7 minutes a corner.
 
-Run on 2026-12-21 on main as of the datasheet's figures; model:
+Run on 2026-12-21, before the sampler's lag (doc/notes/model-sampler-dynamic.md), and again on
+2026-12-22 with it (4.4 minutes of wall time for the three corners side by side); model:
 
-| corner | SNDR, dB | ENOB | largest \|DNL\|, LSB | largest \|INL\|, LSB |
-|---|---|---|---|---|
-| typ | 60.40 | 9.74 | 0.090 | 0.064 |
-| slow_cold | 60.72 | 9.79 | 0.074 | 0.067 |
-| fast_hot | 59.67 | 9.62 | 0.168 | 0.218 |
+| corner | SNDR, dB, before / with the lag | ENOB, with | largest \|DNL\|, LSB | largest \|INL\|, LSB | HD3 at samp_settle's tone, model / char_samp, dBc |
+|---|---|---|---|---|---|
+| typ | 60.40 / 60.41 | 9.74 | 0.090 | 0.064 | -95.90 / -95.90 |
+| slow_cold | 60.72 / 60.71 | 9.79 | 0.074 | 0.067 | -94.06 / -94.06 |
+| fast_hot | 59.67 / 59.51 | 9.59 | 0.168 | 0.218 | -74.45 / -74.45 |
+
+The lag costs fast_hot 0.16 dB in the 16384-point spectrum, as in the short one; DNL and INL are
+the same to the last digit (the ramp has no slope at its samples).
 
 Against CI's short records (model_sndr, nominal at typ: 60.49 dB; 0.20 to 0.35 LSB of |DNL| at 40
 a code over the mismatch samples): the SNDR agrees within 0.1 dB; the DNL of the short record is
