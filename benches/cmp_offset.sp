@@ -50,6 +50,27 @@ XCMP vdd 0 topp topn clk outp outn cmp_core
 XSRP cmpp outn cmpn vdd 0 sg13g2_nand2_1
 XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
 
+*---- START ----------------------------------------------------------------------------------------
+* The operating point takes the supplies' DC values with TRK and CMPCLK low; the transient then
+* starts them from 0 (its first point has VDD at 0), so that state has only to be solvable. In it the
+* top plates float, and so do cmp_core's tails in reset (TAILS and SRC behind MT, TAIL2 behind MT2),
+* held by leakage alone, which at ss, -40 C is far below gmin; the NAND latch is bistable, both core
+* outputs high. With no start ngspice fell back to a transient operating point in most runs at
+* slow_cold; with the plates and tails alone held, in a few (doc/notes/cmp_offset-operating-point.md).
+* So the circuit's nodes are held at their reset levels: the plates at their inputs, as tracking
+* leaves them; the tails at the rails of their off devices; the latch with CMPP high; TRK, CMPCLK and
+* the driver inputs low, every bottom plate at VREF.
+.ic v(topp)={vcm+vid/2} v(topn)={vcm-vid/2}
+.ic v(xcmp.tails)={vdd} v(xcmp.src)={vdd} v(xcmp.tail2)=0
+.ic v(cmpp)={vdd} v(cmpn)=0 v(outp)={vdd} v(outn)={vdd}
+.ic v(trk)=0 v(trkb)={vdd} v(clk)=0 v(dlo)=0
+.ic v(xcmp.clkb)={vdd} v(xcmp.dp)=0 v(xcmp.dn)=0 v(xcmp.xn)={vdd} v(xcmp.xp)={vdd}
+.ic v(xcmp.ln)={vdd} v(xcmp.lp)={vdd} v(xcmp.bp)=0 v(xcmp.bn)=0 v(xcmp.done)=0 v(xcmp.nd)=0
+.ic v(bp0)={vref} v(bp1)={vref} v(bp2)={vref} v(bp3)={vref} v(bp4)={vref} v(bp5)={vref}
+.ic v(bp6)={vref} v(bp7)={vref} v(bp8)={vref}
+.ic v(bn0)={vref} v(bn1)={vref} v(bn2)={vref} v(bn3)={vref} v(bn4)={vref} v(bn5)={vref}
+.ic v(bn6)={vref} v(bn7)={vref} v(bn8)={vref}
+
 *---- MEASURES -------------------------------------------------------------------------------------
 * in .control
 .csparam tclk = {tclk}
