@@ -8,7 +8,7 @@ BUILD   := build
 LEAVES  := cdac9 bp_drv sample_boot cmp_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout layout-png convert crossings supply-offset duty converge venv test model-long flow logic-power plots check clean
+.PHONY: all netlists layout layout-png convert crossings supply-offset vddd charge duty converge venv test model-long flow logic-power plots check clean
 all: netlists cosim logic layout venv
 
 # --- Python for the measurement package, the model's benches and the plots: pinned, from PyPI ----
@@ -66,6 +66,19 @@ crossings: all
 # (doc/notes/cmp_offset-supply.md): five mismatch samples at typ, at 1.08, 1.2 and 1.32 V
 supply-offset: all
 	signoff sim signoff/sar10.toml cmp_offset --corner typ --samples 5 --at vdd=1.08,1.2,1.32 -j 3 --out $(BUILD)/signoff/supply_offset
+
+# --- VDDD apart from VDD, outside CI (doc/notes/vddd-bound.md) -------------------------------------
+vddd: all
+	signoff sim sweeps/pins.toml vddd_levels --corner typ,slow_cold,fast_hot --at vdd=1.08,1.2,1.32 \
+	    --at dvd=-0.4,-0.3,-0.25,-0.2,-0.15,-0.1,-0.05,0,0.05,0.1,0.15,0.2,0.25,0.3 -j 2 --out $(BUILD)/signoff/vddd
+
+# --- what VIP, VIN and VREF deliver a conversion, outside CI (doc/notes/charge-a-conversion.md) ---
+CHARGE_VID := -0.999023,-0.874023,-0.624023,-0.499023,-0.374023,-0.249023,-0.124023,-0.000977,$\
+              0.000977,0.125977,0.250977,0.500977,0.750977,0.875977,0.999023
+charge: all
+	signoff sim sweeps/pins.toml charge --corner typ --at vid=$(CHARGE_VID) -j 2 --out $(BUILD)/signoff/charge
+	signoff sim sweeps/pins.toml charge --corner slow_cold,fast_hot --at vid=0.000977 -j 2 \
+	    --out $(BUILD)/signoff/charge_corners
 
 # --- CLK's duty-cycle range at its ends, outside CI (doc/notes/clk-duty-cycle.md): the codes at
 # slow_cold with CLK high 30 % and 54 % of the period, and the sampler's settling with the
