@@ -47,7 +47,10 @@ SEGMENT_PERIODS = 48    # clock periods of each later segment (its raw file hold
 MAX_RESTARTS = 20       # restarts after a stop, over the whole run
 TSTEP, TMAX = 5e-9, 100e-9   # the largest step: 100 ns kept the window's charges and every
                                # check against 20 ns (doc/notes/sar10-power-restart.md)
-OPTIONS = ""            # added to the header's [spice] options for this bench alone
+OPTIONS = "reltol=1e-5 trtol=70"  # added to the header's [spice] options for this bench alone:
+                        # Newton 10 times tighter than 1e-4, which accepted plate flops in their
+                        # other state in c11 (doc/notes/sar10-power-c11-flip.md); the truncation
+                        # error's tolerance, trtol x reltol, as at 1e-4 (7e-4)
 
 # the logic's outputs and the latch as the sar10 level names them
 PROBES = {"trk": "xadc.trk", "cmp_clk": "xadc.cmpclk", "eoc": "xadc.eocq", "eq": "xadc.eq",

@@ -19,7 +19,7 @@ power: sar10 whole macro, logic as kit cells in transistors, from a supply ramp 
 .param nrun  = {n0 + 26}        $ edge of the measured conversion's c0, after CAL_A and CAL_B
 .param vcm   = 0.5              $ input common mode
 .param lsb   = {2.0/1024}       $ 2.0 Vpp differential full scale
-.param lcal  = 300.5            $ input through the calibration, in LSB: live, as in use
+.param lcal  = 500.5            $ input through the calibration, LSB: CAL_A 1012, within 32 of the top, swapped (980)
 .param lrun  = -191.5           $ input of the measured conversion, from a quarter cycle before its c0
 .param nfirst = {ceil(tramp/tclk - 0.5) + 1}  $ first checked edge, the second after the ramp
 .param nlast  = {nrun + 12}     $ last checked edge, the measured conversion's c12

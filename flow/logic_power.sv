@@ -2,10 +2,11 @@
 // Verilog cell models, for the Liberty power estimate (make logic-power, flow/logic_power.tcl).
 
 // Reset, the calibration and three conversions at 1.3 MHz; the comparator's latch answers 50 ns
-// after each cmp_clk rise with the bits of a fixed code a conversion, MSB first: CAL_A 0x2A5,
-// CAL_B 0x2A2 (offset -3), then 0x15A, 0x2A5, 0x15A. Writes +vcd=FILE over one converting
-// conversion after the calibration, the second, from a quarter period before its c0 for 13
-// periods; fails unless every EOC carries code + 3.
+// after each cmp_clk rise with the bits of a fixed code a conversion, MSB first: CAL_A 0x3F4,
+// within 32 of the top, so bit 4's plates swap and it stands as 0x3D4 (bit 5 flipped); CAL_B
+// 0x3D2 (offset -3), then 0x15A, 0x2A5, 0x15A. Writes +vcd=FILE over one converting conversion
+// after the calibration, the second, from a quarter period before its c0 for 13 periods; fails
+// unless the plates stand for 0x3D4 when EQ closes and every EOC carries code + 3.
 
 `timescale 1ns / 1ps
 
@@ -15,8 +16,8 @@ module logic_power;
 
   function automatic logic [9:0] code(input int m);
     case (m)
-      0:       return 10'h2A5;
-      1:       return 10'h2A2;
+      0:       return 10'h3F4;
+      1:       return 10'h3D2;
       2, 4:    return 10'h15A;
       3:       return 10'h2A5;
       default: return 10'h000;
@@ -49,6 +50,18 @@ module logic_power;
     end
 
   // ---- codes ----------------------------------------------------------------------------
+  // CAL_A's plates after the swap at its c11's falling edge, where EQ closes
+  localparam logic [9:0] CAL_A_FLIPPED = 10'h3D4;
+  int eqs = 0;
+
+  always @(posedge eq) begin
+    #(0.25 * TCLK);
+    if (dp !== CAL_A_FLIPPED[9:1] || dn !== ~CAL_A_FLIPPED[9:1])
+      $fatal(1, "logic_power: EQ at %.1f ns: dp %b, dn %b, not CAL_A's %0d", $realtime, dp, dn,
+             CAL_A_FLIPPED);
+    eqs++;
+  end
+
   int eocs = 0;
 
   always @(posedge eoc) begin
@@ -75,8 +88,9 @@ module logic_power;
     mark = 1'b1;
     #0.001;                         // the record ends here: no other event in this picosecond
     if (eocs != 2) $fatal(1, "logic_power: %0d EOC, not 2", eocs);
-    $display("logic_power: window %.3f to %.3f ns, %0d EOC checked", $realtime - 0.001 - 13.0 * TCLK,
-             $realtime - 0.001, eocs);
+    if (eqs != 1) $fatal(1, "logic_power: %0d EQ, not 1", eqs);
+    $display("logic_power: window %.3f to %.3f ns, CAL_A's swap and %0d EOC checked",
+             $realtime - 0.001 - 13.0 * TCLK, $realtime - 0.001, eocs);
     $finish;
   end
 

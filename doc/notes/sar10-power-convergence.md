@@ -101,16 +101,25 @@ options tried and why none was kept).
 | 24 | 21 with the clock-gated logic (45 flops, 279 cells, 2798 devices; sar_logic-clock-gating.md), reltol 1e-4 | ended after 7 restarts (8.85, 11.96, 14.23, 22.84, 22.85, 24.62, 32.69 us); total_uw 2.039 (VDD 0.357, VDDD 0.898, VREF 0.784); logic_errors 0 of 2688 checks, no extra edge; codes CAL_A 812, CAL_B 813, offset 0, RUN 320 | 2547 s (57.2 s a period) |
 | 25 | 24 in `make check` on a clean clone, 10 runs on 8 cores | ended after 12 restarts; total_uw 2.017 (VDD 0.355, VDDD 0.878, VREF 0.784); logic_errors 0; CAL_B 812 and offset -1, a decision near its threshold that the step sequence moved | 3183 s (71.5 s a period) |
 | 26 | 25 with EQ closed from CAL_A's c11 falling edge (46 flops, 291 cells, 2850 devices), tmax 100 ns, one planned segment after the first, RST_N released at 1.1 us (43.5 periods); `make check` on a clean clone with the machine to itself | ended after 8 restarts (8.85, 8.87, 13.85, 20.77, 22.06, 23.46, 26.56, 32.69 us); total_uw 2.052 (VDD 0.361, VDDD 0.905, VREF 0.786); logic_errors 0 of 2624 checks, no extra edge; codes CAL_A 812, CAL_B 813, offset 0, RUN 320 | 2427 s (55.8 s a period), the run ending 50.0 minutes after signoff started |
+| 27 | 26 with the calibration at +500.5 LSB (CAL_A 1012, bit 4 swapped to 980; the window unchanged), reltol 1e-4, `signoff sim` | ended after 7 restarts; logic_errors 188 of 2624: the P-side plate flops holding 1 fell in CAL_B's c11 high half with no clock edge (sar10-power-c11-flip.md); total_uw 1.940, carrying the flip | 1887 s (43.4 s a period) |
+| 28 | 27 at reltol 1e-5 (`OPTIONS`), `signoff sim`, the machine shared with two or three other runs | ended after 4 restarts; logic_errors 0 of 2624, no extra edge; codes CAL_A 1012 (bit 5 flipped), CAL_B 980, offset -1, RUN 320; total_uw 2.020 (VDD 0.359, VDDD 0.873, VREF 0.787) | 3223 s (74 s a period), 53.8 minutes of wall time |
+| 29 | 27 at reltol 1e-5 with trtol 70 (Newton ten times tighter, the truncation-error tolerance trtol x reltol as at 1e-4), `signoff sim`, the machine shared as in 28 | ended after 8 restarts, two of them where 27 flipped (22.057 and 22.079 us: the tighter Newton stopped where 1e-4 had accepted the flip); logic_errors 0 of 2624, no extra edge; codes CAL_A 1012 (bit 5 flipped), CAL_B 980, offset -1, RUN 320; total_uw 2.011 (VDD 0.353, VDDD 0.867, VREF 0.790) | 2243 s (51.3 s a period), 37.5 minutes of wall time |
 
-**Options kept.** The configuration's (gear, reltol 1e-4), a largest step of 100 ns
-(sar10-power-restart.md), one planned segment after the first four periods, and RST_N released
-0.1 us after the supply ramp (43.5 periods). Reltol 1e-5 removed attempt 22's flip but costs 1.4
-times the CPU (attempts 22 and 23): about an hour for the bench alone, which CI's 60 minutes
-cannot hold beside the rest. The reworked logic's whole runs at 1e-4 (24 to 26) flipped nothing.
-The check is not eased for a flip: a run that shows one fails logic_tran, and is to be rerun
-from the state before it (each segment deck in the run folder holds its .ic lines) at 1e-5 to tell the
+**Options kept.** Gear with the configuration's reltol 1e-4 and, for this bench alone (power.py's
+OPTIONS), reltol 1e-5 with trtol 70; a largest step of 100 ns (sar10-power-restart.md), one
+planned segment after the first four periods, and RST_N released 0.1 us after the supply ramp
+(43.5 periods). At 1e-4 Newton accepted, twice in three c11 high halves with the calibration at
+the swap, a solution with plate flops in their other state (attempt 27, sar10-power-c11-flip.md),
+as it had once for attempt 22's d0. Reltol 1e-5 removed each of those flips, but at trtol 7 it
+also shrinks the steps: 1.4 to 1.9 times the CPU (attempts 23 and 28), more than CI's 60 minutes
+hold beside the rest. The flips point to Newton, not to the truncation error: with trtol 70 the
+truncation-error tolerance is 1e-4's and Newton's is 1e-5's, and attempt 29 held every state at
+about 1e-4's cost, stopping and restarting where 1e-4 had flipped. The check is not eased for a
+flip: a run that shows one fails logic_tran, and is to be rerun from the state before it (each
+segment deck in the run folder holds its .ic lines) at reltol 1e-5, trtol 7, to tell the
 integration from the circuit.
 
 A segment's start costs about 25 s (netlist expansion and the first loads of the 3259 PSP
 devices). The bench's budget is 90 minutes a run. The figures of `make check` are in the
 datasheet's Power section.
+
