@@ -59,9 +59,9 @@ What is built, what it measured and what is still open: [doc/datasheet.md](doc/d
 | `spice/` | sar10_afe (the analog front end with its kit-cell glue) and sar10 (afe + synthesised logic) |
 | `rtl/` | sar_logic.sv (the SAR controller), sar_cg.sv (its clock gates, behavioural) and sar_cg_kit.sv (the same on the kit's cells, for synthesis), sar_cosim.sv (its one-vector wrapper for d_cosim) |
 | `flow/` | sar_logic through the kit's stock OpenROAD flow (`$FLOW_HOME`): config.mk, sar_logic.sdc, the tracks, routing and post-tree Tcl, sta.tcl, and run.sh, the logic_flow bench; logic_power.sv, logic_power.tcl and sar10_vddd.v, the Liberty estimate of the logic's power (`make logic-power`) |
-| `model/` | sar10_model.sv (the converter in real numbers around sar_logic), tb_model.sv (its harness), sar10_clock.sv (the benches' clock), characterise.py with char_afe.sp and char_cmp.sp (its parameters from the run's corner and mismatch sample), icarus.py |
-| `benches/` | plain ngspice decks, one a bench; the command benches model_sndr.py, model_agree.py (the model), logic_tb and logic_reset (the logic in Icarus), power.py (the whole macro's transient in segments from the deck template power.sp) |
-| `sweeps/` | crossings.toml: the configuration of `make crossings`, the benches at the corners that the ranges allow beyond the three of CI (outside CI; doc/notes/crossings.md); model_long.toml: `make model-long`, the model's 16384-point spectra and 256-hit code density (doc/notes/model-long.md) |
+| `model/` | sar10_model.sv (the converter in real numbers around sar_logic), tb_model.sv (its harness), sar10_clock.sv (the benches' clock), characterise.py with char_afe.sp, char_samp.sp and char_cmp.sp (its parameters from the run's corner and mismatch sample), icarus.py |
+| `benches/` | plain ngspice decks, one a bench; the command benches model_sndr.py, model_agree.py (the model), logic_tb and logic_reset (the logic in Icarus), power.py (the whole macro's transient in segments from the deck template power.sp); charge.sp and vddd_levels.sp run outside CI (sweeps/pins.toml) |
+| `sweeps/` | the configurations of the runs outside CI: crossings.toml (`make crossings`, the benches at the corners that the ranges allow beyond the three of CI; doc/notes/crossings.md); model_long.toml (`make model-long`, the model's 16384-point spectra and 256-hit code density; doc/notes/model-long.md); converge.toml (`make converge`, adc_cal at reltol 1e-5; doc/notes/d_cosim-benches-trtol.md); pins.toml (`make vddd` and `make charge`; doc/notes/vddd-bound.md, charge-a-conversion.md) |
 | `signoff/` | sar10.toml (the sign-off configuration), cmp_core.toml (the drawn comparator core alone: DRC, LVS, its noise row), the copies of the locked limits, pending |
 | `doc/` | datasheet, design review table (design_review.rst), design notes (doc/notes/), plots; plots.py draws the spectrum, DNL/INL and comparator plots from the files that the runs leave |
 | `meas/` | the measurement package (numpy, scipy): codes files, coherent SNDR, code-density DNL and INL, small fits, model-to-transistor agreement, ngspice figures and raw files, waveforms, the logic's outputs against the conversion timing, a long transient in restarted segments |
@@ -94,6 +94,9 @@ PyPI by requirements.txt into build/venv), and the IHP SG13G2 kit under `$PDK_RO
     make crossings  # the transistor benches at the crossings of the ranges, outside CI
     make supply-offset # the comparator's offset at 1.08, 1.2 and 1.32 V, outside CI
     make duty       # the codes at CLK's duty-cycle ends, outside CI
+    make converge   # adc_cal's codes at reltol 1e-5 with a 5 ns step beside CI's settings, outside CI
+    make vddd       # the front end's buffers with VDDD apart from VDD, outside CI
+    make charge     # the charge of VIP, VIN and VREF a conversion against the code, outside CI
 
 `make check` ends with signoff's verdict and prints signoff/pending. While designing, run one bench
 at one corner:

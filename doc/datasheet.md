@@ -66,12 +66,12 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | pin | dir | function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V and ground: the front end (samplers, comparator, the glue of sar10_afe) |
-| VDDD | supply | 1.2 V: the logic, its CLK and RST_N input buffers and the output buffers; tied to VDD outside, or kept apart to keep the logic's edges off the analog supply |
+| VDDD | supply | 1.2 V: the logic, its CLK and RST_N input buffers and the output buffers; tied to VDD outside, or kept apart to keep the logic's edges off the analog supply, by at most 0.1 V from VDD, each within 1.08 to 1.32 V: the front end's kit buffers on VDD take the logic's levels with no level shifter, and at 0.1 V apart they draw 2.7 nW more at typ and at most 0.47 uW more at fast_hot, their delays moving by under 0.1 ns (`make vddd`, doc/notes/vddd-bound.md; kit cells and cmp_core extracted, nominal devices; 0.2 V apart: 3.5 uW more at fast_hot) |
 | VREF | supply | reference for the bottom-plate drivers: the DAC's full scale |
 | VIP, VIN | in | differential input, sampled on the top plates |
 | CLK | in | conversion clock |
 | RST_N | in | asynchronous reset, active low; synchronised inside; TRK stays low through reset and at least one cycle after; each release starts the offset calibration (two conversions, 26 cycles, no EOC), with the input live |
-| D0..D9 | out | code of the last conversion, taken at the falling edge of c11: settled half a period before EOC rises and held to the next conversion's c11 |
+| D0..D9 | out | code of the last conversion, taken at the falling edge of c11: settled half a period before EOC rises and held to the next conversion's c11. After each release of RST_N, D reads 0, then CAL_A's code (with bit 5 flipped where the calibration swapped bit 4) from CAL_A's c11 falling edge and CAL_B's code less the offset from CAL_B's, neither with EOC; read D at EOC only (section Offset calibration) |
 | EOC | out | high for one cycle (c12) when D0..D9 take a new code |
 
 ## Operating conditions
@@ -84,7 +84,8 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | CLK | 1.3 MHz, 13 cycles a conversion: 100 kS/s |
 | CLK duty cycle | 30 % to 54 % high. Low end: the tracking, 1.3 periods, settles the sampler to 0.042 LSB at slow_cold (row 0.1 LSB), and the 231 ns high half is 3.6 times the comparator's decision there (63.5 ns). High end: the first decision 354 ns after sampling (row first_decision_delay, 350 ns; 346 ns at 55 %). adc_dc at slow_cold reads the same codes at both ends as at 50 % (`make duty`, schematic with cmp_core extracted; doc/notes/clk-duty-cycle.md) |
 | input | VIP, VIN 0 to 1.0 V each, 0.5 V common mode, 2.0 Vpp differential full scale; keep both at or above VSS |
-| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration, with an offset error of 0 to +1 LSB left by the correction's floor (+0.71 LSB mean over adc_cal's 45 calibrations, section Codes after the calibration), which may change at each reset; a comparator that has not decided reads as 1 |
+| input charge | at a steady input, 0.34 pC a pin a conversion for each volt on the pin (0.175 pC and 17.5 nA on average at 0.5 V, 34 nA at 1.0 V, 100 kS/s; typ, `make charge`, doc/notes/charge-a-conversion.md, schematic): the samplers' bootstrap capacitor and well; the DAC's plates return to the input with the bottom plates at c0 and take no net charge. A moving input charges each pin's 13.9 pF by its change since the last sample (arithmetic, not run): up to 13.9 pC a sample for a full-scale step |
+| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration, with an offset error of 0 to +1 LSB left by the correction's floor (+0.71 LSB mean over adc_cal's 45 calibrations, section Codes after the calibration), which may change by one at each reset (section Codes after the calibration: an estimate of how often); a comparator that has not decided by CLK's fall leaves its previous decision in the NAND latch, which the logic takes again, and the conversion goes on from it (logic_tb: 200.5 LSB with c2 undecided reads 511, -200.5 LSB with c5..c7 undecided reads 271); only a tie, both comparator outputs falling, reads as 1 |
 
 ## Results
 
@@ -240,6 +241,18 @@ comparator's offset less floor(offset / LSB) is 0 to 1 LSB, so codes read 0 or 1
 floor(Vid / LSB) + 512, and may change by one at each reset (each calibration measures the offset
 anew). The nominal comparator, whose offset is a hair above zero (+0.06 mV at typ), reads one high
 at every level (adc_dc above).
+
+How often the estimate moves between resets, an estimate from the comparator's noise: CAL_B's
+last decision compares the offset's fraction of an LSB with a whole-LSB threshold, so noise of
+sigma at that decision (the plates near 0 V: row cmp_noise_low, 0.295 / 0.235 / 0.385 mV rms at
+typ / slow_cold / fast_hot, an estimate from .noise) moves the estimate by one with probability
+p = Q(d / sigma), d the offset's distance from the nearest threshold. Two resets differ with
+probability 2 p (1 - p): 50 % for an offset on a threshold, under 1 % beyond 2.6 sigma (0.39 LSB at
+typ). Over devices whose offset's fraction is uniform in the LSB, the mean is (2 / sqrt(pi))
+sigma / LSB: 17 % at typ, 14 % at slow_cold, 22 % at fast_hot (a calculation on the cmp_noise_low
+figures of the run above; no transistor run shows it, since ngspice's devices are silent in a
+transient). The equaliser's kT/C on the 13.9 pF plates (about 24 uV rms differential) adds under
+1 % to sigma.
 
 ### Code-accuracy budget at +-447.5 LSB (the codes row: 2 LSB; levels are mid-code, so 2.5 LSB of analog error)
 
@@ -408,29 +421,43 @@ the total by about 1 %.
 ## The model
 
 What it holds: sar10_model.sv, real-number SystemVerilog around the synthesisable sar_logic.sv,
-run in Icarus with seeded $dist_normal noise. Sampler: gain, cubic term and kT/C noise. DAC: each
+run in Icarus with seeded $dist_normal noise. Sampler: gain, cubic term, a lag that moves with the
+input and with its slope (samp_tau2, samp_tau11: the held difference is samp_g1 (vid - tau dvid/dt)
++ samp_g3 vid^3 + offset, tau = samp_tau2 vid^2 + samp_tau11 vid dvid/dt; the switch's on-resistance
+moves with the input, and its bootstrap follows the input some 80 ns behind;
+doc/notes/model-sampler-dynamic.md) and kT/C noise. DAC: each
 bit's step as measured on the top plates, which already holds the attenuation by the top plate's
 parasitics, with no second factor; the settling residue. Hold droop and the equaliser's residue.
 Comparator: offset and noise sigma, piecewise linear in common mode over 0.5, 0.25, 0.1, 0.03 and
 0.003 V.
 
 Where its parameters come from: model/characterise.py runs model/char_afe.sp (front end: DAC
-steps, settling residue, sampler, droop, equaliser) and model/char_cmp.sp (comparator at the five
-common modes) at the run's own corner and mismatch sample, through signoff's netlists of that run
-(cmp_core and the kit cells extracted, the other leaves schematic), and writes the parameter file
-that the model reads.
+steps, settling residue, sampler, droop, equaliser), model/char_samp.sp (the two samplers on
+samp_settle's 46.9 kHz tone at -0.5 dBFS, 32 held samples, to which the lag is fitted with
+char_afe's static terms held) and model/char_cmp.sp (comparator at the five common modes) at the
+run's own corner and mismatch sample, through signoff's netlists of that run (cmp_core and the kit
+cells extracted, the other leaves schematic), and writes the parameter file that the model reads.
+model_agree converts DC levels, at which the lag has no effect, and leaves char_samp out (its
+parameter file says so and holds the lag at 0).
+
+What holds the sampler's lag: row model_hd3, the held samples' third harmonic at samp_settle's
+tone from the model (noise off) less that of char_samp's transistor record in the same run, within
+3 dB at every corner and mismatch sample. The fit is made on that record, so the row holds the
+model's equation and its slope against the characterisation, not a second tone; once, outside CI,
+the lag fitted at 46.9 kHz predicted the transistors' third harmonic at 21.9 kHz within 0.8 dB at
+typ and fast_hot (doc/notes/model-sampler-dynamic.md).
 
 What agrees with the transistors: row model_agreement, the largest code difference between the
 model (noise off) and adc_dc's transistor run at the same corner on the eight DC levels, at most
 1 LSB (bench model_agree).
 
-How it runs: model_sndr characterises the run's corner and sample (about 2 CPU minutes), then
+How it runs: model_sndr characterises the run's corner and sample (about 1.6 CPU minutes), then
 runs the model on a coherent sine in bin 2039 of 4096 (49.78 kHz) at -0.5 dBFS, noise on (seed
 1000 + the sample's number), and on a ramp from -1.02 to +1.02 V differential with 40 conversions a
 code; SNDR from the FFT with no window, DNL and INL by code density over the codes that the
 calibrated converter reaches (meas/, tested in tests/). The long records, a 16384-point spectrum and
 256 conversions a code, are `make model-long` at the three corners with nominal devices, outside CI
-(doc/notes/model-long.md), run on 2026-12-21; model: SNDR 60.40 / 60.72 / 59.67 dB, largest |DNL|
+(doc/notes/model-long.md), run on 2026-12-22 with the sampler's lag; model: SNDR 60.41 / 60.71 / 59.51 dB, largest |DNL|
 0.090 / 0.074 / 0.168 LSB, largest |INL| 0.064 / 0.067 / 0.218 LSB at typ / slow_cold / fast_hot.
 
 Parameters at the three corners with nominal devices, as model_agree's characterisation wrote them
@@ -518,28 +545,31 @@ and the reference comes through 10 ohm.
 |---|---|---|
 | adc_dc | sar10_afe on transistors, sar_logic in d_cosim; reset, the calibration, then eight DC levels | code_first, code0..code7, code_err_lsb; trk_to_cmpclk_ns (DR11); afe_vdd_uw, afe_vref_uw (front end with its glue; the logic in d_cosim draws nothing) |
 | adc_cal | as adc_dc: three calibrations, each after a release of RST_N with the input held through it, +512 LSB from power-up, -512 LSB and over range (VIP 1.1 V, VIN 0 V); then +447.5, -447.5 and +0.5 LSB after the first, +0.5 LSB after each of the others | the codes, code_err_lsb (after the first), ofs_err_lsb (code error at +0.5 LSB after the first), ends_err_lsb (at +0.5 LSB after each; R6-1); eq_start*_lsb, eq_res*_lsb, eq_inj_lsb: the plates' difference when the equaliser closes, just before it opens, and the step 200 ns after it opens, each calibration |
-| power | command (benches/power.py, deck template benches/power.sp): sar10 whole, the logic as kit cells; clock and reset from kit buffers; from a supply ramp through reset, CAL_A, CAL_B and one measured conversion, in segments restarted from the last accepted point where ngspice stops (at most 20 restarts) | total_uw, vdd_uw, logic_uw (VDDD), vref_uw over that conversion; every logic output 0.4 and 0.9 of a period after each rising edge against the run's own decisions, and every control edge counted (logic_errors, logic_checks, logic_edge_errors; meas/logic_check.py); trk_wait_cycles, trk_fall_ns, cmp_first_ns; restarts, and where each was |
+| power | command (benches/power.py, deck template benches/power.sp): sar10 whole, the logic as kit cells; clock and reset from kit buffers; from a supply ramp through reset, CAL_A and CAL_B at +500.5 LSB (CAL_A 1012 swaps bit 4 and stands as 980) and one measured conversion (-191.5 LSB), at reltol 1e-5 and trtol 70, in segments restarted from the last accepted point where ngspice stops (at most 20 restarts) | total_uw, vdd_uw, logic_uw (VDDD), vref_uw over that conversion; every logic output 0.4 and 0.9 of a period after each rising edge against the run's own decisions, and every control edge counted (logic_errors, logic_checks, logic_edge_errors; meas/logic_check.py); trk_wait_cycles, trk_fall_ns, cmp_first_ns; restarts, and where each was |
 | cosim_check | sar_logic in d_cosim with fixed decisions, two reset sequences with their calibration, the second with CAL_A's swap (R6-1) | every output bit 0.4 and 0.9 of a period after each rising edge against the expected sequence (cosim_errors; DR1, R3-1) |
 | samp_stress | both samplers on their cdac9, cmp_core in reset on the plates; three track/hold cycles with each input at 1.1 V or 0 V, jumping to the other end in hold | vmax_v: the largest voltage between any two of the four terminals of any lv MOS of sample_boot over the run |
 | samp_gain | sar10_afe; samples +447.5, 0, -447.5 LSB, and after each end sample the DAC takes its ideal code's whole pattern | cp_gain_pct = 1 - 512 dVdiff / (447 dVb), signed, the side of larger magnitude; inj_lsb, the input-dependent error of the held sample |
 | samp_settle | both samplers; a 0 V to full-scale step between two track phases; then 32 conversions of a coherent tone at 15/32 fs, -0.5 dBFS | settle_lsb (top plate against its source as TRK falls); hd3_dbc from a 32-point DFT of the held samples (third harmonic folded to bin 13 against bin 15); samp_uw, the samplers' own supply over the tone record |
 | hold_droop | sar10_afe, the equaliser open; the bench plays the logic, one bit a cycle, through the input's own code | droop_mv over one conversion at {vid}; settle_lsb of each driver step |
 | cmp_kickback | top plates sampled through kit transmission gates, then floating on two cdac9 with their drivers; a first decision while tracking, the measured one 385 ns after sampling, 0.5 V common mode, 1 mV in | kick_mv: the peak of the top plates' differential excursion over the evaluation half-cycle, against its value 5 ns before CMPCLK |
-| cmp_offset | as cmp_kickback; a 12-step search by alterparam and reset at 0.5 V and 0.05 V common mode, the last step repeated (DR2) | offset_mv at each, shift_mv, repeat_mv |
+| cmp_offset | as cmp_kickback; every node started at its reset level (.ic), so the operating point converges with no transient fallback (R7-5); a 12-step search by alterparam and reset at 0.5 V and 0.05 V common mode, the last step repeated (DR2) | offset_mv at each, shift_mv, repeat_mv |
 | cmp_margin | as cmp_kickback; one decision on 0.25 LSB at 0.5 V, then at 0 V common mode | decision_*_ns (CMPCLK to the losing output at VDD/2; a wrong decision prints no figure); tail_vds_*_mv (VDD - V(SRC)); pair_margin_*_mv, \|Vds\| - \|Vdsat\| of the input pair at mid-integration, read on monitor copies of the devices whose terminals follow the core's nodes through controlled sources (the extracted core's devices have no stable names); energy_fj a decision from the cell's VDD pin |
 | cmp_noise | an estimate (R2-2): a transient at {vcm} gives t_int (CMPCLK to the hand-over at 0.9 VDD on stage 2's nodes), A1 and the drains' and stage 2's operating points; .noise of stage 1 at mid-integration (drains and stage 2's nodes held there, doc/notes/cmp_noise-stage2-op.md), sinc^2 over t_int; .noise of stage 2 at the hand-over, sinc^2 over its own window, divided by A1; the drains' sampled reset noise 2kT/C_D, divided by A1 | noise_mv, the root sum of squares, input-referred |
-| model_sndr | command: model/characterise.py at the run's corner and sample (model/char_afe.sp: the front end; model/char_cmp.sp: the comparator at five common modes), then the model in Icarus on a coherent sine in bin 2039 of 4096 at -0.5 dBFS and on a ramp from -1.02 to +1.02 V, 40 conversions a code (code density over the codes the calibrated converter reaches) | sndr_db, enob, dnl_lsb, inl_lsb |
+| model_sndr | command: model/characterise.py at the run's corner and sample (model/char_afe.sp: the front end; model/char_samp.sp: the samplers on samp_settle's tone, the lag's fit; model/char_cmp.sp: the comparator at five common modes), then the model in Icarus on a coherent sine in bin 2039 of 4096 at -0.5 dBFS and on a ramp from -1.02 to +1.02 V, 40 conversions a code (code density over the codes the calibrated converter reaches), and on samp_settle's 32-point tone, noise off, for the held samples' third harmonic | sndr_db, enob, dnl_lsb, inl_lsb; model_hd3_dbc, samp_hd3_dbc (char_samp's transistor record), hd3_err_db |
 | model_agree | command: adc_dc on transistors and the model characterised at the same corner, noise off, on the same inputs | agree_lsb |
-| logic_tb | command: the self-checking bench of sar_logic around the model, Icarus: codes of known DC inputs, trk and cmp_clk against the clock, the first conversion after reset, the calibration with a live input and a known offset of either sign, the calibration with the input at or beyond full scale and the largest offsets the correction covers (R6-1), D settled half a period before EOC and held to the next c11 (R6-2), an undecided comparator, a reset in mid-conversion (69 named checks over eleven runs) | failures, checks |
+| logic_tb | command: the self-checking bench of sar_logic around the model, Icarus: codes of known DC inputs, trk and cmp_clk against the clock, the first conversion after reset, the calibration with a live input and a known offset of either sign, the calibration with the input at or beyond full scale and the largest offsets the correction covers (R6-1), D settled half a period before EOC and held to the next c11 (R6-2), a tie, an undecided comparator (the latch holding the previous decision through one bit cycle and through three), a reset in mid-conversion (71 named checks over eleven runs) | failures, checks |
 | logic_reset | command: the reset test in Icarus, sar_logic alone from unknown state and inputs, reset asserted twice, every output bit at each clock edge and a quarter period later | unknown_outputs, trk_high (TRK high in reset or the cycle after) |
 | logic_flow | command: the kit's stock OpenROAD flow on sar_logic, slow and fast libraries, 5 % derate; D against EOC from arrival times (R6-2) | route_violations, setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns, d_eoc_setup_slow_ns, d_eoc_setup_fast_ns |
+| charge (outside CI, `make charge`) | sar10_afe, the logic played by the bench one bit a cycle through the input's own code; two conversions on a steady input {vid} | q_vip_pc, q_vin_pc, i_in_ua, e_vref_pj over the second conversion, and its code |
+| vddd_levels (outside CI, `make vddd`) | the logic's output cells on VDDD into the front end's buffers on VDD with their loads, and the latch's buffer on VDD into the logic's gate on VDDD; VDDD - VDD = {dvd} | each buffer's supply current with its input high and low, its delays |
 
 ## What is not done
 
-- The power bench runs at ngspice's reltol 1e-4: a whole run of the previous logic at 1e-4 showed
-  one output state flipped by the integration (not by the circuit) that 1e-5 did not show, and 1e-5
-  costs 1.4 times the CPU, which CI's 60 minutes cannot hold. The reworked logic's three whole runs
-  at 1e-4 flipped nothing; a run that does fails logic_tran (doc/notes/sar10-power-convergence.md).
+- The power bench runs at reltol 1e-5 with trtol 70: at reltol 1e-4 Newton accepted plate flops in
+  their other state in c11 with the calibration at the swap (doc/notes/sar10-power-c11-flip.md);
+  the tighter Newton held them in every run made, but that rests on those runs, not on a proof,
+  and reltol 1e-5 with the default trtol (1.4 to 1.9 times the CPU) does not fit CI's 60 minutes. A
+  run that flips fails logic_tran (doc/notes/sar10-power-convergence.md).
 - sampler_stress is missed at fast_hot (1.342 V against 1.32 V, schematic), where the limit equals
   VDD and every edge that overshoots its rail counts; three recorded attempts (the row's
   out_of_reach, doc/notes/sampler_stress-attempt-1.md to -3.md) and, outside CI, the crossing ss 1.32 V -40 C at
