@@ -3,8 +3,9 @@ sar10 design review
 
 Every finding of the reviews that the built design answers: the plan (DR1 to DR14), a second
 reading of the plan (R2-1, R2-2), the revision after the first circuit (R3-1 to R3-5), the power
-rows after the corners work (R4-1), and two findings of the review of the built design, R6-1 and
-R6-2, which the logic's rework answers. Each row gives the failing case,
+rows after the corners work (R4-1), two findings of the review of the built design, R6-1 and
+R6-2, which the logic's rework answers, and the six of the reading of the power bench's landing
+(R7-1 to R7-6). Each row gives the failing case,
 its severity, the fix or the reason for none, and the run that covers it with what that run
 printed. "signoff run" is ``signoff run signoff/sar10.toml`` (kind models, benches at typ,
 slow_cold and fast_hot, ten or five fixed-seed mismatch samples where a row names them); figures
@@ -142,3 +143,33 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - serious
      - code_q taken at the falling edge of c11 (the LSB from the latch), the correction combinational on code_q and ofs: D settles half a period before EOC rises at c12 and holds to the next conversion's c11; a timing check in the flow relates D to EOC (flow/sta.tcl, from arrival times)
      - logic_flow in make check on a clean clone: d_eoc_setup_slow_ns = 382.25, d_eoc_setup_fast_ns = 383.62 (rows d_eoc_setup_slow, d_eoc_setup_fast, min 0; the same arithmetic on the previous RTL's netlist gives -2.10 and -0.89 ns); logic_tb checks D half a period before each EOC and unchanged to the next c11; the power bench checks every D bit on transistors at 0.4 and 0.9 of each period (logic_errors 0). Shown
+   * - R7-1
+     - the calibrated codes' evidence rested on one setting: the note on XSPICE's trtol kept trtol 1 because it "keeps the codes", with no convergence run (at trtol 7 adc_cal's sample 2 read 66 at -447.5 LSB, code error 2, at the limit)
+     - minor
+     - a convergence run kept as a make target outside CI, ``make converge`` (sweeps/converge.toml): adc_cal at typ, samples 1 and 2, at CI's settings and at reltol 1e-5 with a 5 ns largest step, the codes side by side; the note's conclusion rests on it (doc/notes/d_cosim-benches-trtol.md). The chance that the offset estimate moves by one between two resets, from the comparator's noise, is in the datasheet as an estimate
+     - ``make converge``, 2026-12-22: samples 1 and 2 read the same eight codes at both settings (991 960 65 513 32 513 991 513; 991 959 64 512 33 512 991 512), as in CI; trtol 7 is the inaccurate setting. Datasheet, Codes after the calibration: two resets differ with probability (2/sqrt(pi)) sigma/LSB over devices, 17 / 14 / 22 % at typ / slow_cold / fast_hot (a calculation on cmp_noise_low). Shown
+   * - R7-2
+     - bit 4's swap (R6-1) had never run on kit cells: the power bench calibrated at +300.5 LSB (CAL_A 812, no swap) and make logic-power at 0x2A5, so the swap's mux, the flip term in bit 4's clock enable and code_q's bit-5 flip were unproven as synthesised
+     - serious
+     - the power bench calibrates at +500.5 LSB (CAL_A 1012, swapped to 980), its window and conversion unchanged; flow/logic_power.sv calibrates at 0x3F4 and checks the plates at EQ. At the configuration's reltol 1e-4 the first run missed logic_tran (188 of 2624 checks): Newton accepted the P-side plate flops in their other state in CAL_B's c11 with no clock edge, which reltol 1e-5 from the same state did not repeat; the bench runs at reltol 1e-5 with trtol 70, Newton ten times tighter and the truncation error's tolerance as before (doc/notes/sar10-power-c11-flip.md, sar10-power-convergence.md attempts 27 to 29)
+     - power in make check on a clean clone: codes CAL_A 1012 (bit 5 flipped), CAL_B 980, offset -1, RUN 320; logic_errors = 0 of 2624 checks, logic_edge_errors = 0 (row logic_tran); total_uw = 2.011 (VDD 0.353, VDDD 0.867, VREF 0.790), 2.0 % under the calibration at +300.5 LSB, the first conversion's logic moving from another CAL_B code (the Liberty estimate of the two windows: 0.036 uW apart), 8 restarts, 35.7 CPU minutes. make logic-power: the swap checked at EQ, 1.29 uW. Shown
+   * - R7-3
+     - an undecided comparator holds the previous decision: cmp_core's outputs are both high in reset and the NAND latch holds, so a comparator that has not decided by CLK's fall repeats the last decision; the datasheet said it reads as 1, and logic_tb's tie_low forced CMPP = CMPN = 0, which the latch cannot produce
+     - minor
+     - datasheet (Operating conditions, code) and the comments in rtl/sar_logic.sv and meas/logic_check.py corrected; tie_low replaced by two held-decision cases in logic_tb: the latch's outputs frozen at the previous decision through c2 alone and through c5..c7, the code against an ideal SAR with those decisions held
+     - logic_tb in make check: hold_c2 (200.5 LSB, bit 9 held at the previous conversion's last decision, 0) reads 511, hold_c5_c7 (-200.5 LSB, bits 6..4 held at bit 7's 0) reads 271, each as predicted, and the conversion after each reads its ideal code; tie_high reads 1023; failures = 0 of 71 checks. Shown
+   * - R7-4
+     - what a user sizing the input driver and the supplies needs was missing: the charge VIP and VIN deliver a conversion (estimated at review as about 7 pC a pin, from the plates' sum falling by about VREF each conversion), the reference's charge against the code (the datasheet gave "about 255.5 Cu VREF^2"), a bound on VDDD apart from VDD (22 front-end buffers on VDD take the logic's levels with no shifter), and what D shows after reset
+     - minor
+     - each measured and stated in the datasheet with its run: benches/charge.sp (``make charge``, sweeps/pins.toml: the logic played by the bench, two conversions on a steady input, the second's window as the power bench's) and benches/vddd_levels.sp (``make vddd``: the logic's output cells on VDDD into the front end's buffers on VDD and back, VDDD - VDD from -0.4 to +0.3 V at three corners and three supplies); D after reset from the power bench's waveforms
+     - ``make charge``, typ, schematic: 0.34 pC a pin a conversion for each volt on the pin (0.175 pC, 17.5 nA at 0.5 V), the bootstrap's capacitor and well; the plates take no net charge from a steady input, since the bottom plates return to VREF at c0 (the finding's 7 pC does not occur); VREF 4.89 to 8.35 pJ a conversion by code, 7.87 pJ at code 320 (the power bench in make check: 7.90), the ideal monotonic figure plus 0.27 pJ at every code. ``make vddd``: at 0.1 V apart the front end's buffers draw 2.7 nW more at typ and 0.47 uW more at fast_hot, delays within 0.1 ns: the bound 0.1 V. The power bench in make check: D 0 after reset, 980 from CAL_A's c11 falling edge (14.57 cycles after the release), 981 from CAL_B's (27.57), no EOC; the first EOC 41.07 cycles after the release, 26 after the usual first. Shown
+   * - R7-5
+     - cmp_offset's operating point failed gmin and source stepping at slow_cold and ngspice fell back to a transient operating point (198 of 250 transients of ten samples), which can leave a latch metastable
+     - minor
+     - the cause was the floating top plates and cmp_core's tails in reset (leakage far below gmin at ss, -40 C), not the latch alone (a .nodeset on it left as many fallbacks); benches/cmp_offset.sp starts every node of the bench and the core at its reset level (.ic); no option changed (doc/notes/cmp_offset-operating-point.md)
+     - cmp_offset, 10 samples at each corner (sim, then make check): no transient fallback and no gmin or source stepping in 750 transients; offset_repeat 0 everywhere; at slow_cold 16 of 20 trip brackets the same as the committed deck's, four one search step (7.8 uV) apart, as a 1 ns change of the largest step also moves them; offset_shift at most 0.107 mV (limit 1). Shown
+   * - R7-6
+     - the model's SNDR left out the sampler's distortion near Nyquist: its sampler was a static odd fit of held DC samples, so at the SNDR row's tone its third harmonic sat at the 4096-point floor (about -96 dBc at fast_hot in model_sndr's codes; -104 dBc in the model's held samples), while samp_settle's held samples read -74.3 dBc there on transistors
+     - serious
+     - the model's sampler takes a lag from a tone run at the run's own corner and sample (model/char_samp.sp, samp_settle's 46.9 kHz tone, 32 held samples): vdiff = off + g1 (vid - tau dvid/dt) + g3 vid^3, tau = samp_tau2 vid^2 + samp_tau11 vid dvid/dt, fitted with char_afe's static terms held; the harness moves a sine every 10 ns while TRK is high so that the model has the slope at its sample (doc/notes/model-sampler-dynamic.md); row model_hd3 holds the model's harmonic to char_samp's within 3 dB
+     - model_sndr in make check on a clean clone: model_hd3_dbc -95.90 / -93.96..-95.05 / -74.09..-74.94 dBc at typ nominal / slow_cold / fast_hot (5 samples), against char_samp's within 0.008 dB; samp_settle's hd3_dbc at the same corners -95.98 / -93.51 / -74.33 (sim, nominal); the row sndr moved at fast_hot from 59.64..59.85 to 59.45..59.63 dB (typ 60.34..60.44, slow_cold 60.70..60.82; sndr_typ 60.47); dnl_stretch unchanged. Once outside CI, the lag fitted at 46.9 kHz predicted the transistors' harmonic at 21.9 kHz within 0.8 dB at typ and fast_hot. Shown
