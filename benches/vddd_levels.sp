@@ -76,7 +76,7 @@ XLDEC dec cmpp cmpn vdddc 0 sg13g2_nor2b_1
 * path A: bit 8's driver input, its buffer, wire, driver (on VREF) and DAC; the top plate is the
 * comparator's INP, so that the driver's step lands on a real plate
 XBP8  dpi8 dp8 vdda 0 sg13g2_buf_1
-XWP8  dpi8 0 cparasitic C=15f
+XWP8  dpi8 0 cparasitic C=15f       $ as sar10_afe's XWP8: 150 um to bit 8's driver
 XDRV  vref 0 lo lo lo lo lo lo lo lo dpi8 b0 b1 b2 b3 b4 b5 b6 b7 b8 bp_drv
 XDAC  vip b0 b1 b2 b3 b4 b5 b6 b7 b8 vref cdac9
 * the same DAC and drivers on INN, every bit at VREF, so that both inputs take the same kickback
@@ -84,16 +84,16 @@ XDRVN vref 0 lo lo lo lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 c6 c7 c8 bp_drv
 XDACN vin c0 c1 c2 c3 c4 c5 c6 c7 c8 vref cdac9
 * path B: CMPCLK's buffer, its wire and the comparator
 XBCLK clk_fe cmpclk vddb 0 sg13g2_buf_2
-XWCLK clk_fe 0 cparasitic C=15f
+XWCLK clk_fe 0 cparasitic C=15f      $ as sar10_afe's XWCLK: 150 um to cmp_core
 XCMP  vdd 0 vip vin clk_fe outp outn cmp_core
-XWOP  outp 0 cparasitic C=0.5f
+XWOP  outp 0 cparasitic C=0.5f      $ as sar10_afe's: the core's outputs to the latch
 XWON  outn 0 cparasitic C=0.5f
 * path C: the SR latch and its buffers on VDD, the wires back to the logic
 XSR1  srp outn srn vdd 0 sg13g2_nand2_1
 XSR2  srn outp srp vdd 0 sg13g2_nand2_1
 XBOP  cmpp srp vdd 0 sg13g2_buf_1
 XBON  cmpn srn vdd 0 sg13g2_buf_1
-XWCP  cmpp 0 cparasitic C=10f
+XWCP  cmpp 0 cparasitic C=10f        $ as sar10's XWCP: 100 um back to the logic
 XWCN  cmpn 0 cparasitic C=10f
 
 *---- MEASURES -------------------------------------------------------------------------------------

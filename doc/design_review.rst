@@ -72,7 +72,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the offset-shift budget rested on the tail, while the shift is the second stage's offset over a first-stage gain that falls with common mode
      - serious
      - the budget carries sigma2 x delta(1/A1) and the pair's own change; 400 fJ a decision
-     - cmp_offset, 10 samples at each corner (row offset_shift, 1 mV): 0.0008 to 0.078 mV; cmp_margin energy 239 fJ at typ. Shown
+     - cmp_offset, 10 samples at each corner (row offset_shift, 1 mV; make check on a clean clone, 2026-12-22, cmp_core extracted): 0.0009 to 0.107 mV; cmp_margin energy 239 fJ at typ. Shown
    * - DR11
      - TRK and CMPCLK on one edge: the first evaluation kicks charge through the still-closed switch into the sample
      - serious
@@ -82,7 +82,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the DNL stretch ignored the offset step between the 0.5 V and 0 V decisions (1.11 x the shift enters the 511/512 transition)
      - minor
      - the DNL budget carries it; shift target 0.6 mV
-     - model_sndr's dnl_lsb (row dnl_stretch, 0.5 LSB, stretch): 0.18 to 0.35 LSB over 15 samples at three corners, 40 conversions a code (make check); the shift itself is at most 0.099 mV (cmp_offset, 30 samples). Shown
+     - model_sndr's dnl_lsb (row dnl_stretch, 0.5 LSB, stretch): 0.18 to 0.35 LSB over 15 samples at three corners, 40 conversions a code (make check); the shift itself is at most 0.107 mV (cmp_offset, 30 samples, make check on a clean clone, 2026-12-22; 0.099 on 2026-12-21). Shown
    * - DR13
      - the power bench's logic was to be hand-written
      - minor
@@ -122,22 +122,22 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - CI time: the model's characterisation as drafted is about 800 CPU minutes
      - serious
      - a CPU budget for each bench (signoff's minutes a run) against 240 minutes in all; cmp_offset's largest time step raised from 1 to 40 ns (the trip within 8 uV of the 1 ns run, 2.3 to 3.4 times faster); the model's characterisation takes the offset from two transients a common mode (linearised trip estimate) and the front end from one transient, about 2 CPU minutes a run (doc/notes/model-characterisation.md); the power bench at its least length, 43.5 periods, one planned segment start after the first
-     - ``make check`` on a clean clone, 2026-12-21: 281 CPU minutes by the run folders, 282 user minutes for the whole of .ci/run, 51.9 minutes of wall time on 8 cores (CI's limit 60), set by the power bench's one 40.9-minute run, which signoff starts 9 minutes in (doc/datasheet.md, verification). Over the 240-minute and 30-minute aims: open, as the verification table shows
+     - ``make check`` on a clean clone, 2026-12-22: 245 CPU minutes by the run folders, 246 user minutes for the whole of .ci/run, 44.8 minutes of wall time on 8 cores (CI's limit 60), set by the power bench's one 35.7-minute run, which signoff starts 6.0 minutes in, ending 41.8 minutes in (doc/datasheet.md, verification; 2026-12-21: 281, 282 and 51.9). Over the 240-minute and 30-minute aims: open, as the verification table shows
    * - R3-5
      - the power bench cannot end in 30 minutes at a minute of CPU a cycle, and a calibration adds to it
      - serious
      - the window is one conversion after the calibration, the least that holds reset, CAL_A, CAL_B and one measured conversion (43.5 clock periods); the transient runs in segments and restarts where ngspice stops (R4-1); every register group of the logic has its own gate on CLK and none is clocked every cycle (doc/notes/sar_logic-clock-gating.md), which cuts the logic's power, not its devices (46 flops, 291 cells, 2850 devices); a 90-minute budget from the measured cost
-     - power in ``make check`` on a clean clone: 40.9 minutes of CPU, 55.8 s a period with 8 restarts, the run ending 50.0 minutes after signoff started; total_uw = 2.052. Shown
+     - power in ``make check`` on a clean clone, 2026-12-22: 35.7 minutes of CPU, 48.6 s a period with 8 restarts at the bench's reltol 1e-5 and trtol 70 (R7-2), the run ending 41.8 minutes after signoff started; total_uw = 2.011. Shown
    * - R4-1
      - the power bench and its four logic rows had no figure: ngspice 45 evaluates every OSDI device (the kit's PSP 103) at the last Newton iterate and, after a step that does not converge, retries from that failed iterate (no MODEINITPRED path for OSDI, no predictor in the build), so one failed Newton attempt ends the run; the whole macro stopped at 8.077 us in CI
      - serious
      - the transient runs in segments (benches/power.py, meas/segments.py): where ngspice stops, a new run starts from the last accepted point with every circuit node's voltage as .ic (not uic, so the operating point settles the devices' internal nodes) and every source shifted; at most 20 restarts, a run that reaches them fails; a restart moves a window's charge by less than 0.01 % at reltol 1e-5 (doc/notes/sar10-power-restart.md, doc/notes/sar10-power-convergence.md)
-     - power in make check on a clean clone, typ: ended after 8 restarts; total_uw = 2.052 (VDD 0.361, VDDD 0.905, VREF 0.786; rows power, power_stretch); logic_errors = 0 of 2624 checks, logic_edge_errors = 0 (row logic_tran); trk_wait_cycles = 2.0, trk_fall_ns = 0.61, cmp_first_ns = 384.3 (rows trk_after_reset, trk_fall_edge, cmp_clk_first). The 'tool:' rows left signoff/pending. Shown
+     - power in make check on a clean clone, typ, 2026-12-22: ended after 8 restarts; total_uw = 2.011 (VDD 0.353, VDDD 0.867, VREF 0.790; rows power, power_stretch; 2026-12-21, before R7-2: 2.052); logic_errors = 0 of 2624 checks, logic_edge_errors = 0 (row logic_tran); trk_wait_cycles = 2.0, trk_fall_ns = 0.61, cmp_first_ns = 384.3 (rows trk_after_reset, trk_fall_edge, cmp_clk_first). The 'tool:' rows left signoff/pending. Shown
    * - R6-1
      - CAL_B converts CAL_A's DAC pattern plus the offset, and a SAR cannot return more than 1023 or less than 0: with CAL_A's code within the offset of an end the estimate clips toward zero (-5.0 mV with +512 LSB held through the calibration: every later code 3 LSB high)
      - serious
      - in CAL_A, at the falling edge of c11, a code with bits 9..5 all 1 or all 0 swaps bit 4's plates (dp_q[4], dn_q[4]) and stands as that code with bit 5 flipped, so that CAL_B converts a pattern 32 LSB inside the ends: 16..1007 for any offset of -16..15 LSB; the equaliser closes on the same edge and stays closed for a period and a half (doc/notes/sar_logic-clock-gating.md)
-     - logic_tb (sim): +-512 and +-800 LSB held through the calibration with offsets of +15.5 and -15.5 LSB, every later level within 1 LSB; failures = 0 of 69 checks (on the RTL before the fix 4 of these runs fail); cosim_check: the second calibration (CAL_A 0x001) takes the swap, cosim_errors = 0 of 7552. adc_cal, three calibrations with +512 LSB, -512 LSB and an over-range input (VIP 1.1 V, VIN 0 V) held through them, every corner, five samples (row cal_ends, at most 1 LSB; make check on a clean clone): CAL_A's codes 990/991 and 32..34 after the swap, every code at +0.5 LSB 512 or 513 (ends_err_lsb 0 to 1), codes at +-447.5 LSB within 1; on the previous logic, typ sample 5 (-3.65 mV) read 514 after +512 LSB and over range (sim; doc/notes/adc_cal-calibration-ends.md). The equaliser's residue after an over-range calibration at slow_cold, 0.11 LSB against eq_residual's 0.05 with one period closed, made it close at c11's falling edge (doc/notes/sar10_afe-equaliser-over-range.md): 0.0053 LSB at most. Shown
+     - logic_tb (sim): +-512 and +-800 LSB held through the calibration with offsets of +15.5 and -15.5 LSB, every later level within 1 LSB; failures = 0 of 69 checks then, 0 of 71 in make check on 2026-12-22 (on the RTL before the fix 4 of these runs fail); cosim_check: the second calibration (CAL_A 0x001) takes the swap, cosim_errors = 0 of 7552. adc_cal, three calibrations with +512 LSB, -512 LSB and an over-range input (VIP 1.1 V, VIN 0 V) held through them, every corner, five samples (row cal_ends, at most 1 LSB; make check on a clean clone): CAL_A's codes 990/991 and 32..34 after the swap, every code at +0.5 LSB 512 or 513 (ends_err_lsb 0 to 1), codes at +-447.5 LSB within 1; on the previous logic, typ sample 5 (-3.65 mV) read 514 after +512 LSB and over range (sim; doc/notes/adc_cal-calibration-ends.md). The equaliser's residue after an over-range calibration at slow_cold, 0.11 LSB against eq_residual's 0.05 with one period closed, made it close at c11's falling edge (doc/notes/sar10_afe-equaliser-over-range.md): 0.0053 LSB at most. Shown
    * - R6-2
      - D0..D9 settle up to 2.7 ns after EOC rises at the slow library: EOC from a flop, D through the correction's subtractor and clip from code_q, loaded on the same edge
      - serious
