@@ -156,7 +156,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
    * - R7-3
      - an undecided comparator holds the previous decision: cmp_core's outputs are both high in reset and the NAND latch holds, so a comparator that has not decided by CLK's fall repeats the last decision; the datasheet said it reads as 1, and logic_tb's tie_low forced CMPP = CMPN = 0, which the latch cannot produce
      - minor
-     - datasheet (Operating conditions, code) and the comments in rtl/sar_logic.sv and meas/logic_check.py corrected; tie_low replaced by two held-decision cases in logic_tb: the latch's outputs frozen at the previous decision through c2 alone and through c5..c7, the code against an ideal SAR with those decisions held
+     - datasheet (Operating conditions, code) and the comments in rtl/sar_logic.sv and meas/logic_check.py corrected; tie_low replaced by two held-decision cases in logic_tb: the latch's outputs frozen at the previous decision through c2 alone and through c5..c7, the code against an ideal SAR with those decisions held (doc/notes/logic_tb-held-decision.md)
      - logic_tb in make check: hold_c2 (200.5 LSB, bit 9 held at the previous conversion's last decision, 0) reads 511, hold_c5_c7 (-200.5 LSB, bits 6..4 held at bit 7's 0) reads 271, each as predicted, and the conversion after each reads its ideal code; tie_high reads 1023; failures = 0 of 71 checks. Shown
    * - R7-4
      - what a user sizing the input driver and the supplies needs was missing: the charge VIP and VIN deliver a conversion (estimated at review as about 7 pC a pin, from the plates' sum falling by about VREF each conversion), the reference's charge against the code (the datasheet gave "about 255.5 Cu VREF^2"), a bound on VDDD apart from VDD (22 front-end buffers on VDD take the logic's levels with no shifter), and what D shows after reset
