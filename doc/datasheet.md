@@ -599,9 +599,9 @@ and the reference comes through 10 ohm.
 | samp_gain | sar10_afe; samples +447.5, 0, -447.5 LSB, and after each end sample the DAC takes its ideal code's whole pattern | cp_gain_pct = 1 - 512 dVdiff / (447 dVb), signed, the side of larger magnitude; inj_lsb, the input-dependent error of the held sample |
 | samp_settle | both samplers; a 0 V to full-scale step between two track phases; then 32 conversions of a coherent tone at 15/32 fs, -0.5 dBFS | settle_lsb (top plate against its source as TRK falls); hd3_dbc from a 32-point DFT of the held samples (third harmonic folded to bin 13 against bin 15); samp_uw, the samplers' own supply over the tone record |
 | hold_droop | sar10_afe, the equaliser open; the bench plays the logic, one bit a cycle, through the input's own code | droop_mv over one conversion at {vid}; settle_lsb of each driver step |
-| cmp_kickback | top plates sampled through kit transmission gates, then floating on two cdac9 with their drivers; a first decision while tracking, the measured one 385 ns after sampling, 0.5 V common mode, 1 mV in | kick_mv: the peak of the top plates' differential excursion over the evaluation half-cycle, against its value 5 ns before CMPCLK |
-| cmp_offset | as cmp_kickback; every node started at its reset level (.ic), so the operating point converges with no transient fallback (R7-5); a 12-step search by alterparam and reset at 0.5 V and 0.05 V common mode, the last step repeated (DR2) | offset_mv at each, shift_mv, repeat_mv |
-| cmp_margin | as cmp_kickback; one decision on 0.25 LSB at 0.5 V, then at 0 V common mode | decision_*_ns (CMPCLK to the losing output at VDD/2; a wrong decision prints no figure); tail_vds_*_mv (VDD - V(SRC)); pair_margin_*_mv, \|Vds\| - \|Vdsat\| of the input pair at mid-integration, read on monitor copies of the devices whose terminals follow the core's nodes through controlled sources (the extracted core's devices have no stable names); energy_fj a decision from the cell's VDD pin |
+| cmp_kickback | sar10_afe as sar10 has it (sample_boot on the plates, the equaliser open, both cdac9 with their drivers, cmp_core with its SR latch, the wire loads); the bench plays the logic: a decision in c0 while the plates track, the measured one in c2, 385 ns after sampling, at 0.5 V common mode with every bottom plate on VREF, the first decision of a conversion; {vid} in: 1 mV for the row kickback, +-0.999 and +-0.1 V for kickback_range. The largest step is 10 ps for 5 ns from CMPCLK's rise and for 8 ns about the decision, which a first run of the same deck finds | kick_mv: the peak of the top plates' differential excursion over CMPCLK's high half, against its value 5 ns before CMPCLK; decision_ns (CMPCLK at the core to the losing output at VDD/2, either side), bit |
+| cmp_offset | top plates sampled through kit transmission gates, then floating on two cdac9 with their drivers; a first decision while tracking, the measured one 385 ns after sampling; every node started at its reset level (.ic), so the operating point converges with no transient fallback (R7-5); a 12-step search by alterparam and reset at 0.5 V and 0.05 V common mode, the last step repeated (DR2) | offset_mv at each, shift_mv, repeat_mv |
+| cmp_margin | as cmp_offset; one decision on 0.25 LSB at 0.5 V, then at 0 V common mode | decision_*_ns (CMPCLK to the losing output at VDD/2; a wrong decision prints no figure); tail_vds_*_mv (VDD - V(SRC)); pair_margin_*_mv, \|Vds\| - \|Vdsat\| of the input pair at mid-integration, read on monitor copies of the devices whose terminals follow the core's nodes through controlled sources (the extracted core's devices have no stable names); energy_fj a decision from the cell's VDD pin |
 | cmp_noise | an estimate (R2-2): a transient at {vcm} gives t_int (CMPCLK to the hand-over at 0.9 VDD on stage 2's nodes), A1 and the drains' and stage 2's operating points; .noise of stage 1 at mid-integration (drains and stage 2's nodes held there, doc/notes/cmp_noise-stage2-op.md), sinc^2 over t_int; .noise of stage 2 at the hand-over, sinc^2 over its own window, divided by A1; the drains' sampled reset noise 2kT/C_D, divided by A1 | noise_mv, the root sum of squares, input-referred |
 | model_sndr | command: model/characterise.py at the run's corner and sample (model/char_afe.sp: the front end; model/char_samp.sp: the samplers on samp_settle's tone, the lag's fit; model/char_cmp.sp: the comparator at five common modes), then the model in Icarus on a coherent sine in bin 2039 of 4096 at -0.5 dBFS and on a ramp from -1.02 to +1.02 V, 40 conversions a code (code density over the codes the calibrated converter reaches), and on samp_settle's 32-point tone, noise off, for the held samples' third harmonic | sndr_db, enob, dnl_lsb, inl_lsb; model_hd3_dbc, samp_hd3_dbc (char_samp's transistor record), hd3_err_db |
 | model_agree | command: adc_dc on transistors and the model characterised at the same corner, noise off, on the same inputs | agree_lsb |
