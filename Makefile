@@ -60,6 +60,7 @@ convert: all
 crossings: all
 	signoff sim sweeps/crossings.toml samp_stress samp_gain cmp_kickback cmp_margin -j 4 --out $(BUILD)/signoff/crossings
 	signoff sim sweeps/crossings.toml hold_droop --at vid=-0.998,0.998 -j 4 --out $(BUILD)/signoff/crossings_droop
+	signoff sim sweeps/crossings.toml cmp_kickback --at vid=0.999,-0.999,0.1,-0.1 -j 4 --out $(BUILD)/signoff/crossings_kick
 	signoff sim sweeps/crossings.toml cmp_noise --at vcm=0.5,0.05,0.003 -j 4 --out $(BUILD)/signoff/crossings_noise
 
 # --- the comparator's offset against the supply after a calibration at 1.2 V, outside CI

@@ -52,7 +52,7 @@ XDRVN vref 0 dlo dlo dlo dlo dlo dlo dlo dlo dlo bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7
 XCMP vddc 0 topp topn clk outp outn cmp_core
 XSRP cmpp outn cmpn vdd 0 sg13g2_nand2_1
 XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
-* monitors (bench elements, no load on the core): MT (D TAILS, G CLKB, S and B VDD), M1 (D DP, G INP, S SRC,
+* monitors (bench elements, no load on the core): MT (D SRC, G CLKB, S TAILS, B VDD), M1 (D DP, G INP, S SRC,
 * B VDD), M2 (D DN, G INN, S SRC, B VDD)
 EMS mon_vdd 0 vddc 0 1
 EMTD mon_tails 0 xcmp.tails 0 1
@@ -62,9 +62,9 @@ EM2D mon_dn 0 xcmp.dn 0 1
 EMSRC mon_src 0 xcmp.src 0 1
 EM1G mon_inp 0 topp 0 1
 EM2G mon_inn 0 topn 0 1
-XMONT mon_tails mon_clkb mon_vdd mon_vdd sg13_lv_pmos w=0.15u l=3u ng=1 m=1
-XMON1 mon_dp mon_inp mon_src mon_vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
-XMON2 mon_dn mon_inn mon_src mon_vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+XMONT mon_src mon_clkb mon_tails mon_vdd sg13_lv_pmos w=0.15u l=3u ng=1 m=1
+XMON1 mon_dp mon_inp mon_src mon_vdd sg13_lv_pmos w=2.8u l=0.35u ng=2 m=1
+XMON2 mon_dn mon_inn mon_src mon_vdd sg13_lv_pmos w=2.8u l=0.35u ng=2 m=1
 
 *---- MEASURES -------------------------------------------------------------------------------------
 * in .control

@@ -53,7 +53,7 @@ XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
 *---- START ----------------------------------------------------------------------------------------
 * The operating point takes the supplies' DC values with TRK and CMPCLK low; the transient then
 * starts them from 0 (its first point has VDD at 0), so that state has only to be solvable. In it the
-* top plates float, and so do cmp_core's tails in reset (TAILS and SRC behind MT, TAIL2 behind MT2),
+* top plates float, and so do cmp_core's tails in reset (SRC behind MT, TAIL2 behind MT2),
 * held by leakage alone, which at ss, -40 C is far below gmin; the NAND latch is bistable, both core
 * outputs high. With no start ngspice fell back to a transient operating point in most runs at
 * slow_cold; with the plates and tails alone held, in a few (doc/notes/cmp_offset-operating-point.md).

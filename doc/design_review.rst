@@ -42,7 +42,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - the comparator's clocked tail is in triode at 0.5 V common mode and the pair nears triode at 0 V, worst at slow_cold
      - serious
      - pair n-well on VDD (its body effect lifts the tail node at a low common mode); the tail sized as a resistor in triode with its Vds held as a row
-     - cmp_margin at slow_cold: decision 63.4 / 36.5 ns at 0.5 / 0 V (max 100), pair margin 638 / 172 mV (min 0), tail Vds 135 / 546 mV (min 100). Crossing ff, 1.08 V, 125 C: pair margin at 0 V 72 mV (doc/notes/crossings.md). Shown
+     - cmp_margin at slow_cold: decision 63.6 / 34.7 ns at 0.5 / 0 V (max 100), pair margin 638 / 169 mV (min 0), tail Vds 128 / 536 mV (min 100). Crossing ff, 1.08 V, 125 C: pair margin at 0 V 66 mV (doc/notes/crossings.md). Shown
    * - DR5
      - hold_droop set the final pattern at once, the one state where the two plates' leakage cancels; it under-read by about 3.5 times
      - serious
@@ -111,7 +111,7 @@ signoff/pending with its figure), not built (listed there under a key with no co
    * - R3-2
      - remedies for the offset on the top plates add more capacitance than a reduced dummy absorbs; the gain row passed the uncancelled circuit
      - serious
-     - the offset corrected in the code domain (on the plates only the equaliser's junctions, about 0.25 fF a side); cdac9's dummy reduced to 2.265 um square so that dummy plus Cp make one unit; the gain row two-sided at 0.045 %
+     - the offset corrected in the code domain (on the plates only the equaliser's junctions, about 0.25 fF a side); cdac9's dummy reduced to 2.635 um square so that dummy plus Cp make one unit; the gain row two-sided at 0.045 %
      - samp_gain at every corner: -0.0029 / -0.0088 / +0.0069 % with the extracted comparator; crossings -0.0099 to +0.0085 %. Shown
    * - R3-3
      - a trim by current or capacitance imbalance refers to the input in proportion to absolute temperature, while the pair's offset does not
@@ -173,3 +173,8 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - serious
      - the model's sampler takes a lag from a tone run at the run's own corner and sample (model/char_samp.sp, samp_settle's 46.9 kHz tone, 32 held samples): vdiff = off + g1 (vid - tau dvid/dt) + g3 vid^3, tau = samp_tau2 vid^2 + samp_tau11 vid dvid/dt, fitted with char_afe's static terms held; the harness moves a sine every 10 ns while TRK is high so that the model has the slope at its sample (doc/notes/model-sampler-dynamic.md); row model_hd3 holds the model's harmonic to char_samp's within 3 dB
      - model_sndr in make check on a clean clone: model_hd3_dbc -95.90 / -93.96..-95.05 / -74.09..-74.94 dBc at typ nominal / slow_cold / fast_hot (5 samples), against char_samp's within 0.008 dB; samp_settle's hd3_dbc at the same corners -95.98 / -93.51 / -74.33 (sim, nominal); the row sndr moved at fast_hot from 59.64..59.85 to 59.45..59.63 dB (typ 60.34..60.44, slow_cold 60.70..60.82; sndr_typ 60.47); dnl_stretch unchanged. Once outside CI, the lag fitted at 46.9 kHz predicted the transistors' harmonic at 21.9 kHz within 0.8 dB at typ and fast_hot. Shown
+   * - R8-1
+     - first decision at full scale: the steered pair kicked back 0.70 mV (fast_hot, row 0.5)
+     - serious
+     - pair 2.8/0.35 um; MS on MT's VDD side (doc/notes/cmp_core-kickback-full-scale.md)
+     - cmp_kickback, row kickback_range (+-0.999, +-0.1 V): at most 0.27 mV, fast_hot. Shown

@@ -10,7 +10,8 @@
 #   L1..L8  routing channel: M2 tracks, M1 gate links, M3 drain links
 #   R4   PMOS of stage 2, buffers, NAND, clock inverter; gates down
 #   VDD  rail with well taps
-#   R3   tail MT, tail switch MS; gates down, so that DONE and CLKB stay under the input wiring
+#   R3   tail MT (its left strip SRC on the axis), tail switch MS (VDD side); gates down, so that DONE and
+#        CLKB stay under the input wiring
 #   pair B, gap (DP/DN cross), pair T: M1/M2 as a 2 x 2 cross, dummies at the row ends
 
 set gds [expr {[info exists env(CMP_CORE_GDS)] ? $env(CMP_CORE_GDS) : "build/layout/cmp_core.gds"}]
@@ -138,7 +139,9 @@ set CT1 21.85                              ;# INP, INN over T
 set xDP -10.5; set xDN 10.5                ;# DP/DN down the sides
 set xX  9.69             ;# XP/XN risers from M4/M3
 set xIN 3.0              ;# INP/INN from T to B
-set xDUM 1.9             ;# dummies and their VDD straps
+set pw 1.4; set pl 0.35  ;# input pair fingers (M1/M2 2.8/0.35 um, ng 2)
+set pp [expr {$pl + 0.38}]  ;# its strip pitch
+set xDUM [expr {1.5 * $pp + 0.58}]  ;# dummies and their VDD straps: 0.58 strip to strip from the pair
 
 # ---- R6: stage-2 inputs M4 (DP) / M3 (DN), 8 um long; clocked tail MT2 between ----------------
 nmos M4  -5.5 $yR6 1 8 1 bot
@@ -316,37 +319,39 @@ v23 $xDP $tD; v23 $xDN $tD
 
 # ---- input pair: two rows of two fingers, M1 and M2 crossed; a dummy at each row end -------------------
 # row T: strips DP | SRC | DN, gates INP (M1) | INN (M2); row B: DN | SRC | DP, gates INN (M2) | INP (M1)
-pmos PT 0 $yT 2 0.5 2 top
-pmos PB 0 $yB 2 0.5 2 bot
+pmos PT 0 $yT $pw $pl 2 top
+pmos PB 0 $yB $pw $pl 2 bot
 foreach s {-1 1} {
-    pmos DT[expr {$s<0?0:1}] [expr {$s*$xDUM}] $yT 2 0.5 1 top
-    pmos DB[expr {$s<0?0:1}] [expr {$s*$xDUM}] $yB 2 0.5 1 bot
+    pmos DT[expr {$s<0?0:1}] [expr {$s*$xDUM}] $yT $pw $pl 1 top
+    pmos DB[expr {$s<0?0:1}] [expr {$s*$xDUM}] $yB $pw $pl 1 bot
 }
 # dummies: gate, source and drain on VDD, strapped in M4 from the top rail to the R4 rail
 foreach s {-1 1} {
     set x [expr {$s*$xDUM}]
-    rect m1 [expr {$x-0.57}] [expr {$yT-0.93}] [expr {$x+0.57}] [expr {$yT+1.3}]
-    rect m1 [expr {$x-0.57}] [expr {$yB-1.3}] [expr {$x+0.57}] [expr {$yB+0.93}]
+    set hx [expr {$pp / 2.0 + 0.13}]
+    rect m1 [expr {$x-$hx}] [expr {$yT-$pw/2.0+0.07}] [expr {$x+$hx}] [expr {$yT+$pw/2.0+0.3}]
+    rect m1 [expr {$x-$hx}] [expr {$yB-$pw/2.0-0.3}] [expr {$x+$hx}] [expr {$yB+$pw/2.0-0.07}]
     v14 $x [expr {$yT+0.4}]; v14 $x [expr {$yB-0.4}]
     v14 $x 11.15
     wire m4 $x 11.15 $x [expr {$yT+0.4}]
 }
 # SRC: the middle strips together, down the axis in M3 to MS (placed with R3 below)
-wire m1 0 [expr {$yB+0.8}] 0 [expr {$yT-0.8}] 0.26
-v13 0 [expr {$yB-0.5}]
+set ye [expr {$pw / 2.0 - 0.2}]    ;# a strip's metal, short of the diffusion's end
+wire m1 0 [expr {$yB+$ye}] 0 [expr {$yT-$ye}] 0.26
+v13 0 [expr {$yB-$ye+0.15}]
 # drains into the gap
-foreach {x y0 y1} [list -0.88 [expr {$yT-0.8}] $ya 0.88 [expr {$yT-0.8}] $ya \
-                        -0.88 [expr {$yB+0.8}] $yb 0.88 [expr {$yB+0.8}] $yb] {
+foreach {x y0 y1} [list -$pp [expr {$yT-$ye}] $ya $pp [expr {$yT-$ye}] $ya \
+                        -$pp [expr {$yB+$ye}] $yb $pp [expr {$yB+$ye}] $yb] {
     wire m1 $x $y0 $x $y1 0.26
 }
 # DP: T left to B right in M2; DN: T right to B left in M3
-v12 -0.88 $ya; v12 0.88 $yb
-wire m2 -0.88 $ya -0.88 $ym; wire m2 -0.88 $ym 0.88 $ym; wire m2 0.88 $ym 0.88 $yb
-v13 0.88 $ya; v13 -0.88 $yb
-wire m3 0.88 $ya 0.88 $ym; wire m3 0.88 $ym -0.88 $ym; wire m3 -0.88 $ym -0.88 $yb
+v12 -$pp $ya; v12 $pp $yb
+wire m2 -$pp $ya -$pp $ym; wire m2 -$pp $ym $pp $ym; wire m2 $pp $ym $pp $yb
+v13 $pp $ya; v13 -$pp $yb
+wire m3 $pp $ya $pp $ym; wire m3 $pp $ym -$pp $ym; wire m3 -$pp $ym -$pp $yb
 # out to the sides
-wire m2 -0.88 $ya $xDP $ya; v23 $xDP $ya
-wire m2 0.88 $ya $xDN $ya; v23 $xDN $ya
+wire m2 -$pp $ya $xDP $ya; v23 $xDP $ya
+wire m2 $pp $ya $xDN $ya; v23 $xDN $ya
 # INP: T gate 0 over the pair, B gate 1 under it; INN: T gate 1, B gate 0
 foreach {s gt gb yc} [list -1 0 1 $CB2 1 1 0 $CB1] {
     set xt [expr {$gate(PT,$gt) + $s*0.11}]
@@ -359,34 +364,42 @@ foreach {s gt gb yc} [list -1 0 1 $CB2 1 1 0 $CB1] {
     wire m1 $xb $yc $xb $gy(PB)
 }
 
-# ---- R3: tail switch MS (DONE) on the axis, tail MT (CLKB); gates down ----------------------------
+# ---- R3: tail MT (CLKB) from SRC on the axis, tail switch MS (DONE) on the VDD side; gates down ---------
+# VDD - MS - TAILS - MT - SRC: DONE's edge lands on TAILS, which MT's channel keeps from SRC
 set yMS [expr {$yR3g + 0.72}]
 set yMT [expr {$yR3g + 0.305}]
-pmos MS 0.255 $yMS 1 0.13 1 bot            ;# left strip SRC on the axis, right strip TAILS
-pmos MT 2.83 $yMT 0.15 3 1 bot             ;# left strip TAILS, right strip VDD
-# SRC from row B
-wire m3 0 [expr {$yB-0.5}] 0 $yMS
-v13 0 $yMS
-# TAILS over the top of both
-rect m1 [expr {$strip(MT,0)-0.13}] $yMT [expr {$strip(MT,0)+0.13}] [expr {$yMS+0.28}]
-rect m1 0.38 [expr {$yMS+0.08}] [expr {$strip(MT,0)+0.13}] [expr {$yMS+0.28}]
+pmos MT 1.69 $yMT 0.15 3 1 bot             ;# left strip SRC on the axis, right strip TAILS
+pmos MS 4.35 $yMS 1 0.13 1 bot             ;# left strip TAILS, right strip VDD
+# SRC from row B down the axis to MT
+# (the via above MT's narrow diffusion, clear of its gate contact)
+set ySV [expr {$yMT + 0.35}]
+wire m3 0 [expr {$yB-$ye+0.15}] 0 $ySV
+rect m1 -0.15 $yMT 0.15 $ySV
+v13 0 $ySV
+# TAILS over the top: MT's right strip to MS's left strip
+rect m1 [expr {$strip(MT,1)-0.13}] $yMT [expr {$strip(MT,1)+0.13}] [expr {$yMS+0.28}]
+rect m1 [expr {$strip(MT,1)-0.13}] [expr {$yMS+0.08}] [expr {$strip(MS,0)+0.13}] [expr {$yMS+0.28}]
 # VDD shield over R3, so that MT, MS, TAILS and the CLKB and DONE drops do not reach INP/INN; it joins
-# the R4 rail at both ends, MT's source on the way
-rect m1 -4.9 $ySH 4.9 [expr {$ySH+0.3}]
-rect m1 4.5 11.2 4.9 [expr {$ySH+0.3}]
-rect m1 -4.9 11.2 -4.5 [expr {$ySH+0.3}]
-rect m1 $strip(MT,1) [expr {$yMT-0.08}] 4.6 [expr {$yMT+0.08}]
-# DONE: from the MD12 stack up the axis in M4 to MS's gate
+# the R4 rail at both ends, MS's source on the way
+set xsh 5.4
+rect m1 -[expr {$xsh+0.4}] $ySH [expr {$xsh+0.4}] [expr {$ySH+0.3}]
+rect m1 $xsh 11.2 [expr {$xsh+0.4}] [expr {$ySH+0.3}]
+rect m1 -[expr {$xsh+0.4}] 11.2 -$xsh [expr {$ySH+0.3}]
+rect m1 [expr {$strip(MS,1)-0.13}] [expr {$yMS-0.3}] [expr {$xsh+0.1}] [expr {$yMS+0.3}]
+# DONE: from the MD12 stack right in M4 over R4, then up to MS's gate
 set ydg [expr {$yR3g - 0.05}]
-wire m4 0 $yd 0 $ydg
-rect m4 -0.1 [expr {$ydg-0.35}] 0.405 [expr {$ydg+0.15}]
-v14 0.255 $ydg
+wire m4 0 $yd $gate(MS,0) $yd
+wire m4 $gate(MS,0) $yd $gate(MS,0) $ydg
+v14 $gate(MS,0) $ydg
 # CLKB: from its track up in M5 to MT's gate; a mirror stub with no device on the P side
+# (the risers clear MB3P's drain link in M3 at x 2.65; in M5 they step in onto the gate contact, clear of
+# the dummies' VDD strap in M4 at x 1.68)
 foreach x {3.5 -3.5} {
     vstack $x $tCLKB 2 5
     wire m5 $x $tCLKB $x $ydg
 }
-vstack 3.5 $ydg 1 5
+wire m5 3.5 $ydg 2.5 $ydg
+vstack 2.5 $ydg 1 5
 
 # ---- n-well over R4, R3 and the pair ----------------------------------------------------------------
 rect nwell -9.75 9.2 9.75 [expr {$yT+1.4}]
@@ -400,7 +413,7 @@ label_on m2 -7.0 $tCLK CLK 5
 label_on m2 -0.8 $tOUT OUTP 6
 label_on m2 0.8 $tOUT OUTN 7
 foreach {ly x y t} [list m2 -5.0 $ya DP m2 5.0 $ya DN m2 -8.0 $tX XP m2 8.0 $tX XN m2 -1.0 $tLP LP \
-        m2 1.0 $tLN LN m3 0 [expr {$yB-1.5}] SRC m1 0.8 [expr {$yMS+0.18}] TAILS m2 -3.0 $tCLKB CLKB m4 0 10.9 DONE m2 0 0.5 TAIL2 \
+        m2 1.0 $tLN LN m3 0 [expr {$yB-1.5}] SRC m1 3.7 [expr {$yMS+0.18}] TAILS m2 -3.0 $tCLKB CLKB m4 2.0 $yd DONE m2 0 0.5 TAIL2 \
         m2 -2.0 $tX BP m2 2.0 $tX BN] {
     label_on $ly $x $y $t
 }

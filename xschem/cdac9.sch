@@ -57,16 +57,16 @@ C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CB0 model=cap_cmim w=4.2e-6 l=4.2e-6 
 C {lab_pin.sym} 960 -30 0 0 {name=l00 lab=TOP}
 C {lab_pin.sym} 960 30 0 0 {name=l01 lab=B0}
 T {bit 0: 1 Cu} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CBD model=cap_cmim w=2.265e-6 l=2.265e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CBD model=cap_cmim w=2.635e-6 l=2.635e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -30 0 0 {name=lD0 lab=TOP}
 C {lab_pin.sym} 1080 30 0 0 {name=lD1 lab=BD}
-T {dummy Cd = Cu - Cp: 8.06 fF at typ, 2.265 x 2.265 um.
+T {dummy Cd = Cu - Cp: 10.84 fF at typ, 2.635 x 2.635 um.
 The top plate's parasitic Cp (switch, dummy switch, equaliser,
 comparator, wiring) then completes the 512th unit: DAC steps
-of 2^k Cu / 512 Cu against the sample. Cp from samp_gain with
-a whole dummy: 18.9 / 20.0 / 17.9 fF (typ / slow_cold /
-fast_hot); the side centres the gain over the corners.
-Trim after layout: Cd(typ) = 8.06 fF - dCp(typ), the side s
+of 2^k Cu / 512 Cu against the sample. Cp with the extracted
+comparator: 16.0 / 16.9 / 15.3 fF (typ / slow_cold / fast_hot,
+from samp_gain); the side centres the gain over the corners.
+Trim: Cd(typ) = 10.84 fF - dCp(typ), the side s
 from 1.5 s^2 + 0.16 s = Cd (fF, um).} 1060 50 0 0 0.2 0.2 {}
 T {Estimated wire loads to the substrate (kit's cparasitic, scaled by the corner's cap_cpara).
 Array about 24 x 22 units at 5.6 um pitch, 135 x 125 um.

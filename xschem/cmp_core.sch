@@ -12,13 +12,16 @@ at 0.05 V in, ff 125 C; 0.53 V at tt), the headroom that stage 1 needs there; SR
 Stage 1 must hand over while DP/DN stay below SRC - 4 UT.
 Stage 2 regenerates: M3/M4 (gates DN/DP) start to conduct as DP/DN pass about 0.3 V and discharge XN/XP, then
 the latch M5..M8 with its own clocked tail MT2 takes LN or LP to VSS. Regeneration swings XP XN LP LN rail to
-rail while DP/DN move together, so what reaches INP/INN through M1/M2 is common mode (low differential kickback
-onto the floating DAC top plates).
+rail away from the pair; at a small input DP/DN move together, so what reaches INP/INN through M1/M2 is common mode.
+At a large input (0.1 V and up) the pair is fully steered: the conducting device alone inverts, DP or DN rises
+alone, and that device takes its channel charge from its own plate. The pair's area keeps that under 0.5 mV on the
+13.9 pF plates at full scale (0.27 mV at fast_hot, extracted), and MS sits on the VDD side of MT, away from SRC.
 Outputs: OUTP and OUTN are both high in reset; the side that loses falls. INP > INN leaves OUTP high (bit 1) and
 takes OUTN low. Two inverters buffer each latch node, so the SR latch of the level above, whose input load
 depends on its state, loads LP and LN equally.
-Tail shut-off: DONE = NAND(OUTP, OUTN) opens MS once an output has fallen, so stage 1 stops integrating.
-Offset: 2.4 mV sigma over 10 mismatch samples at tt (the pair alone 2.2 mV); no trim in this cell.
+Tail shut-off: DONE = NAND(OUTP, OUTN) opens MS (VDD - MS - TAILS - MT - SRC) once an output has fallen, so stage 1
+stops integrating.
+Offset: 2.9 mV sigma over 10 mismatch samples at tt, extracted (the pair alone 3.1 mV); no trim in this cell, the calibration takes it.
 Junction areas: the kit's sg13_lv wrapper computes as, ad, ps, pd from w and ng (none given here).} -700 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -530 0 0 {name=p2 lab=VSS}
@@ -40,18 +43,19 @@ C {lab_pin.sym} -380 -270 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} -420 -300 0 0 {name=l7 lab=CLK}
 C {lab_pin.sym} -380 -300 0 0 {name=l8 lab=VSS}
 T {MCN 0.5u/0.13u: drives MT and MR1/MR2, about 8 fF, sub-ns edges} -440 -255 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -650 0 0 {name=MT l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -650 0 0 {name=MS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -680 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 120 -620 0 0 {name=l10 lab=TAILS}
-C {lab_pin.sym} 80 -650 0 0 {name=l11 lab=CLKB}
+C {lab_pin.sym} 80 -650 0 0 {name=l11 lab=DONE}
 C {lab_pin.sym} 120 -650 0 0 {name=l12 lab=VDD}
-T {MT 0.15u/3u: tail: long and narrow, 1..5 uA, pair in weak inversion at both ends; triode at 0.5 V in (ss)} 60 -605 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=MS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MS 1u/0.13u: tail shut-off: DONE opens it once the latch has decided; DP/DN stop near 0.35 V instead of SRC: 565 -> 200 fJ a decision (tt).
+On the VDD side of MT: DONE's edge reaches TAILS, which MT's channel keeps from SRC (beside SRC it put a 0.27 mV spike on the plates)} 60 -605 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=MT l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -480 0 0 {name=l13 lab=TAILS}
 C {lab_pin.sym} 120 -420 0 0 {name=l14 lab=SRC}
-C {lab_pin.sym} 80 -450 0 0 {name=l15 lab=DONE}
+C {lab_pin.sym} 80 -450 0 0 {name=l15 lab=CLKB}
 C {lab_pin.sym} 120 -450 0 0 {name=l16 lab=VDD}
-T {MS 1u/0.13u: tail shut-off: DONE opens it once the latch has decided; DP/DN stop near 0.35 V instead of SRC: 565 -> 200 fJ a decision (tt)} 60 -405 0 0 0.16 0.16 {}
+T {MT 0.15u/3u: tail: long and narrow, 1..5 uA, pair in weak inversion at both ends; triode at 0.5 V in (ss)} 60 -405 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -450 0 0 {name=MD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 -480 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 2270 -420 0 0 {name=l18 lab=DONE}
@@ -76,18 +80,20 @@ C {lab_pin.sym} 2270 -20 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 2230 -50 0 0 {name=l31 lab=OUTN}
 C {lab_pin.sym} 2270 -50 0 0 {name=l32 lab=VSS}
 T {MD4 0.3u/0.13u: minimum size} 2210 -5 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1 l=0.35u w=2.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l33 lab=SRC}
 C {lab_pin.sym} 20 -220 0 0 {name=l34 lab=DP}
 C {lab_pin.sym} -20 -250 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} 20 -250 0 0 {name=l36 lab=VDD}
-T {M1 4u/0.5u ng=2: input pair: W/L 8 keeps weak inversion, gm/I near peak; WL 2 um2, sigma(Vt) 1.6 mV; n-well on VDD} -40 -205 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -250 0 0 {name=M2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1 2.8u/0.35u ng=2: input pair: W/L 8 keeps weak inversion, gm/I near peak; n-well on VDD. WL 1 um2, sigma(Vt) 2.2 mV:
+the calibration takes the offset, and a fully steered pair's conducting device takes its channel charge from one plate,
+so the area is set by kickback (0.27 mV at full scale, fast_hot, against 0.70 at 2 um2) and noise} -40 -205 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -250 0 0 {name=M2 l=0.35u w=2.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -280 0 0 {name=l37 lab=SRC}
 C {lab_pin.sym} 270 -220 0 0 {name=l38 lab=DN}
 C {lab_pin.sym} 230 -250 0 0 {name=l39 lab=INN}
 C {lab_pin.sym} 270 -250 0 0 {name=l40 lab=VDD}
-T {M2 4u/0.5u ng=2: as M1 (common-centroid pair in layout)} 210 -205 0 0 0.16 0.16 {}
+T {M2 2.8u/0.35u ng=2: as M1 (common-centroid pair in layout)} 210 -205 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l41 lab=DP}
 C {lab_pin.sym} 20 -20 0 0 {name=l42 lab=VSS}

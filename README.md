@@ -3,8 +3,9 @@
 A 10-bit, 100 kS/s successive-approximation ADC macro on IHP SG13G2 for an industrial sensor hub:
 56 dB SNDR from under 10 uW. Fully differential, top-plate bootstrapped sampling, a binary
 cap_cmim DAC with monotonic set-down switching, inverter bottom-plate drivers on the 1.0 V
-reference, and a PMOS-input double-tail dynamic comparator, whose first stage's drains move
-together so that what kicks back onto the floating top plates is mostly common mode.
+reference, and a PMOS-input double-tail dynamic comparator whose input pair is kept small (the
+offset calibration takes its offset), so that the charge it kicks back onto the floating top
+plates stays small even when a full-scale input steers the pair wholly to one side.
 
 | quantity | value |
 |---|---|

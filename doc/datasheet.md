@@ -4,9 +4,9 @@ Fully differential 10-bit successive-approximation ADC, 100 kS/s from a 1.3 MHz 
 devices only, 1.2 V. Targets: 56 dB SNDR (model, worst corner) from under 10 uW (transistors, typ,
 logic and reference charge included). Top-plate bootstrapped sampling onto a binary cap_cmim DAC
 with monotonic set-down switching; inverter bottom-plate drivers on the 1.0 V reference; a
-PMOS-input double-tail dynamic comparator, whose first-stage drains move together so that what
-kicks back onto the floating top plates is mostly common mode; a code-domain offset calibration
-after each reset. Every figure below says whether it is from the model, the schematic or an
+PMOS-input double-tail dynamic comparator with a small input pair, so that the charge it kicks
+back onto the floating top plates stays small even when a full-scale input steers the pair wholly
+to one side; a code-domain offset calibration after each reset, which takes the small pair's offset. Every figure below says whether it is from the model, the schematic or an
 extracted layout, and names its run.
 
 Terms. "Schematic": the xschem leaves netlisted by `make`, with the kit's models at the named
@@ -54,9 +54,9 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | block | form | what sets it |
 |---|---|---|
 | sample_boot | xschem | bootstrapped NMOS switch, two 0.6/0.13 um devices in series in an isolated p-well that follows the input in track (no body effect), cross-coupled dummy stack from the other input; at fast_hot the off-current of a minimum-length stack is less than that of a long device (doc/notes/sample_boot-switch-length.md) |
-| cdac9 | xschem | 511 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, and a dummy of 2.265 x 2.265 um (8.06 fF) on VREF: dummy plus the top plate's parasitics make one unit, so the DAC's steps are not attenuated against the sample (doc/notes/cdac9-gain-dummy.md) |
+| cdac9 | xschem | 511 identical cap_cmim units of 4.2 x 4.2 um a side (27.1 fF, 13.9 pF), each its own instance, and a dummy of 2.635 x 2.635 um (10.84 fF) on VREF: dummy plus the top plate's parasitics make one unit, so the DAC's steps are not attenuated against the sample (doc/notes/cdac9-gain-dummy.md) |
 | bp_drv | xschem | nine inverters on VREF, sized with their bit (bit 8: NMOS 2 um, PMOS 4 um) |
-| cmp_core | xschem; drawn in Magic (layout/cmp_core.tcl, doc/cmp_core_layout.png), 498 um2 (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) | PMOS-input double-tail: the first stage's drains rise together and hand over to a second-stage latch; pair 4/0.5 um with its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md); tail shut-off once decided. Layout: the pair as a 2 x 2 cross with a dummy at each row end, the second stage mirrored about the pair's axis |
+| cmp_core | xschem; drawn in Magic (layout/cmp_core.tcl, doc/cmp_core_layout.png), 498 um2 (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) | PMOS-input double-tail: the first stage's drains rise and hand over to a second-stage latch. At a small input they rise together and what reaches the plates is common mode; at a large one the pair is wholly steered and its conducting device takes its channel charge from its own plate, so the pair is small: 2.8/0.35 um, ng 2 (1 um2 a side, the offset left to the calibration), its n-well on VDD (the plan had it on the source; the body effect gives the headroom at a low common mode, doc/notes/cmp_core-fast-handover.md). Tail VDD - MS - MT - SRC: the shut-off switch MS, opened once decided, on the VDD side of the clocked tail MT, so that its gate edge stays off SRC (doc/notes/cmp_core-kickback-full-scale.md). Layout: the pair as a 2 x 2 cross with a dummy at each row end, the second stage mirrored about the pair's axis |
 | sar10_afe | SPICE | the blocks above, kit buffers on the logic's controls, NAND SR latch on the comparator, 2.4 pF of cap_cmim on VREF beside the drivers, and the top-plate equaliser for the calibration: four lv NMOS of 0.3/0.13 um in series, closed only at the end of the calibration's first conversion, when both plates are near 0 V (doc/notes/sar10_afe-equaliser-leak.md) |
 | sar_logic | SystemVerilog | 46 flops (sg13g2_dfrbpq_1), each group behind its own gate on CLK (18 nand2_1, one and2_1, one or2_1; rtl/sar_cg.sv), none clocked every cycle; 291 sg13g2 cells, 2850 devices, 4460 um2 of cell area, by `make logic` (Yosys, typ library); each control to the front end comes from one flop through one gate (doc/notes/sar_logic-dn-glitch.md, sar_logic-clock-gating.md) |
 | sar10 | SPICE | sar10_afe and sar_logic with kit buffers on CLK and RST_N and sg13g2_buf_2 on each output; the logic's side of the output buffers is dq0..dq9 and eocq (doc/notes/sar10-output-buffers-shorted.md) |
@@ -271,27 +271,31 @@ schematic.
 
 ### cmp_core as drawn
 
-The comparator's benches at typ, 1.2 V, 27 C, on the extracted core and on the schematic (the
-latter before the layout, with its estimated wire loads). Runs: `signoff sim signoff/sar10.toml
-BENCH --corner typ` (cmp_offset with two mismatch samples), and `signoff run signoff/cmp_core.toml`
-for the noise row at the three corners.
+The comparator's benches at typ, 1.2 V, 27 C, on the extracted core and on the schematic (with
+its estimated wire loads). Runs: `signoff sim signoff/sar10.toml BENCH --corner typ`, with
+`--schematic` for the schematic, 2026-12-22, before cdac9's dummy was retrimmed for the smaller
+pair (2.8 fF on 13.9 pF plates; cmp_offset with two mismatch samples, and nominal for the
+systematic offset).
 
 | figure | extracted | schematic |
 |---|---|---|
-| kickback, 1 mV at 0.5 V (cmp_kickback) | 0.0118 mV | 0.0117 mV |
-| noise at 0.5 / 0.05 / 0.003 V, an estimate from .noise (cmp_noise; extracted: `make check` on a clean clone, 2026-12-22, stage 2 held in stage 1's .noise; schematic: before the layout, stage 2 free) | 0.297 / 0.292 / 0.295 mV rms | 0.306 / 0.301 / 0.304 mV rms |
-| noise at 0.5 V, slow_cold / fast_hot (cmp_noise under cmp_core.toml, `make check` on a clean clone, 2026-12-22) | 0.230 / 0.386 mV rms | - |
-| offset shift 0.5 V to 0.05 V, two samples (cmp_offset) | 0.014, 0.022 mV | 0.039, 0.115 mV |
-| decision, 0.25 LSB at 0.5 / 0 V (cmp_margin) | 41.6 / 31.9 ns | 35.9 / 27.7 ns |
-| pair margin at 0.5 / 0 V (cmp_margin) | 583 / 134 mV | 577 / 130 mV |
-| tail Vds at 0.5 / 0 V (cmp_margin) | 296 / 713 mV | 296 / 713 mV |
-| energy a decision (cmp_margin) | 239 fJ | 200 fJ |
-| systematic offset (cmp_noise deck at 0.5 V, +-1 mV, by hand) | -0.06 mV | within 0.004 mV (cmp_offset) |
+| kickback at 0.5 V, input 1 mV / +0.999 V / -0.999 V (cmp_kickback) | 0.0115 / 0.211 / 0.211 mV | 0.0084 / 0.264 mV / not measured: the first transient stopped at 451 ns (timestep too small at CMPCLK's buffer, during the supply ramp) |
+| kickback at 0.5 V, the largest over +0.001 and +0.01 V and either sign of 0.03, 0.1, 0.3, 0.5 and 0.999 V, typ / slow_cold / fast_hot (cmp_kickback, `--at vid=...`) | 0.211 / 0.161 / 0.267 mV, at full scale; it grows with the input's magnitude (doc/notes/cmp_core-kickback-full-scale.md) | - |
+| noise at 0.5 / 0.05 / 0.003 V, an estimate from .noise (cmp_noise, stage 2 held in stage 1's .noise) | 0.320 / 0.318 / 0.321 mV rms | 0.363 / 0.359 / 0.362 mV rms |
+| noise at 0.5 V, slow_cold / fast_hot (cmp_noise) | 0.249 / 0.413 mV rms | - |
+| offset shift 0.5 V to 0.05 V, two samples (cmp_offset) | 0.007, 0.024 mV | 0.107, 0.001 mV |
+| offset at 0.5 V, the same two samples (cmp_offset) | -0.85, -1.33 mV | +1.20, -4.46 mV |
+| decision, 0.25 LSB at 0.5 / 0 V (cmp_margin) | 40.8 / 30.7 ns | 31.1 / 23.6 ns |
+| pair margin at 0.5 / 0 V (cmp_margin) | 581 / 130 mV | 576 / 131 mV |
+| tail Vds at 0.5 / 0 V (cmp_margin) | 290 / 705 mV | 290 / 705 mV |
+| energy a decision (cmp_margin) | 239 fJ | 172 fJ |
+| systematic offset at 0.5 / 0.05 V (cmp_offset, nominal) | +0.059 / +0.066 mV | +0.004 / +0.004 mV |
 
-The extracted wiring is 6.6 fF on each latch node and 7.4 fF on each first-stage drain, more
-than the schematic's estimates (2 and 3 fF): the decision is 4 to 6 ns slower and takes 19 % more
-energy. The extracted netlist's devices are not the schematic's (each pair finger is a device of
-its own), so its two mismatch samples are other samples than the schematic's.
+The extracted wiring (Magic's, `signoff extract signoff/cmp_core.toml`) is 6.6 fF on each latch
+node and 7.3 fF on each first-stage drain, more than the schematic's estimates (2 and 3 fF): the
+decision is 7 to 10 ns slower and takes 39 % more energy, and the longer integration averages
+more of the noise. The extracted netlist's devices are not the schematic's (each pair finger is a
+device of its own), so its two mismatch samples are other samples than the schematic's.
 
 ## Timing of a conversion (cycles c0..c12)
 
@@ -348,10 +352,11 @@ calibration, -191.5 LSB after it; RST_N's release at 1.101 us), read on D's logi
 Read D at EOC only: the calibration's codes reach D without it.
 
 Temperature alone needs no new calibration: over -40 to 125 C the offset of five
-samples of the extracted core moved by at most 0.49 mV, 0.25 LSB (cmp_offset at typ, `--at
-temp=-40,125`; doc/notes/sar_logic-offset-calibration.md). Nor does the supply: calibrated at
-1.2 V, the offset of the same five samples moved by at most 0.037 mV (0.019 LSB) at 1.08 V and at
-1.32 V, at 0.5 V and at 0.05 V common mode (cmp_offset at typ, `make supply-offset`, cmp_core
+samples of the extracted core moved by at most 0.70 mV, 0.36 LSB, inside the code-accuracy
+budget's slack of 0.4 LSB (cmp_offset at typ, `--at temp=-40,27,125`, 2026-12-22;
+doc/notes/sar_logic-offset-calibration.md). Nor does the supply: calibrated at 1.2 V, the offset
+of the same five samples moved by at most 0.079 mV (0.041 LSB) at 1.08 V and at 1.32 V, at 0.5 V
+and at 0.05 V common mode (cmp_offset at typ, `make supply-offset`, 2026-12-22, cmp_core
 extracted; doc/notes/cmp_offset-supply.md). An input at or beyond full scale during the calibration is
 allowed: a CAL_A code within 32 of either end (bits 9..5 all 1 or all 0) swaps bit 4's plates at
 c11's falling edge, half a period before the equaliser closes, and stands as that code with bit 5
@@ -368,7 +373,7 @@ sizes, not drawn areas.
 | block | um2 | source |
 |---|---|---|
 | cmp_core | 498 | as drawn (cmp_core.area_um2, `signoff run signoff/cmp_core.toml`) |
-| cdac9, two | about 18 040 | estimate: plates alone, 2 x (511 x 4.2 x 4.2 um + 2.265 x 2.265 um), no spacing or wiring |
+| cdac9, two | about 18 040 | estimate: plates alone, 2 x (511 x 4.2 x 4.2 um + 2.635 x 2.635 um), no spacing or wiring |
 | VREF decoupling, 2.4 pF cap_cmim | about 1 600 | estimate: plate at the kit's 1.5 fF/um2 area term, no spacing |
 | sar_logic | 4 460 | estimate: cell area from `make logic` (Yosys, typ library), before placement |
 | sample_boot, bp_drv, glue, SR latch | - | not estimated |
@@ -599,7 +604,7 @@ and the reference comes through 10 ohm.
 | samp_gain | sar10_afe; samples +447.5, 0, -447.5 LSB, and after each end sample the DAC takes its ideal code's whole pattern | cp_gain_pct = 1 - 512 dVdiff / (447 dVb), signed, the side of larger magnitude; inj_lsb, the input-dependent error of the held sample |
 | samp_settle | both samplers; a 0 V to full-scale step between two track phases; then 32 conversions of a coherent tone at 15/32 fs, -0.5 dBFS | settle_lsb (top plate against its source as TRK falls); hd3_dbc from a 32-point DFT of the held samples (third harmonic folded to bin 13 against bin 15); samp_uw, the samplers' own supply over the tone record |
 | hold_droop | sar10_afe, the equaliser open; the bench plays the logic, one bit a cycle, through the input's own code | droop_mv over one conversion at {vid}; settle_lsb of each driver step |
-| cmp_kickback | sar10_afe as sar10 has it (sample_boot on the plates, the equaliser open, both cdac9 with their drivers, cmp_core with its SR latch, the wire loads); the bench plays the logic: a decision in c0 while the plates track, the measured one in c2, 385 ns after sampling, at 0.5 V common mode with every bottom plate on VREF, the first decision of a conversion; {vid} in: 1 mV for the row kickback, +-0.999 and +-0.1 V for kickback_range. The largest step is 10 ps for 5 ns from CMPCLK's rise and for 8 ns about the decision, which a first run of the same deck finds | kick_mv: the peak of the top plates' differential excursion over CMPCLK's high half, against its value 5 ns before CMPCLK; decision_ns (CMPCLK at the core to the losing output at VDD/2, either side), bit |
+| cmp_kickback | sar10_afe as sar10 has it (sample_boot on the plates, the equaliser open, both cdac9 with their drivers, cmp_core with its SR latch, the wire loads); the bench plays the logic: a decision in c0 while the plates track, the measured one in c2, 385 ns after sampling, at 0.5 V common mode with every bottom plate on VREF, the first decision of a conversion; {vid} in: 1 mV for the row kickback, +-0.999 and +-0.1 V for kickback_range (full scale is the largest: the same deck outside CI at 0.01 to 0.5 V of either sign, doc/notes/cmp_core-kickback-full-scale.md). The largest step is 10 ps for 5 ns from CMPCLK's rise and for 8 ns about the decision, which a first run of the same deck finds | kick_mv: the peak of the top plates' differential excursion over CMPCLK's high half, against its value 5 ns before CMPCLK; decision_ns (CMPCLK at the core to the losing output at VDD/2, either side), bit |
 | cmp_offset | top plates sampled through kit transmission gates, then floating on two cdac9 with their drivers; a first decision while tracking, the measured one 385 ns after sampling; every node started at its reset level (.ic), so the operating point converges with no transient fallback (R7-5); a 12-step search by alterparam and reset at 0.5 V and 0.05 V common mode, the last step repeated (DR2) | offset_mv at each, shift_mv, repeat_mv |
 | cmp_margin | as cmp_offset; one decision on 0.25 LSB at 0.5 V, then at 0 V common mode | decision_*_ns (CMPCLK to the losing output at VDD/2; a wrong decision prints no figure); tail_vds_*_mv (VDD - V(SRC)); pair_margin_*_mv, \|Vds\| - \|Vdsat\| of the input pair at mid-integration, read on monitor copies of the devices whose terminals follow the core's nodes through controlled sources (the extracted core's devices have no stable names); energy_fj a decision from the cell's VDD pin |
 | cmp_noise | an estimate (R2-2): a transient at {vcm} gives t_int (CMPCLK to the hand-over at 0.9 VDD on stage 2's nodes), A1 and the drains' and stage 2's operating points; .noise of stage 1 at mid-integration (drains and stage 2's nodes held there, doc/notes/cmp_noise-stage2-op.md), sinc^2 over t_int; .noise of stage 2 at the hand-over, sinc^2 over its own window, divided by A1; the drains' sampled reset noise 2kT/C_D, divided by A1 | noise_mv, the root sum of squares, input-referred |

@@ -49,3 +49,10 @@ MIM (1.3 um2, 1.14 um wide) is 2.1 fF. Then Cp must shrink, or Cu grow.
 samp_gain prints cp_gain_pct = -0.0029 / -0.0088 / +0.0069 % at typ / slow_cold / fast_hot
 (`signoff sim signoff/sar10.toml samp_gain --corner C`, extracted core): dCp is about -0.3 fF,
 and the dummy stays at 2.265 um.
+
+**After the comparator's smaller pair.** cmp_core's input pair went from 4/0.5 to 2.8/0.35 um
+(doc/notes/cmp_core-kickback-full-scale.md), which took about 2.8 fF off each plate's Cp: with
+the dummy at 2.265 um samp_gain printed -0.0224 / -0.0267 / -0.0160 % (extracted core, 2026-12-22).
+The dummy is retrimmed by the rule above to Cd(typ) = 10.84 fF, s = 2.635 um (Cp now 16.0 / 16.9 /
+15.3 fF): cp_gain_pct = -0.0024 / -0.0067 / +0.0050 % at typ / slow_cold / fast_hot (`signoff sim
+signoff/sar10.toml samp_gain --corner typ,slow_cold,fast_hot`, extracted core, 2026-12-22).

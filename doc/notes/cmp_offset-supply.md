@@ -30,3 +30,18 @@ accuracy budget carries 1.0 LSB for the offset left after correction). A supply 
 Not run: the offset against VDD at slow_cold and fast_hot, and with VDD and temperature moving
 together; the sampler's and equaliser's injection against VDD, which adc_cal holds only at each
 corner's own supply.
+
+**Rerun** after the input pair went to 2.8/0.35 um (doc/notes/cmp_core-kickback-full-scale.md):
+`make supply-offset`, 2026-12-22; the extracted netlist's devices changed, so the five samples are
+other samples than above.
+
+| sample | offset at 1.2 V, 0.5 / 0.05 V cm, mV | change at 1.08 V, mV | change at 1.32 V, mV |
+|---|---|---|---|
+| 1 | -0.848 / -0.841 | -0.031 / -0.031 | +0.039 / +0.039 |
+| 2 | -1.328 / -1.352 | +0.006 / +0.014 | -0.014 / -0.014 |
+| 3 | -3.365 / -3.333 | +0.001 / -0.014 | +0.006 / +0.014 |
+| 4 | +1.267 / +1.224 | +0.006 / +0.014 | -0.006 / -0.022 |
+| 5 | +7.003 / +7.098 | -0.072 / -0.072 | +0.071 / +0.079 |
+
+At most 0.079 mV (0.041 LSB), in the sample of the largest offset; the answer stands: a supply
+change within 1.08 to 1.32 V needs no new calibration.

@@ -60,3 +60,19 @@ samples, at -40 C and 125 C (`signoff sim signoff/sar10.toml cmp_offset --corner
 At most 0.49 mV (0.25 LSB) over the whole range: a calibration at one end holds at the other within
 the budget, so temperature alone needs no recalibration. A new calibration is started by RST_N. How
 the offset moves with VDD across its range was not run.
+
+Rerun after the input pair went to 2.8/0.35 um (doc/notes/cmp_core-kickback-full-scale.md), the same
+command with `--at temp=-40,27,125`, 2026-12-22, offset at 0.5 V common mode, mV:
+
+| sample | -40 C | 27 C | 125 C | drift, -40 to 125 C |
+|---|---|---|---|---|
+| 1 | -0.910 | -0.848 | -0.833 | +0.077 |
+| 2 | -1.258 | -1.328 | -1.484 | -0.225 |
+| 3 | -3.427 | -3.365 | -3.155 | +0.272 |
+| 4 | 1.243 | 1.267 | 1.525 | +0.282 |
+| 5 | 6.752 | 7.003 | 7.449 | +0.697 |
+
+At most 0.70 mV (0.36 LSB), in the sample of the largest offset: the drift follows the current
+factors' mismatch, which grows as the pair shrinks. The code-accuracy budget (2.5 LSB of analog
+error at +-447.5 LSB) holds 2.1 LSB in its terms, so 0.36 LSB fits its slack of 0.4 LSB; temperature
+alone still needs no recalibration, with less room than before. VDD: doc/notes/cmp_offset-supply.md.
