@@ -80,7 +80,7 @@ XSRN cmpn outp cmpp vdd 0 sg13g2_nand2_1
 * A decision 0.1 mV from the trip must be the comparator's, not the integration error's: at reltol 1e-4
 * the steps near the trip decided out of order; at 1e-5 they are monotonic. trtol 1 (default 7) halves
 * the steps where the latch regenerates: at 7 one transient in some 750 stopped there with 'timestep too
-* small' (doc/notes/cmp_offset-timestep-stop.md); the same CPU, the quiet tracking held by tmax.
+* small' (doc/notes/cmp_offset-timestep-stop.md); about 1.5 times the CPU, the quiet tracking held by tmax.
 .option reltol=1e-5 trtol=1
 
 .control

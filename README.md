@@ -32,20 +32,24 @@ sample_boot: bootstrapped top-plate switch; cdac9: 511 unit cap_cmim and a reduc
 bp_drv: bottom-plate inverters on VREF; cmp_core: PMOS-input double-tail comparator (drawn);
 EQ: the calibration's equaliser between the plates; sar_logic: synthesised onto the kit's cells.
 
-Results of `make check` on a clean clone (2026-12-22; 44.8 minutes on 8 cores): transistors with
+Results of `make check` on a clean clone (2026-12-22; 46.8 minutes on 8 cores): transistors with
 cmp_core and the kit cells extracted, the other leaves schematic; noise an estimate from .noise; SNDR and the
 agreement from the real-number model, its parameters from block runs at the same corner and
 mismatch sample. sar10: SIGNOFF OPEN (one open row, sampler_stress, out of reach, in signoff/pending);
 cmp_core: SIGNOFF PASS.
 Only SIGNOFF PASS is signed off.
 
-| run | codes, LSB | kickback, mV | noise at 0.5 / 0.05 V, mV rms | offset shift, mV | hold droop, mV | power, uW | SNDR, dB (model) | model vs transistors, LSB |
+| run | codes, LSB | kickback at 1 mV / at full scale (+-0.999 V) in, mV | noise at 0.5 / 0.05 V, mV rms | offset shift, mV | hold droop, mV | power, uW | SNDR, dB (model) | model vs transistors, LSB |
 |---|---|---|---|---|---|---|---|---|
 | spec | <= 2 | <= 0.5 | <= 0.7 | <= 1 | <= 1 | <= 10 | >= 56 | <= 1 |
-| typ | 1 | 0.010 | 0.297 / 0.292 | 0.061 | - | 2.01: VDD 0.35, logic (VDDD) 0.87, VREF 0.79; the whole macro as transistors (power) | 60.47 | 0 |
-| slow_cold | 1 | 0.007 | 0.230 / 0.233 | 0.107 | - | - | - | 0 |
-| fast_hot | 1 | 0.010 | 0.386 / 0.379 | 0.069 | 0.56 / 0.66 | - | - | 0 |
-| mismatch, 5 or 10 samples a corner | 1 (adc_cal) | - | - | 0.107 | - | - | 59.45 (fast_hot) to 60.82 | - |
+| typ | 1 | 0.011 / 0.211 | 0.320 / 0.318 | 0.096 | - | 2.02: VDD 0.35, logic (VDDD) 0.87, VREF 0.79; the whole macro as transistors (power) | 60.30 | 0 |
+| slow_cold | 1 | 0.009 / 0.160 | 0.249 / 0.250 | 0.171 | - | - | - | 0 |
+| fast_hot | 1 | 0.012 / 0.266 | 0.413 / 0.407 | 0.072 | 0.56 / 0.66 | - | - | 0 |
+| mismatch, 5 or 10 samples a corner | 1 (adc_cal) | - | - | 0.171 | - | - | 59.28 (fast_hot) to 60.71 | - |
+
+Kickback: the first decision of a conversion, 0.5 V common mode; it grows with the input's
+magnitude, so full scale is the largest (rows kickback and kickback_range, the latter also at
++-0.1 V).
 
 What is built, what it measured and what is still open: [doc/datasheet.md](doc/datasheet.md)
 (every figure with its run, and whether it is schematic, extracted or model) and

@@ -18,6 +18,9 @@ thousand, and the bench makes 750 a run.
 
 **Fix.** benches/cmp_offset.sp: trtol 1 (default 7). The truncation-error step is then about half
 as long where the latch regenerates, so each Newton solve there starts nearer its answer; the
-quiet tracking stays at the largest step (40 ns), and a transient costs the same CPU (3.45 s
-against 3.3 s for the failing one at slow_cold). The search's figures move by less than its
-resolution. This makes a stop less likely; it does not rule one out.
+quiet tracking stays at the largest step (40 ns). The search's figures moved by less than its
+resolution. Cost: 46.3 CPU minutes for the bench's 30 runs in `make check` on a clean clone,
+2026-12-22, against 29.8 at trtol 7, the longest run 2.1 minutes (budget 6); a first timing on the
+one failing transient, 3.45 s against 3.3 s, had compared it with a run that stopped early. With
+trtol 1, `signoff sim` at the three corners, 10 samples each (750 transients), and that `make
+check` (750 more) stopped nowhere. This makes a stop less likely; it does not rule one out.

@@ -25,3 +25,14 @@ mostly its own scatter, which falls with 256 a code. fast_hot's INL and DNL are 
 LSB steps are 2 % short (1.915 and 1.910 mV as read at the next decision; the plates' drift at
 125 C over those 364 ns, about 12 uV, is a third of the shortfall, and the rest was not traced)
 and the comparator noise is the largest (0.38 mV rms).
+
+Run again on 2026-12-22 after the comparator's input pair went to 2.8/0.35 um (its noise up by
+about 8 %, doc/notes/cmp_core-kickback-full-scale.md) and cdac9's dummy to 2.635 um; model:
+
+| corner | SNDR, dB | ENOB | largest \|DNL\|, LSB | largest \|INL\|, LSB | HD3, model / char_samp, dBc | samp_tau2, ns/V^2 | samp_tau11, s^2/V^2 |
+|---|---|---|---|---|---|---|---|
+| typ | 60.23 | 9.71 | 0.090 | 0.076 | -95.90 / -95.89 | -0.166 | 0.54e-15 |
+| slow_cold | 60.59 | 9.77 | 0.078 | 0.067 | -94.00 / -93.99 | +0.278 | 0.15e-15 |
+| fast_hot | 59.31 | 9.56 | 0.176 | 0.243 | -74.45 / -74.45 | -2.78 | 2.98e-15 |
+
+0.1 to 0.2 dB less than with the former pair, the comparator's larger noise.
