@@ -44,14 +44,15 @@ M2 is cut off), the plates' difference against its value before the clock:
 
 **Trials on the old layout's extraction.** Its netlist edited by hand, the wiring capacitance kept:
 the pair's W and L scaled together (W/L 8 kept, so its weak inversion and gm/I stay), and MS and
-MT's places swapped. cmp_kickback at +-0.999 / +-0.1 / 0.001 V, kick_mv in mV, 2026-12-22:
+MT's places swapped. cmp_kickback at +-0.999 / +-0.1 / 0.001 V, kick_mv in mV, 2026-12-22; the
+single trials ran at fast_hot only, and their figure is the largest they printed:
 
 | trial | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| MS on the VDD side of MT, pair 4/0.5 um | - | - | 0.49, the largest of the five |
-| pair 2.8/0.35 um (1 um2), MS as it was | - | - | 0.39, the largest of the five |
+| MS on the VDD side of MT, pair 4/0.5 um | - | - | 0.49 |
+| pair 2.8/0.35 um (1 um2), MS as it was | - | - | 0.39 |
 | both | 0.197 / 0.215 / 0.065 / 0.082 / 0.017 | 0.150 / 0.167 / 0.060 / 0.075 / 0.009 | 0.252 / 0.266 / 0.065 / 0.085 / 0.020 |
-| both, pair 2/0.25 um (0.5 um2) | - | - | 0.15, the largest of the five |
+| both, pair 2/0.25 um (0.5 um2) | - | - | 0.15 |
 
 The swap alone leaves the channel charge, 0.49 mV at fast_hot with no margin; halving the area
 alone leaves the DONE spike. Both: 0.27 mV. A quarter of the area gains 0.1 mV more but the
