@@ -335,7 +335,7 @@ foreach s {-1 1} {
     v14 $x 11.15
     wire m4 $x 11.15 $x [expr {$yT+0.4}]
 }
-# SRC: the middle strips together, down the axis in M3 to MS (placed with R3 below)
+# SRC: the middle strips together, down the axis in M3 to MT (placed with R3 below)
 set ye [expr {$pw / 2.0 - 0.2}]    ;# a strip's metal, short of the diffusion's end
 wire m1 0 [expr {$yB+$ye}] 0 [expr {$yT-$ye}] 0.26
 v13 0 [expr {$yB-$ye+0.15}]

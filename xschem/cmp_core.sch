@@ -14,13 +14,12 @@ Stage 2 regenerates: M3/M4 (gates DN/DP) start to conduct as DP/DN pass about 0.
 the latch M5..M8 with its own clocked tail MT2 takes LN or LP to VSS. Regeneration swings XP XN LP LN rail to
 rail away from the pair; at a small input DP/DN move together, so what reaches INP/INN through M1/M2 is common mode.
 At a large input (0.1 V and up) the pair is fully steered: the conducting device alone inverts, DP or DN rises
-alone, and that device takes its channel charge from its own plate. The pair's area keeps that under 0.5 mV on the
-13.9 pF plates at full scale (0.27 mV at fast_hot, extracted), and MS sits on the VDD side of MT, away from SRC.
+alone, and that device takes its channel charge from its own plate: the pair's area (M1) and MS's place (MS) keep
+that small.
 Outputs: OUTP and OUTN are both high in reset; the side that loses falls. INP > INN leaves OUTP high (bit 1) and
 takes OUTN low. Two inverters buffer each latch node, so the SR latch of the level above, whose input load
 depends on its state, loads LP and LN equally.
-Tail shut-off: DONE = NAND(OUTP, OUTN) opens MS (VDD - MS - TAILS - MT - SRC) once an output has fallen, so stage 1
-stops integrating.
+Tail shut-off: DONE = NAND(OUTP, OUTN) opens MS once an output has fallen, so stage 1 stops integrating.
 Offset: 2.9 mV sigma over 10 mismatch samples at tt, extracted (the pair alone 3.1 mV); no trim in this cell, the calibration takes it.
 Junction areas: the kit's sg13_lv wrapper computes as, ad, ps, pd from w and ng (none given here).} -700 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=VDD}
@@ -48,8 +47,9 @@ C {lab_pin.sym} 120 -680 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 120 -620 0 0 {name=l10 lab=TAILS}
 C {lab_pin.sym} 80 -650 0 0 {name=l11 lab=DONE}
 C {lab_pin.sym} 120 -650 0 0 {name=l12 lab=VDD}
-T {MS 1u/0.13u: tail shut-off: DONE opens it once the latch has decided; DP/DN stop near 0.35 V instead of SRC: 565 -> 200 fJ a decision (tt).
-On the VDD side of MT: DONE's edge reaches TAILS, which MT's channel keeps from SRC (beside SRC it put a 0.27 mV spike on the plates)} 60 -605 0 0 0.16 0.16 {}
+T {MS 1u/0.13u: tail shut-off: DONE opens it once the latch has decided; DP/DN stop near 0.35 V instead of SRC, about a third
+of the energy a decision. VDD - MS - TAILS - MT - SRC: DONE's edge reaches TAILS, which MT's channel keeps from SRC
+(beside SRC it put a 0.27 mV spike on the plates)} 60 -605 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=MT l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -480 0 0 {name=l13 lab=TAILS}
 C {lab_pin.sym} 120 -420 0 0 {name=l14 lab=SRC}

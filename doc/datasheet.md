@@ -286,7 +286,7 @@ systematic offset).
 | figure | extracted | schematic |
 |---|---|---|
 | kickback at 0.5 V, input 1 mV / +0.999 V / -0.999 V (cmp_kickback) | 0.0115 / 0.211 / 0.211 mV | 0.0084 / 0.264 mV / not measured: the first transient stopped at 451 ns (timestep too small at CMPCLK's buffer, during the supply ramp) |
-| kickback at 0.5 V, the largest over +0.001 and +0.01 V and either sign of 0.03, 0.1, 0.3, 0.5 and 0.999 V, typ / slow_cold / fast_hot (cmp_kickback, `--at vid=...`) | 0.211 / 0.161 / 0.267 mV, at full scale; it grows with the input's magnitude (doc/notes/cmp_core-kickback-full-scale.md) | - |
+| kickback at 0.5 V, the largest over +0.001 and +0.01 V and either sign of 0.03, 0.1, 0.3, 0.5 and 0.999 V, typ / slow_cold / fast_hot (cmp_kickback, `--at vid=...`) | 0.211 / 0.161 / 0.267 mV, each at full scale (doc/notes/cmp_core-kickback-full-scale.md) | - |
 | noise at 0.5 / 0.05 / 0.003 V, an estimate from .noise (cmp_noise, stage 2 held in stage 1's .noise) | 0.320 / 0.318 / 0.321 mV rms | 0.363 / 0.359 / 0.362 mV rms |
 | noise at 0.5 V, slow_cold / fast_hot (cmp_noise) | 0.249 / 0.413 mV rms | - |
 | offset shift 0.5 V to 0.05 V, two samples (cmp_offset) | 0.007, 0.024 mV | 0.107, 0.001 mV |
@@ -613,7 +613,7 @@ and the reference comes through 10 ohm.
 | samp_gain | sar10_afe; samples +447.5, 0, -447.5 LSB, and after each end sample the DAC takes its ideal code's whole pattern | cp_gain_pct = 1 - 512 dVdiff / (447 dVb), signed, the side of larger magnitude; inj_lsb, the input-dependent error of the held sample |
 | samp_settle | both samplers; a 0 V to full-scale step between two track phases; then 32 conversions of a coherent tone at 15/32 fs, -0.5 dBFS | settle_lsb (top plate against its source as TRK falls); hd3_dbc from a 32-point DFT of the held samples (third harmonic folded to bin 13 against bin 15); samp_uw, the samplers' own supply over the tone record |
 | hold_droop | sar10_afe, the equaliser open; the bench plays the logic, one bit a cycle, through the input's own code | droop_mv over one conversion at {vid}; settle_lsb of each driver step |
-| cmp_kickback | sar10_afe as sar10 has it (sample_boot on the plates, the equaliser open, both cdac9 with their drivers, cmp_core with its SR latch, the wire loads); the bench plays the logic: a decision in c0 while the plates track, the measured one in c2, 385 ns after sampling, at 0.5 V common mode with every bottom plate on VREF, the first decision of a conversion; {vid} in: 1 mV for the row kickback, +-0.999 and +-0.1 V for kickback_range (full scale is the largest: the same deck outside CI at 0.01 to 0.5 V of either sign, doc/notes/cmp_core-kickback-full-scale.md). The largest step is 10 ps for 5 ns from CMPCLK's rise and for 8 ns about the decision, which a first run of the same deck finds | kick_mv: the peak of the top plates' differential excursion over CMPCLK's high half, against its value 5 ns before CMPCLK; decision_ns (CMPCLK at the core to the losing output at VDD/2, either side), bit |
+| cmp_kickback | sar10_afe as sar10 has it (sample_boot on the plates, the equaliser open, both cdac9 with their drivers, cmp_core with its SR latch, the wire loads); the bench plays the logic: a decision in c0 while the plates track, the measured one in c2, 385 ns after sampling, at 0.5 V common mode with every bottom plate on VREF, the first decision of a conversion; {vid} in: 1 mV for the row kickback, +-0.999 and +-0.1 V for kickback_range. The largest step is 10 ps for 5 ns from CMPCLK's rise and for 8 ns about the decision, which a first run of the same deck finds | kick_mv: the peak of the top plates' differential excursion over CMPCLK's high half, against its value 5 ns before CMPCLK; decision_ns (CMPCLK at the core to the losing output at VDD/2, either side), bit |
 | cmp_offset | top plates sampled through kit transmission gates, then floating on two cdac9 with their drivers; a first decision while tracking, the measured one 385 ns after sampling; every node started at its reset level (.ic), so the operating point converges with no transient fallback (R7-5); a 12-step search by alterparam and reset at 0.5 V and 0.05 V common mode, the last step repeated (DR2) | offset_mv at each, shift_mv, repeat_mv |
 | cmp_margin | as cmp_offset; one decision on 0.25 LSB at 0.5 V, then at 0 V common mode | decision_*_ns (CMPCLK to the losing output at VDD/2; a wrong decision prints no figure); tail_vds_*_mv (VDD - V(SRC)); pair_margin_*_mv, \|Vds\| - \|Vdsat\| of the input pair at mid-integration, read on monitor copies of the devices whose terminals follow the core's nodes through controlled sources (the extracted core's devices have no stable names); energy_fj a decision from the cell's VDD pin |
 | cmp_noise | an estimate (R2-2): a transient at {vcm} gives t_int (CMPCLK to the hand-over at 0.9 VDD on stage 2's nodes), A1 and the drains' and stage 2's operating points; .noise of stage 1 at mid-integration (drains and stage 2's nodes held there, doc/notes/cmp_noise-stage2-op.md), sinc^2 over t_int; .noise of stage 2 at the hand-over, sinc^2 over its own window, divided by A1; the drains' sampled reset noise 2kT/C_D, divided by A1 | noise_mv, the root sum of squares, input-referred |
