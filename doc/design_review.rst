@@ -5,7 +5,7 @@ Every finding of the reviews that the built design answers: the plan (DR1 to DR1
 reading of the plan (R2-1, R2-2), the revision after the first circuit (R3-1 to R3-5), the power
 rows after the corners work (R4-1), two findings of the review of the built design, R6-1 and
 R6-2, which the logic's rework answers, and the six of the reading of the power bench's landing
-(R7-1 to R7-6). Each row gives the failing case,
+(R7-1 to R7-6), and two of the review of the built converter (R8-1, R8-2). Each row gives the failing case,
 its severity, the fix or the reason for none, and the run that covers it with what that run
 printed. "signoff run" is ``signoff run signoff/sar10.toml`` (kind models, benches at typ,
 slow_cold and fast_hot, ten or five fixed-seed mismatch samples where a row names them); figures
@@ -178,3 +178,8 @@ signoff/pending with its figure), not built (listed there under a key with no co
      - serious
      - pair 2.8/0.35 um; MS on MT's VDD side (doc/notes/cmp_core-kickback-full-scale.md)
      - cmp_kickback, row kickback_range (+-0.999, +-0.1 V): at most 0.27 mV, fast_hot. Shown
+   * - R8-2
+     - calibrated transfer stated to full scale: the clipped correction leaves k = floor(offset / LSB) codes unreached at the top (-k, bottom)
+     - minor
+     - stated in datasheet (code) and README
+     - cmp_offset, make check, 30 samples: -1.8 to +3.9 LSB. Shown

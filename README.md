@@ -13,7 +13,7 @@ plates stays small even when a full-scale input steers the pair wholly to one si
 | reference | 1.0 V, from outside, through 10 ohm |
 | clock | 1.3 MHz, 13 cycles a conversion, 100 kS/s |
 | input | 2.0 Vpp differential full scale, 0.5 V common mode; LSB 1.953 mV |
-| transfer | code = floor(Vid / LSB) + 512, after an offset calibration that follows each reset |
+| transfer | code = floor(Vid / LSB) + 512, after an offset calibration that follows each reset; the correction is clipped to 0..1023, so an offset whose floor is k LSB leaves k codes unreached at the top for k > 0, -k at the bottom for k < 0 (cmp_offset in the make check below, the extracted core's 30 samples: -1.8 to +3.9 LSB) |
 
 ```
  VIP ------[sample_boot]--TOPP--+--[cdac9 P]--BP[8:0]--[bp_drv P]--+

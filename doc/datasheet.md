@@ -85,7 +85,7 @@ between the top plates. SR: NAND latch of kit cells on the comparator's outputs.
 | CLK duty cycle | 30 % to 54 % high. Low end: the tracking, 1.3 periods, settles the sampler to 0.042 LSB at slow_cold (row 0.1 LSB), and the 231 ns high half is 3.6 times the comparator's decision there (63.5 ns). High end: the first decision 354 ns after sampling (row first_decision_delay, 350 ns; 346 ns at 55 %). adc_dc at slow_cold reads the same codes at both ends as at 50 % (`make duty`, schematic with cmp_core extracted; doc/notes/clk-duty-cycle.md) |
 | input | VIP, VIN 0 to 1.0 V each, 0.5 V common mode, 2.0 Vpp differential full scale; keep both at or above VSS |
 | input charge | at a steady input, 0.34 pC a pin a conversion for each volt on the pin (0.175 pC and 17.5 nA on average at 0.5 V, 34 nA at 1.0 V, 100 kS/s; typ, `make charge`, doc/notes/charge-a-conversion.md, schematic): the samplers' bootstrap capacitor and well; the DAC's plates return to the input with the bottom plates at c0 and take no net charge. A moving input charges each pin's 13.9 pF by its change since the last sample (arithmetic, not run): up to 13.9 pC a sample for a full-scale step |
-| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration, with an offset error of 0 to +1 LSB left by the correction's floor (+0.36 LSB mean over adc_cal's 45 calibrations, section Codes after the calibration), which may change by one at each reset (section Codes after the calibration: an estimate of how often); a comparator that has not decided by CLK's fall leaves its previous decision in the NAND latch, which the logic takes again, and the conversion goes on from it (logic_tb, the RTL around the model in Icarus, make check on a clean clone, 2026-12-22: 200.5 LSB with c2 undecided reads 511, -200.5 LSB with c5..c7 undecided reads 271); only a tie, both comparator outputs falling, reads as 1 |
+| code | D[9:0] = floor(Vid / LSB) + 512, LSB = 1.953 mV, after the offset calibration, with an offset error of 0 to +1 LSB left by the correction's floor (+0.36 LSB mean over adc_cal's 45 calibrations, section Codes after the calibration), which may change by one at each reset (section Codes after the calibration: an estimate of how often); the correction is clipped to 0..1023, so within the comparator's offset of either end the code saturates early: an offset whose floor is k LSB leaves k codes unreached at the top for k > 0, and -k at the bottom for k < 0 (the extracted core's 30 samples in cmp_offset, make check on a clean clone, 2026-12-22: -1.8 to +3.9 LSB, so at most 3 codes at the top and 2 at the bottom; in mV, section Offset calibration); a comparator that has not decided by CLK's fall leaves its previous decision in the NAND latch, which the logic takes again, and the conversion goes on from it (logic_tb, the RTL around the model in Icarus, make check on a clean clone, 2026-12-22: 200.5 LSB with c2 undecided reads 511, -200.5 LSB with c5..c7 undecided reads 271); only a tie, both comparator outputs falling, reads as 1 |
 
 ## Results
 
